@@ -1,0 +1,45 @@
+# Cyclic ADC build and checks
+
+CELLS := residue_amp sampler comparator bias clockgen
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIGS := $(wildcard signoff/*.toml)
+PYTHON ?= python3
+
+.PHONY: all netlist rtl sim test pytest signoff clean
+
+all: netlist rtl
+
+netlist: $(NETLISTS)
+
+# Netlist one leaf cell
+# xschem exits 1 without a netlist where HOME has no .xschem folder, so make it first.
+.SECONDEXPANSION:
+build/netlist/%.spice: design/$$*/$$*.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	@echo "netlist $*"
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< >$(@D)/$*.log 2>&1
+	@test -s $@ || { cat $(@D)/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+include mk/rtl.mk
+
+# Main job: the converter at typical
+sim: all
+	signoff sim signoff/cyclic_adc.toml adc_dc --corner tt
+
+# Unit tests of the measurement code, the procedure and the RTL
+pytest: all
+	$(PYTHON) -m pytest -q tests
+
+# Sign-off of every configuration
+signoff: all
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,44 @@
+* startup: supply ramp to the output common mode held within 25 mV of vcm
+
+.include design/top/cyclic_adc.sp
+.include benches/fixture/macro_bench.sp
+.model sequencer_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer"]
+
+* Supply ramp from zero in 1 us, through the package and board resistance
+vsupply vdd_source 0 PWL(0 0 1u {vdd})
+rsupply vdd_source vdd 0.5
+
+* 3 MHz clock from a driver on the same supply ramp
+vclock clock_source 0 PULSE(0 {vdd} 0 1n 1n 165.667n 333.333n)
+rclock clock_source clk 100
+
+* Mid-scale input
+vinp_source vinp_source 0 {0.85 + 0.1537}
+vinn_source vinn_source 0 {0.85 - 0.1537}
+rvinp vinp_source vinp 50
+rvinn vinn_source vinn 50
+
+* Reset held through the ramp, released so that frame 0 starts at 2 us
+vreset reset_source 0 PWL(0 0 1.9u 0 1.901u {vdd})
+rreset reset_source rst_n 100
+
+* Mid trim codes
+xadc vdd vss vinp vinn vrefp vrefn vcm ibias clk rst_n
++ vdd vss vss vss vss vdd vss vss vss
++ vss vss vss vss
++ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid
++ x14 x13 x12 x11 x10 x9 x8 x7 x6 x5 x4 x3 x2 x1 x0
++ cyclic_adc
+
+.save v(xadc.xcore.outp) v(xadc.xcore.outn) v(vcm)
+
+.control
+* This figure needs no tighter tolerance, and it halves the run time
+option reltol=1e-3
+tran 1n 14u 0 5n uic
+set wr_singlescale
+set wr_vecnames
+linearize
+wrdata startup.txt v(xadc.xcore.outp) v(xadc.xcore.outn) v(vcm)
+.endc
+.end

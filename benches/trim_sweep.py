@@ -1,0 +1,279 @@
+"""Gain and offset trim sweep on the analog core"""
+
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from adctools import runs, trimsweep, waves  # noqa: E402
+
+HALF = runs.HALF
+EDGE = 1e-9
+
+# Enables change 2 ns after their clock edge starts, as the sequencer's registers do
+ENABLE_DELAY = 2e-9
+
+# Inputs and trim codes change 20 ns into RST-a, once the ties and resets are on
+CODE_DELAY = 20e-9
+
+# The residue is read 3 ns before the clock edge that ends A1
+READ_BEFORE = 3e-9
+
+# Two periods of RST-a first, so that the enable latches leave their operating point
+STARTUP = (0, 1, 0, 1)
+
+# Each prefix: RST-a shortened to its last half phase, RST-b, H0 and A1
+PREFIX = (2, 3, 4, 5, 6, 7)
+
+GAIN_INPUT = 0.4
+OFFSET_ZERO = 8
+MID_GAIN = 16
+
+PHI1 = ["en1_rsta", "en1_rstb", "en1_track", "en1_sum", "en1_flip", "en1_hold"]
+PHI2 = ["en2_rsta", "en2_rstb", "en2_track", "en2_sum", "en2_orst", "en2_flip", "en2_cso",
+        "en2_amp", "en2_cmp", "en2_forcep", "en2_forcen"]
+SAVES = ["v(xcore.outp)", "v(xcore.outn)", "v(vrefp)", "v(vrefn)", "v(hi)", "v(lo)"]
+
+DECK = """* trim sweep: {count} conversion prefixes ending with A1
+{header}
+.include {netlist}
+.include {root}/design/top/adc_core.sp
+.include {root}/benches/fixture/macro_supply.sp
+.include {root}/benches/fixture/macro_bench.sp
+
+* 3 MHz clock with 1 ns edges through the driver's resistance
+vclock clock_source 0 PULSE(0 {{vdd}} 0 1n 1n 165.667n 333.333n)
+rclock clock_source clk 100
+
+* Differential input through 50 Ohm, stepped in RST-a
+{inputs}
+
+* Trim codes through 100 Ohm, stepped in RST-a
+{trims}
+
+* Enables as rtl/sequencer.sv sets them, through 100 Ohm
+{enables}
+
+* Analog core; the decisions load the sequencer's input pins
+xcore vdd vss vinp vinn vrefp vrefn vcm ibias clk
++ gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 otrim3 otrim2 otrim1 otrim0
++ {phi1}
++ {phi2}
++ hi lo adc_core
+chi hi vss 5f
+clo lo vss 5f
+
+.save {saves}
+.control
+tran 1n {stop} 0 5n
+set wr_singlescale
+set wr_vecnames
+wrdata run.txt {saves}
+.endc
+.end
+"""
+
+
+def phi1_set(half):
+    """Phi1 enables of an even half phase, as phi1_set in rtl/sequencer.sv."""
+    return dict(en1_rsta=half in (0, 2), en1_rstb=half == 4, en1_track=half <= 4,
+                en1_sum=half <= 6, en1_flip=half >= 6, en1_hold=half >= 8)
+
+
+def phi2_set(half):
+    """Phi2 enables of an odd half phase, unforced, as phi2_set in rtl/sequencer.sv."""
+    return dict(en2_rsta=half == 1, en2_rstb=half == 3, en2_track=half <= 3, en2_sum=True,
+                en2_orst=half <= 5, en2_flip=half >= 5, en2_cso=half == 5, en2_amp=half >= 7,
+                en2_cmp=half >= 7, en2_forcep=False, en2_forcen=False)
+
+
+def plan():
+    """Return the conversions: every gain code at +0.4 V, then three offset codes at 0 V."""
+    conversions = [dict(vin=GAIN_INPUT, gtrim=code, otrim=OFFSET_ZERO, decision=1)
+                   for code in range(trimsweep.GAIN_CODES)]
+    conversions += [dict(vin=0.0, gtrim=MID_GAIN, otrim=code, decision=0)
+                    for code in trimsweep.OFFSET_CODES]
+    return conversions
+
+
+def schedule(count):
+    """Return the logical half phase and conversion of each half phase of the run."""
+    halves = [(half, 0) for half in STARTUP]
+    for index in range(count):
+        halves += [(half, index) for half in PREFIX]
+    for number, (half, _) in enumerate(halves):
+        if half % 2 != number % 2:
+            raise ValueError(f"half phase {half} falls on the wrong clock level")
+    return halves
+
+
+def pwl(initial, changes):
+    """Return a PWL source text from an initial level and (time, level) changes with 1 ns edges."""
+    points = [f"0 {initial}"]
+    level = initial
+    for time, new in changes:
+        if new == level:
+            continue
+        points.append(f"{time * 1e9:.4f}n {level} {(time + EDGE) * 1e9:.4f}n {new}")
+        level = new
+    lines = ["PWL(" + points[0]]
+    lines += [f"+ {point}" for point in points[1:]]
+    return "\n".join(lines) + ")"
+
+
+def source(name, changes_initial, resistance):
+    initial, changes = changes_initial
+    return (f"v{name} {name}_source 0 {pwl(initial, changes)}\n"
+            f"r{name} {name}_source {name} {resistance}")
+
+
+def logic(value):
+    return "{vdd}" if value else "0"
+
+
+def enable_waves(halves):
+    """Return each enable's initial level and changes.
+
+    The phi1 set of an even half phase is applied at the falling edge that
+    starts the phi2 before it, and the phi2 set of an odd half phase at the
+    rising edge before it, as the sequencer does.
+    """
+    waves_by_name = {}
+    for names, function, parity in ((PHI1, phi1_set, 0), (PHI2, phi2_set, 1)):
+        first = function(halves[parity][0])
+        changes = {name: [] for name in names}
+        for number in range(parity + 2, len(halves), 2):
+            values = function(halves[number][0])
+            edge = (number - 1) * HALF + ENABLE_DELAY
+            for name in names:
+                changes[name].append((edge, logic(values[name])))
+        for name in names:
+            waves_by_name[name] = (logic(first[name]), changes[name])
+    return waves_by_name
+
+
+def code_waves(halves, conversions):
+    """Return the input and trim code levels, changed 20 ns into each RST-a."""
+    starts = {}
+    for number, (half, index) in enumerate(halves):
+        if half == PREFIX[0] and index not in starts:
+            starts[index] = number * HALF + CODE_DELAY
+
+    def levels(value_of):
+        initial = value_of(conversions[0])
+        changes = [(starts[index], value_of(conversion))
+                   for index, conversion in enumerate(conversions) if index > 0]
+        return initial, changes
+
+    result = dict(
+        vinp=levels(lambda c: f"{0.85 + c['vin'] / 2:.4f}"),
+        vinn=levels(lambda c: f"{0.85 - c['vin'] / 2:.4f}"))
+    for bit in range(5):
+        result[f"gtrim{bit}"] = levels(lambda c, bit=bit: logic(c["gtrim"] >> bit & 1))
+    for bit in range(4):
+        result[f"otrim{bit}"] = levels(lambda c, bit=bit: logic(c["otrim"] >> bit & 1))
+    return result
+
+
+def write_deck(folder, header, netlist, conversions):
+    """Write the sweep deck and its .spiceinit into folder and return the deck's path and schedule."""
+    halves = schedule(len(conversions))
+    codes = code_waves(halves, conversions)
+    enables = enable_waves(halves)
+    stop = len(halves) * HALF
+    deck = DECK.format(
+        count=len(conversions), header=header, netlist=netlist, root=runs.ROOT,
+        inputs="\n".join(source(name, codes[name], 50) for name in ("vinp", "vinn")),
+        trims="\n".join(source(name, codes[name], 100)
+                        for name in [f"gtrim{bit}" for bit in range(5)]
+                        + [f"otrim{bit}" for bit in range(4)]),
+        enables="\n".join(source(name, enables[name], 100) for name in PHI1 + PHI2),
+        phi1=" ".join(PHI1), phi2=" ".join(PHI2),
+        saves=" ".join(SAVES), stop=f"{stop * 1e6:.4f}u")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "deck.sp"
+    path.write_text(deck)
+    (folder / ".spiceinit").write_text(runs.SPICEINIT.format(root=runs.ROOT))
+    return path, halves
+
+
+def read_prefixes(folder, halves, conversions, vdd):
+    """Return the first residue and reference of each conversion, checking its D1."""
+    table = waves.read_table(folder / "run.txt", SAVES)
+    time = table["time"]
+
+    def at(name, instant):
+        return waves.value_at(time, table[name], instant)
+
+    ends = {}
+    for number, (half, index) in enumerate(halves):
+        if number >= len(STARTUP):
+            ends[(index, half)] = (number + 1) * HALF - READ_BEFORE
+
+    results = []
+    for index, conversion in enumerate(conversions):
+        held = ends[(index, 6)]
+        high, low = at("v(hi)", held) > vdd / 2, at("v(lo)", held) > vdd / 2
+        decision = 1 if high and not low else -1 if low and not high else 0
+        if high and low:
+            raise RuntimeError(f"conversion {index}: both comparators high in H0")
+        if decision != conversion["decision"]:
+            raise RuntimeError(f"conversion {index}: D1 is {decision:+d}, "
+                               f"expected {conversion['decision']:+d}")
+        end = ends[(index, 7)]
+        residue = at("v(xcore.outp)", end) - at("v(xcore.outn)", end)
+        vref = at("v(vrefp)", end) - at("v(vrefn)", end)
+        results.append(dict(residue=residue, vref=vref, decision=decision))
+    return results
+
+
+def main():
+    header, netlist, folder, vdd = runs.spice_environment()
+    conversions = plan()
+
+    # One deck with every prefix in sequence
+    path, halves = write_deck(folder / "sweep", header, netlist, conversions)
+    stop = len(halves) * HALF
+    print(f"trim_sweep: {len(conversions)} prefixes (RST-a, RST-b, H0, A1) in one deck "
+          f"of {stop * 1e6:.2f} us at {vdd} V")
+    runs.run_decks([path])
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"trim_sweep: ngspice done in {cpu.ru_utime + cpu.ru_stime:.0f} CPU seconds")
+
+    results = read_prefixes(path.parent, halves, conversions, vdd)
+    for conversion, result in zip(conversions, results):
+        print(f"trim_sweep: gtrim {conversion['gtrim']:2d}, otrim {conversion['otrim']:2d}, "
+              f"vin {conversion['vin'] * 1e3:+4.0f} mV: D1 {result['decision']:+d}, "
+              f"r1 {result['residue'] * 1e3:+9.4f} mV, reference {result['vref'] * 1e3:.3f} mV")
+
+    # Gain codes
+    gain_results = results[:trimsweep.GAIN_CODES]
+    gains = [trimsweep.gain_from_residue(result["residue"], GAIN_INPUT, result["vref"])
+             for result in gain_results]
+    steps = trimsweep.steps_pct(gains)
+    for code, (gain, step) in enumerate(zip(gains, steps + [None])):
+        after = f", step to code {code + 1} {step:.5f} %" if step is not None else ""
+        print(f"trim_sweep: code {code:2d} gain {gain:.6f}{after}")
+
+    # Offset codes
+    offset_results = results[trimsweep.GAIN_CODES:]
+    residues = {conversion["otrim"]: result["residue"]
+                for conversion, result in zip(conversions[trimsweep.GAIN_CODES:], offset_results)}
+    offset = trimsweep.offset_steps_lsb(residues)
+
+    print(f"gain_step_max_pct = {max(steps):.5f}")
+    print(f"gain_range_pct = {trimsweep.range_pct(gains):.4f}")
+    print(f"gain_mid = {trimsweep.mid_gain(gains):.6f}")
+    print(f"offset_step_lsb = {offset['whole']:.4f}")
+    print(f"offset_step_lsb_low = {offset['low']:.4f}")
+    print(f"offset_step_lsb_high = {offset['high']:.4f}")
+    print(f"residue_offset_mv = {residues[OFFSET_ZERO] * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError) as error:
+        print(f"trim_sweep: failed: {error}", file=sys.stderr)
+        sys.exit(1)
