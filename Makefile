@@ -23,9 +23,10 @@ build/netlist/%.spice: design/$$*/$$*.sch
 
 include mk/rtl.mk
 
-# Main job: the converter at typical
+# Main job: the converter at typical, codes against the ideal ones
 sim: all
 	signoff sim signoff/cyclic_adc.toml adc_dc --corner tt
+	@cat build/signoff/cyclic_adc.sim.adc_dc/spec/adc_dc/tt/post.log
 
 # Unit tests of the measurement code, the procedure and the RTL
 pytest: all

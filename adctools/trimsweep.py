@@ -4,6 +4,7 @@ import math
 
 GAIN_CODES = 32
 MID_CODES = (15, 16)
+JOINT_CODE = 16
 OFFSET_CODES = (0, 8, 15)
 IDEAL_GAIN = 2.0
 LSB = 1.5625e-3
@@ -44,14 +45,24 @@ def gain_from_residue(residue, vin, vref, decision=1):
     return (decision * vref - residue) / span
 
 
-def gain_curve(residues, vin, vref, decision=1):
-    """Return the gains of all 32 gain codes from their first residues, code 0 first."""
-    if len(residues) != GAIN_CODES:
-        raise ValueError(f"{len(residues)} residues for {GAIN_CODES} gain codes")
-    return [gain_from_residue(residue, vin, vref, decision) for residue in residues]
+def join_gains(low, high, joint=JOINT_CODE):
+    """Return the 32 gains from two runs that share one code.
+
+    low holds codes 0 to joint and high codes joint to 31. The high run is
+    shifted so that its gain at the joint code equals the low run's, so
+    every step, and each end's difference from the middle, comes from
+    within one run.
+    """
+    if len(low) != joint + 1 or len(high) != GAIN_CODES - joint:
+        raise ValueError(f"runs of {len(low)} and {len(high)} gains do not meet at code {joint}")
+    low = [_number(gain, f"gain of code {code}") for code, gain in enumerate(low)]
+    high = [_number(gain, f"gain of code {code}") for code, gain in enumerate(high, start=joint)]
+    shift = low[joint] - high[0]
+    return low + [gain + shift for gain in high[1:]]
 
 
 def _checked_gains(gains):
+    """Return 32 gains as positive finite floats, or raise."""
     if len(gains) != GAIN_CODES:
         raise ValueError(f"{len(gains)} gains for {GAIN_CODES} gain codes")
     gains = [_number(gain, f"gain of code {code}") for code, gain in enumerate(gains)]

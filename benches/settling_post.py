@@ -10,7 +10,7 @@ from adctools import settling, waves
 
 HALF = 1 / 3e6 / 2
 STRETCH = 500e-9
-FRAMES = (1.0e-6, 5.0e-6, 9.5e-6)
+FRAMES = (1.0e-6, 3.0e-6, 5.5e-6)
 A1_START = [start + 7 * HALF for start in FRAMES]
 H1_START = [start + 8 * HALF for start in FRAMES]
 RSTB_END = FRAMES[0] + 5 * HALF

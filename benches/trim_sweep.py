@@ -37,6 +37,11 @@ SAVES = ["v(xcore.outp)", "v(xcore.outn)", "v(vrefp)", "v(vrefn)", "v(hi)", "v(l
 
 DECK = """* trim sweep: {count} conversion prefixes ending with A1
 {header}
+
+* One gain step moves r1 by 0.3 mV, and at reltol 1e-4 the solver scatters r1
+* by about 20 uV from run to run. Tighten it here so the steps can be read.
+.option reltol=1e-5
+
 .include {netlist}
 .include {root}/design/top/adc_core.sp
 .include {root}/benches/fixture/macro_supply.sp
@@ -55,7 +60,7 @@ rclock clock_source clk 100
 * Enables as rtl/sequencer.sv sets them, through 100 Ohm
 {enables}
 
-* Analog core; the decisions load the sequencer's input pins
+* Analog core, with the sequencer's input pins as the decisions' load
 xcore vdd vss vinp vinn vrefp vrefn vcm ibias clk
 + gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 otrim3 otrim2 otrim1 otrim0
 + {phi1}
@@ -89,12 +94,20 @@ def phi2_set(half):
 
 
 def plan():
-    """Return the conversions: every gain code at +0.4 V, then three offset codes at 0 V."""
-    conversions = [dict(vin=GAIN_INPUT, gtrim=code, otrim=OFFSET_ZERO, decision=1)
-                   for code in range(trimsweep.GAIN_CODES)]
-    conversions += [dict(vin=0.0, gtrim=MID_GAIN, otrim=code, decision=0)
-                    for code in trimsweep.OFFSET_CODES]
-    return conversions
+    """Return two sweeps that share the joint gain code, the second with the offset codes.
+
+    Gain codes 0 to 16 run in one deck and 16 to 31 in the other, at
+    +0.4 V, and the three offset codes follow in the second at 0 V.
+    """
+    def gain(code):
+        return dict(vin=GAIN_INPUT, gtrim=code, otrim=OFFSET_ZERO, decision=1)
+
+    joint = trimsweep.JOINT_CODE
+    low = [gain(code) for code in range(joint + 1)]
+    high = [gain(code) for code in range(joint, trimsweep.GAIN_CODES)]
+    high += [dict(vin=0.0, gtrim=MID_GAIN, otrim=code, decision=0)
+             for code in trimsweep.OFFSET_CODES]
+    return dict(low=low, high=high)
 
 
 def schedule(count):
@@ -122,13 +135,15 @@ def pwl(initial, changes):
     return "\n".join(lines) + ")"
 
 
-def source(name, changes_initial, resistance):
-    initial, changes = changes_initial
+def source(name, wave, resistance):
+    """Return a PWL source and its series resistor for one bench signal."""
+    initial, changes = wave
     return (f"v{name} {name}_source 0 {pwl(initial, changes)}\n"
             f"r{name} {name}_source {name} {resistance}")
 
 
 def logic(value):
+    """Return the PWL level of a logic value."""
     return "{vdd}" if value else "0"
 
 
@@ -228,38 +243,50 @@ def read_prefixes(folder, halves, conversions, vdd):
     return results
 
 
-def main():
-    header, netlist, folder, vdd = runs.spice_environment()
-    conversions = plan()
-
-    # One deck with every prefix in sequence
-    path, halves = write_deck(folder / "sweep", header, netlist, conversions)
-    stop = len(halves) * HALF
-    print(f"trim_sweep: {len(conversions)} prefixes (RST-a, RST-b, H0, A1) in one deck "
-          f"of {stop * 1e6:.2f} us at {vdd} V")
-    runs.run_decks([path])
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"trim_sweep: ngspice done in {cpu.ru_utime + cpu.ru_stime:.0f} CPU seconds")
-
-    results = read_prefixes(path.parent, halves, conversions, vdd)
+def report(name, conversions, results):
+    """Print one progress line for each conversion of a deck."""
     for conversion, result in zip(conversions, results):
-        print(f"trim_sweep: gtrim {conversion['gtrim']:2d}, otrim {conversion['otrim']:2d}, "
+        print(f"trim_sweep: {name} gtrim {conversion['gtrim']:2d}, otrim {conversion['otrim']:2d}, "
               f"vin {conversion['vin'] * 1e3:+4.0f} mV: D1 {result['decision']:+d}, "
               f"r1 {result['residue'] * 1e3:+9.4f} mV, reference {result['vref'] * 1e3:.3f} mV")
 
-    # Gain codes
-    gain_results = results[:trimsweep.GAIN_CODES]
-    gains = [trimsweep.gain_from_residue(result["residue"], GAIN_INPUT, result["vref"])
-             for result in gain_results]
+
+def main():
+    sys.stdout.reconfigure(line_buffering=True)
+    header, netlist, folder, vdd = runs.spice_environment()
+    sweeps = plan()
+
+    # Two decks side by side
+    decks = {}
+    for name, conversions in sweeps.items():
+        decks[name] = write_deck(folder / name, header, netlist, conversions)
+        stop = len(decks[name][1]) * HALF
+        print(f"trim_sweep: deck {name}, {len(conversions)} prefixes (RST-a, RST-b, H0, A1) "
+              f"in {stop * 1e6:.2f} us")
+    print(f"trim_sweep: running {len(decks)} decks side by side at {vdd} V")
+    runs.run_decks([path for path, _ in decks.values()])
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"trim_sweep: ngspice done in {cpu.ru_utime + cpu.ru_stime:.0f} CPU seconds")
+
+    results = {}
+    for name, (path, halves) in decks.items():
+        results[name] = read_prefixes(path.parent, halves, sweeps[name], vdd)
+        report(name, sweeps[name], results[name])
+
+    # Gain codes, each run's differences kept within the run
+    count = {name: sum(1 for c in sweeps[name] if c["decision"] == 1) for name in sweeps}
+    gains = {name: [trimsweep.gain_from_residue(result["residue"], GAIN_INPUT, result["vref"])
+                    for result in results[name][:count[name]]]
+             for name in sweeps}
+    gains = trimsweep.join_gains(gains["low"], gains["high"])
     steps = trimsweep.steps_pct(gains)
-    for code, (gain, step) in enumerate(zip(gains, steps + [None])):
-        after = f", step to code {code + 1} {step:.5f} %" if step is not None else ""
+    for code, gain in enumerate(gains):
+        after = f", step to code {code + 1} {steps[code]:.5f} %" if code < len(steps) else ""
         print(f"trim_sweep: code {code:2d} gain {gain:.6f}{after}")
 
     # Offset codes
-    offset_results = results[trimsweep.GAIN_CODES:]
-    residues = {conversion["otrim"]: result["residue"]
-                for conversion, result in zip(conversions[trimsweep.GAIN_CODES:], offset_results)}
+    offsets = zip(sweeps["high"][count["high"]:], results["high"][count["high"]:])
+    residues = {conversion["otrim"]: result["residue"] for conversion, result in offsets}
     offset = trimsweep.offset_steps_lsb(residues)
 
     print(f"gain_step_max_pct = {max(steps):.5f}")

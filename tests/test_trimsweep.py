@@ -38,7 +38,7 @@ def test_gain_from_residue_known_values():
 def test_offset_cancels_in_gain_differences():
     offset = 3e-3
     residues = [VREF - VIN * model_gain(code) + offset for code in range(32)]
-    gains = trimsweep.gain_curve(residues, VIN, VREF)
+    gains = [trimsweep.gain_from_residue(residue, VIN, VREF) for residue in residues]
     for code in range(31):
         measured = gains[code] - gains[code + 1]
         assert measured == pytest.approx(model_gain(code) - model_gain(code + 1), rel=1e-9)
@@ -103,17 +103,19 @@ def test_offset_steps_with_sign():
 def test_garbled_residue_raises(bad):
     with pytest.raises(ValueError):
         trimsweep.gain_from_residue(bad, VIN, VREF)
-    residues = [0.0] * 32
-    residues[7] = bad
+    gains = [2.0] * 32
+    gains[7] = bad
     with pytest.raises(ValueError):
-        trimsweep.gain_curve(residues, VIN, VREF)
+        trimsweep.steps_pct(gains)
+    with pytest.raises(ValueError):
+        trimsweep.join_gains(gains[:17], gains[16:])
     with pytest.raises(ValueError):
         trimsweep.offset_steps_lsb({0: 0.0, 8: bad, 15: 0.0})
 
 
 def test_missing_inputs_raise():
     with pytest.raises(ValueError):
-        trimsweep.gain_curve([0.0] * 31, VIN, VREF)
+        trimsweep.steps_pct([2.0] * 31)
     with pytest.raises(ValueError):
         trimsweep.steps_pct([2.0] * 33)
     with pytest.raises(ValueError):
@@ -131,3 +133,23 @@ def test_unusable_inputs_raise():
     gains[3] = -1.0
     with pytest.raises(ValueError):
         trimsweep.steps_pct(gains)
+
+
+def test_join_keeps_each_run_s_own_differences():
+    gains = [model_gain(code) for code in range(32)]
+    low = gains[:17]
+    high = [gain + 0.001 for gain in gains[16:]]
+    joined = trimsweep.join_gains(low, high)
+    assert len(joined) == 32
+    assert joined == pytest.approx(gains, abs=1e-12)
+    assert trimsweep.join_gains(low, gains[16:]) == pytest.approx(gains, abs=1e-12)
+
+
+def test_join_refuses_runs_that_do_not_meet():
+    gains = [model_gain(code) for code in range(32)]
+    with pytest.raises(ValueError):
+        trimsweep.join_gains(gains[:16], gains[16:])
+    with pytest.raises(ValueError):
+        trimsweep.join_gains(gains[:17], gains[17:])
+    with pytest.raises(ValueError):
+        trimsweep.join_gains(gains[:17], gains[16:-1] + [math.nan])
