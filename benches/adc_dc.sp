@@ -1,4 +1,4 @@
-* adc_dc: whole converter on nine DC inputs at mid trim codes
+* Converter on nine DC inputs
 
 .include design/top/cyclic_adc.sp
 .include benches/fixture/macro_supply.sp

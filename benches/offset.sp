@@ -1,4 +1,4 @@
-* offset: first residue offset after reset, before trim, with the OTA input offset
+* First residue offset
 
 .include design/top/cyclic_adc.sp
 .include benches/fixture/macro_supply.sp

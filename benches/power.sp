@@ -1,4 +1,4 @@
-* power: average supply power over whole conversions at typical
+* Supply power
 
 .include design/top/cyclic_adc.sp
 .include benches/fixture/macro_supply.sp

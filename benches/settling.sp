@@ -1,4 +1,4 @@
-* settling: residue error 150 ns into A1 and H1, with R1 common-mode probes
+* Residue settling
 
 .include design/top/cyclic_adc.sp
 .include benches/fixture/macro_supply.sp

@@ -1,4 +1,4 @@
-* startup: supply ramp to the output common mode held within 25 mV of vcm
+* Start-up from a supply ramp
 
 .include design/top/cyclic_adc.sp
 .include benches/fixture/macro_bench.sp
