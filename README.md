@@ -37,9 +37,9 @@ Every figure below is from the schematic (the xschem netlists of the leaf cells,
 | OTA DC gain over the residue swing | at least 70 dB | 70.7 dB | ff_hot (73.0 dB at tt) | A | met |
 | Residue settling 150 ns into A1 and H1 | at most 0.05% | 0.145% | ss_hot (0.024% at tt, 0.084% at ss_cold) | A | pending |
 | First residue offset, 30 samples | at most 0.5 mV sigma | 0.528 mV | tt | A | pending |
-| Gain after trim, codes chosen at tt | at most 0.08% | 0.048% | ss_hot (0.016% at tt); ss_cold and ff_hot not yet run to the end | B | met where run |
-| Gain trim range | at least 0.6% | 0.6021% | ff_hot (0.603% at tt, 0.606% at ss_hot; ss_cold not yet run to the end) | B | met |
-| Largest gain trim step | at most 0.04% | 0.0390% | tt (0.0390% at ff_hot, 0.0384% at ss_hot; ss_cold not yet run to the end) | B | met |
+| Gain after trim, codes chosen at tt | at most 0.08% | 0.048% | ss_hot (0.016% at tt, 0.029% at ss_cold, 0.024% at ff_hot) | B | met |
+| Gain trim range | at least 0.6% | 0.6021% | ff_hot (0.603% at tt, 0.605% at ss_cold, 0.606% at ss_hot) | B | met |
+| Largest gain trim step | at most 0.04% | 0.0390% | tt (0.0390% at ff_hot, 0.0388% at ss_cold, 0.0384% at ss_hot) | B | met |
 | Phase margin, amplify | at least 60 deg | 84.5 deg | ff_hot | C | met |
 | Phase margin, hold | at least 60 deg | 77 deg | ff_hot | C | met |
 | Phase margin, reset | at least 60 deg | 61.8 deg | ff_hot | C | met |
