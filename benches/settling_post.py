@@ -34,23 +34,22 @@ def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     outputs = ["v(xadc.xcore.outp)", "v(xadc.xcore.outn)"]
     # Frame 0 at speed, frame 1 with A1 held longer, frame 2 with H1 held longer
-    run_table = waves.read_table(run / "settling.txt", outputs + ["v(vrefp)", "v(vrefn)", "v(vcm)"])
-    normal = amplify = hold = run_table
+    table = waves.read_table(run / "settling.txt", outputs + ["v(vrefp)", "v(vrefn)", "v(vcm)"])
 
     # A1: from the held input to the first residue
-    held_input = differential(amplify, A1_START[1] - BEFORE_EDGE)
-    a1_final = differential(amplify, A1_START[1] + HALF + STRETCH - BEFORE_EDGE)
-    a1_sampled = differential(normal, A1_START[0] + JUDGED)
+    held_input = differential(table, A1_START[1] - BEFORE_EDGE)
+    a1_final = differential(table, A1_START[1] + HALF + STRETCH - BEFORE_EDGE)
+    a1_sampled = differential(table, A1_START[0] + JUDGED)
     error_a1 = settling.settling_error_pct(held_input, a1_sampled, a1_final)
     print(f"settling A1: step {(a1_final - held_input) * 1e3:+.1f} mV, "
           f"error {(a1_sampled - a1_final) * 1e6:+.1f} uV at 150 ns")
 
     # H1: Cs bottom plates step from the DAC level (D1 = +1) to the output
-    time = normal["time"]
-    dac_level = (waves.value_at(time, normal["v(vrefp)"], A1_START[0] + JUDGED)
-                 - waves.value_at(time, normal["v(vrefn)"], A1_START[0] + JUDGED))
-    h1_final = differential(hold, H1_START[2] + HALF + STRETCH - BEFORE_EDGE)
-    h1_sampled = differential(normal, H1_START[0] + JUDGED)
+    time = table["time"]
+    dac_level = (waves.value_at(time, table["v(vrefp)"], A1_START[0] + JUDGED)
+                 - waves.value_at(time, table["v(vrefn)"], A1_START[0] + JUDGED))
+    h1_final = differential(table, H1_START[2] + HALF + STRETCH - BEFORE_EDGE)
+    h1_sampled = differential(table, H1_START[0] + JUDGED)
     error_h1 = settling.settling_error_pct(dac_level, h1_sampled, h1_final)
     print(f"settling H1: step {(h1_final - dac_level) * 1e3:+.1f} mV, "
           f"error {(h1_sampled - h1_final) * 1e6:+.1f} uV at 150 ns")
@@ -60,9 +59,9 @@ def main():
     print(f"error_pct = {settling.worst([error_a1, error_h1]):.5f}")
 
     # Output common mode for the reset review
-    print(f"cm_rstb_v = {common_mode(normal, RSTB_END - BEFORE_EDGE):.4f}")
-    print(f"cm_a1_v = {common_mode(normal, A1_START[0] + HALF - BEFORE_EDGE):.4f}")
-    print(f"vcm_v = {waves.value_at(time, normal['v(vcm)'], A1_START[0]):.4f}")
+    print(f"cm_rstb_v = {common_mode(table, RSTB_END - BEFORE_EDGE):.4f}")
+    print(f"cm_a1_v = {common_mode(table, A1_START[0] + HALF - BEFORE_EDGE):.4f}")
+    print(f"vcm_v = {waves.value_at(time, table['v(vcm)'], A1_START[0]):.4f}")
 
 
 if __name__ == "__main__":
