@@ -28,7 +28,7 @@ xadc vdd vss vinp vinn vrefp vrefn vcm ibias clk rst_n
 + x14 x13 x12 x11 x10 x9 x8 x7 x6 x5 x4 x3 x2 x1 x0
 + cyclic_adc
 
-.save v(xadc.xcore.outp) v(xadc.xcore.outn) v(xadc.xcore.xamp.sump) v(xadc.xcore.xamp.sumn)
+.save v(xadc.xcore.outp) v(xadc.xcore.outn) v(xadc.xcore.xamp.sump) v(xadc.xcore.xamp.sumn) v(vcm)
 
 .control
 tran 1n 1.75u 0 5n
@@ -42,8 +42,19 @@ meas tran first find residue at=1.663u
 let ota_mv = ota_input * 1000
 let held_mv = held * 1000
 let first_mv = first * 1000
+
+* Output common mode against vcm at the end of RST-b and of A1
+let common = (v(xadc.xcore.outp) + v(xadc.xcore.outn)) / 2 - v(vcm)
+meas tran cm_rstb find common at=1.163u
+meas tran cm_a1 find common at=1.663u
+let cm_rstb_mv = cm_rstb * 1000
+let cm_a1_mv = cm_a1 * 1000
+let cm_error_mv = max(abs(cm_rstb_mv), abs(cm_a1_mv))
 echo "ota_offset_mv = $&ota_mv"
 echo "held_mv = $&held_mv"
 echo "residue_mv = $&first_mv"
+echo "cm_rstb_mv = $&cm_rstb_mv"
+echo "cm_a1_mv = $&cm_a1_mv"
+echo "cm_error_mv = $&cm_error_mv"
 .endc
 .end

@@ -29,13 +29,13 @@ C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 620 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {10 uA into the replica load diode} 640 40 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=MRL W=9.85 L=1.5 nf=1 mult=1 ad=2.8565 as=2.8565 pd=20.28 ps=20.28 nrd=0.0294 nrs=0.0294 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=MRL W=9.833 L=3 nf=1 mult=1 ad=2.852 as=2.852 pd=20.25 ps=20.25 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -270 0 0 {name=l13 sig_type=std_logic lab=rd}
 C {lab_pin.sym} 580 -300 0 0 {name=l14 sig_type=std_logic lab=rd}
 C {lab_pin.sym} 620 -330 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 -300 0 0 {name=l16 sig_type=std_logic lab=vdd}
 T {replica of one side's loads at 1/3: 10 of 30 uA} 640 -260 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 0 {name=MRD W=14 L=1.25 nf=1 mult=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 0 {name=MRD W=24 L=2 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -270 0 0 {name=l17 sig_type=std_logic lab=vclamp}
 C {lab_pin.sym} 880 -300 0 0 {name=l18 sig_type=std_logic lab=rd}
 C {lab_pin.sym} 920 -330 0 0 {name=l19 sig_type=std_logic lab=vdd}

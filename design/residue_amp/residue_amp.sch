@@ -82,7 +82,7 @@ C {lab_pin.sym} 580 -1200 0 0 {name=l22 sig_type=std_logic lab=vb1}
 C {lab_pin.sym} 620 -1170 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -1200 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {lower diode of the stack} 640 -1160 0 0 0.16 0.16 {}
-T {First stage: lvt pair, cascodes, diode and cross-coupled loads (ratio 0.97)} 1200 -1700 0 0 0.3 0.3 {}
+T {First stage: lvt pair, cascodes, current-source loads with a resistive common-mode sense} 1200 -1700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -1000 0 0 {name=MT W=42 L=2 nf=6 mult=1 ad=6.09 as=8.12 pd=43.74 ps=58.32 nrd=0.0069 nrs=0.0069 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -1030 0 0 {name=l25 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1180 -1000 0 0 {name=l26 sig_type=std_logic lab=nb}
@@ -113,43 +113,49 @@ C {lab_pin.sym} 1380 -1400 0 0 {name=l42 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1420 -1370 0 0 {name=l43 sig_type=std_logic lab=c1p}
 C {lab_pin.sym} 1420 -1400 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {cascode removes the pair's gds} 1440 -1360 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -1600 0 0 {name=MLDN W=15 L=1.5 nf=3 mult=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0.0193 nrs=0.0193 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 -1570 0 0 {name=l45 sig_type=std_logic lab=fn}
-C {lab_pin.sym} 780 -1600 0 0 {name=l46 sig_type=std_logic lab=fn}
-C {lab_pin.sym} 820 -1630 0 0 {name=l47 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 -1600 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {diode load sets the stage common mode} 840 -1560 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -1600 0 0 {name=MLXN W=14.55 L=1.5 nf=3 mult=1 ad=2.813 as=2.813 pd=20.56 ps=20.56 nrd=0.0199 nrs=0.0199 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1120 -1570 0 0 {name=l49 sig_type=std_logic lab=fn}
-C {lab_pin.sym} 1080 -1600 0 0 {name=l50 sig_type=std_logic lab=fp}
-C {lab_pin.sym} 1120 -1630 0 0 {name=l51 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1120 -1600 0 0 {name=l52 sig_type=std_logic lab=vdd}
-T {cross-coupled at 0.97 of the diode: gain without latching} 1140 -1560 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -1600 0 0 {name=MLXP W=14.55 L=1.5 nf=3 mult=1 ad=2.813 as=2.813 pd=20.56 ps=20.56 nrd=0.0199 nrs=0.0199 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1420 -1570 0 0 {name=l53 sig_type=std_logic lab=fp}
-C {lab_pin.sym} 1380 -1600 0 0 {name=l54 sig_type=std_logic lab=fn}
-C {lab_pin.sym} 1420 -1630 0 0 {name=l55 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1420 -1600 0 0 {name=l56 sig_type=std_logic lab=vdd}
-T {cross-coupled at 0.97 of the diode} 1440 -1560 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -1600 0 0 {name=MLDP W=15 L=1.5 nf=3 mult=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0.0193 nrs=0.0193 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1720 -1570 0 0 {name=l57 sig_type=std_logic lab=fp}
-C {lab_pin.sym} 1680 -1600 0 0 {name=l58 sig_type=std_logic lab=fp}
-C {lab_pin.sym} 1720 -1630 0 0 {name=l59 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1720 -1600 0 0 {name=l60 sig_type=std_logic lab=vdd}
-T {diode load sets the stage common mode} 1740 -1560 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -1600 0 0 {name=MLN W=29.5 L=3 nf=4 mult=1 ad=4.277 as=6.416 pd=30.66 ps=45.99 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 -1570 0 0 {name=lnd sig_type=std_logic lab=fn}
+C {lab_pin.sym} 780 -1600 0 0 {name=lng sig_type=std_logic lab=xc}
+C {lab_pin.sym} 820 -1630 0 0 {name=lns sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 -1600 0 0 {name=lnb sig_type=std_logic lab=vdd}
+T {30 uA current-source load; L=3 keeps its gds under the 1.25 uS of the sense resistor} 840 -1560 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -1600 0 0 {name=MLP W=29.5 L=3 nf=4 mult=1 ad=4.277 as=6.416 pd=30.66 ps=45.99 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1720 -1570 0 0 {name=lpd sig_type=std_logic lab=fp}
+C {lab_pin.sym} 1680 -1600 0 0 {name=lpg sig_type=std_logic lab=xc}
+C {lab_pin.sym} 1720 -1630 0 0 {name=lps sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1720 -1600 0 0 {name=lpb sig_type=std_logic lab=vdd}
+T {30 uA current-source load, same as MLN} 1740 -1560 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 -1600 0 0 {name=RCN L=800 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1100 -1630 0 0 {name=rcna sig_type=std_logic lab=fn}
+C {lab_pin.sym} 1100 -1570 0 0 {name=rcnb sig_type=std_logic lab=xc}
+C {lab_pin.sym} 1080 -1600 0 0 {name=rcns sig_type=std_logic lab=vss}
+T {800 kOhm common-mode sense: sets the first-stage gain as gm1 R, no device ratio} 1140 -1560 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -1600 0 0 {name=RCP L=800 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 -1630 0 0 {name=rcpa sig_type=std_logic lab=fp}
+C {lab_pin.sym} 1400 -1570 0 0 {name=rcpb sig_type=std_logic lab=xc}
+C {lab_pin.sym} 1380 -1600 0 0 {name=rcps sig_type=std_logic lab=vss}
+T {800 kOhm common-mode sense} 1440 -1560 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -1800 0 0 {name=CRN model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1100 -1830 0 0 {name=crna sig_type=std_logic lab=fn}
+C {lab_pin.sym} 1100 -1770 0 0 {name=crnb sig_type=std_logic lab=xc}
+T {bypass about 0.3 pF: keeps the local common-mode loop at 80 degrees or more} 1140 -1760 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -1800 0 0 {name=CRP model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -1830 0 0 {name=crpa sig_type=std_logic lab=fp}
+C {lab_pin.sym} 1400 -1770 0 0 {name=crpb sig_type=std_logic lab=xc}
+T {bypass, same as CRN} 1440 -1760 0 0 0.16 0.16 {}
 T {Second stage: PMOS drivers, NMOS sinks on the CMFB node, Miller compensation} 2600 -1700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -1600 0 0 {name=MDP W=42 L=1.25 nf=6 mult=1 ad=6.09 as=8.12 pd=43.74 ps=58.32 nrd=0.0069 nrs=0.0069 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -1600 0 0 {name=MDP W=72 L=2 nf=8 mult=1 ad=10.44 as=13.05 pd=74.32 ps=92.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2620 -1570 0 0 {name=l61 sig_type=std_logic lab=ota_outp}
 C {lab_pin.sym} 2580 -1600 0 0 {name=l62 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 2620 -1630 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2620 -1600 0 0 {name=l64 sig_type=std_logic lab=vdd}
-T {55 uA driver, low Vdsat for the 1.25 V top of swing} 2640 -1560 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -1600 0 0 {name=MDN W=42 L=1.25 nf=6 mult=1 ad=6.09 as=8.12 pd=43.74 ps=58.32 nrd=0.0069 nrs=0.0069 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {110 uA driver at 3.66 times the load: gm for the reset pole; L=2 for gain} 2640 -1560 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -1600 0 0 {name=MDN W=72 L=2 nf=8 mult=1 ad=10.44 as=13.05 pd=74.32 ps=92.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 -1570 0 0 {name=l65 sig_type=std_logic lab=ota_outn}
 C {lab_pin.sym} 2980 -1600 0 0 {name=l66 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 3020 -1630 0 0 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3020 -1600 0 0 {name=l68 sig_type=std_logic lab=vdd}
-T {55 uA driver, low Vdsat for the 1.25 V top of swing} 3040 -1560 0 0 0.16 0.16 {}
+T {110 uA driver at 3.66 times the load: gm for the reset pole; L=2 for gain} 3040 -1560 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -1300 0 0 {name=MSP W=18 L=1.5 nf=3 mult=1 ad=3.48 as=3.48 pd=25.16 ps=25.16 nrd=0.0161 nrs=0.0161 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 -1330 0 0 {name=l69 sig_type=std_logic lab=ota_outp}
 C {lab_pin.sym} 2580 -1300 0 0 {name=l70 sig_type=std_logic lab=vcmfb}
@@ -162,47 +168,49 @@ C {lab_pin.sym} 2980 -1300 0 0 {name=l74 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 3020 -1270 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3020 -1300 0 0 {name=l76 sig_type=std_logic lab=vss}
 T {sink on the CMFB node; L=1.5 trades gain against CMFB gate load} 3040 -1260 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 -1600 0 0 {name=CCP model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 -1600 0 0 {name=CCP model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3400 -1630 0 0 {name=l77 sig_type=std_logic lab=fp_z}
 C {lab_pin.sym} 3400 -1570 0 0 {name=l78 sig_type=std_logic lab=ota_outp}
 T {Miller cap 2.3 pF, sized for reset (unity feedback, heaviest load)} 3440 -1560 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 3400 -1300 0 0 {name=RZP L=8.5 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3400 -1300 0 0 {name=RZP L=5 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 3400 -1330 0 0 {name=l79 sig_type=std_logic lab=fp_z}
 C {lab_pin.sym} 3400 -1270 0 0 {name=l80 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 3380 -1300 0 0 {name=l81 sig_type=std_logic lab=vss}
 T {nulling resistor about 4.6 kOhm: LHP zero near p2} 3440 -1260 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 -1600 0 0 {name=CCN model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 -1600 0 0 {name=CCN model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3800 -1630 0 0 {name=l82 sig_type=std_logic lab=fn_z}
 C {lab_pin.sym} 3800 -1570 0 0 {name=l83 sig_type=std_logic lab=ota_outn}
 T {Miller cap} 3840 -1560 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 3800 -1300 0 0 {name=RZN L=8.5 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3800 -1300 0 0 {name=RZN L=5 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 3800 -1330 0 0 {name=l84 sig_type=std_logic lab=fn_z}
 C {lab_pin.sym} 3800 -1270 0 0 {name=l85 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 3780 -1300 0 0 {name=l86 sig_type=std_logic lab=vss}
 T {nulling resistor} 3840 -1260 0 0 0.16 0.16 {}
-T {Switches: lvt transmission gates, N L=0.15 and P L=0.35 with P twice N, so each conducts at mid-rail at ss_cold} 0 -900 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -800 0 0 {name=MNS1P W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {Switches: lvt gates. Those at vcm on the summing side are NMOS only with half-width dummies, the rest transmission gates} 0 -900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -800 0 0 {name=MNS1P W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -830 0 0 {name=l87 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 -800 0 0 {name=l88 sig_type=std_logic lab=rstb}
 C {lab_pin.sym} 20 -770 0 0 {name=l89 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 20 -800 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {S1: 1 kOhm at ss_cold keeps its pole with the summing node far above the reset crossover} 40 -760 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -800 0 0 {name=MPS1P W=16 L=0.35 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 280 -770 0 0 {name=l91 sig_type=std_logic lab=outp}
+T {S1, NMOS only: about 0.5 kOhm at ss_cold at vcm, and a quarter of the old gate charge} 40 -760 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 -800 0 0 {name=MDS1P W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 280 -830 0 0 {name=l91 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 240 -800 0 0 {name=l92 sig_type=std_logic lab=rstb_b}
-C {lab_pin.sym} 280 -830 0 0 {name=l93 sig_type=std_logic lab=sump}
-C {lab_pin.sym} 280 -800 0 0 {name=l94 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -600 0 0 {name=MNS1N W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 280 -770 0 0 {name=l93 sig_type=std_logic lab=sump}
+C {lab_pin.sym} 280 -800 0 0 {name=l94 sig_type=std_logic lab=vss}
+T {dummy at half width takes back the channel charge S1 leaves on the summing node} 300 -760 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -600 0 0 {name=MNS1N W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 0 {name=l95 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 -600 0 0 {name=l96 sig_type=std_logic lab=rstb}
 C {lab_pin.sym} 20 -570 0 0 {name=l97 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 20 -600 0 0 {name=l98 sig_type=std_logic lab=vss}
 T {S1, n side} 40 -560 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -600 0 0 {name=MPS1N W=16 L=0.35 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 280 -570 0 0 {name=l99 sig_type=std_logic lab=outn}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 -600 0 0 {name=MDS1N W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 280 -630 0 0 {name=l99 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 240 -600 0 0 {name=l100 sig_type=std_logic lab=rstb_b}
-C {lab_pin.sym} 280 -630 0 0 {name=l101 sig_type=std_logic lab=sumn}
-C {lab_pin.sym} 280 -600 0 0 {name=l102 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 -570 0 0 {name=l101 sig_type=std_logic lab=sumn}
+C {lab_pin.sym} 280 -600 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {dummy, same as MDS1P} 300 -560 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=MNS2P W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l103 sig_type=std_logic lab=sump}
 C {lab_pin.sym} -20 -400 0 0 {name=l104 sig_type=std_logic lab=rsta}
@@ -264,44 +272,48 @@ C {lab_pin.sym} 780 -800 0 0 {name=l144 sig_type=std_logic lab=ctop}
 C {lab_pin.sym} 820 -770 0 0 {name=l145 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 820 -800 0 0 {name=l146 sig_type=std_logic lab=vss}
 T {Cs top to summing node: 2 kOhm with Cs puts its pole near 300 MHz} 840 -760 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 -800 0 0 {name=MPCTP W=8 L=0.35 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1080 -770 0 0 {name=l147 sig_type=std_logic lab=ctp}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 -800 0 0 {name=MDCTP W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1080 -830 0 0 {name=l147 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 1040 -800 0 0 {name=l148 sig_type=std_logic lab=ctop_b}
-C {lab_pin.sym} 1080 -830 0 0 {name=l149 sig_type=std_logic lab=sump}
-C {lab_pin.sym} 1080 -800 0 0 {name=l150 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1080 -770 0 0 {name=l149 sig_type=std_logic lab=sump}
+C {lab_pin.sym} 1080 -800 0 0 {name=l150 sig_type=std_logic lab=vss}
+T {dummy at half width on the summing-node side of the top-plate switch} 1100 -760 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -600 0 0 {name=MNCTN W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -630 0 0 {name=l151 sig_type=std_logic lab=ctn}
 C {lab_pin.sym} 780 -600 0 0 {name=l152 sig_type=std_logic lab=ctop}
 C {lab_pin.sym} 820 -570 0 0 {name=l153 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 820 -600 0 0 {name=l154 sig_type=std_logic lab=vss}
 T {Cs top, n side} 840 -560 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 -600 0 0 {name=MPCTN W=8 L=0.35 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1080 -570 0 0 {name=l155 sig_type=std_logic lab=ctn}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 -600 0 0 {name=MDCTN W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1080 -630 0 0 {name=l155 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 1040 -600 0 0 {name=l156 sig_type=std_logic lab=ctop_b}
-C {lab_pin.sym} 1080 -630 0 0 {name=l157 sig_type=std_logic lab=sumn}
-C {lab_pin.sym} 1080 -600 0 0 {name=l158 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1080 -570 0 0 {name=l157 sig_type=std_logic lab=sumn}
+C {lab_pin.sym} 1080 -600 0 0 {name=l158 sig_type=std_logic lab=vss}
+T {dummy, same as MDCTP} 1100 -560 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -400 0 0 {name=MNCHP W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -430 0 0 {name=l159 sig_type=std_logic lab=ctp}
 C {lab_pin.sym} 780 -400 0 0 {name=l160 sig_type=std_logic lab=chold}
 C {lab_pin.sym} 820 -370 0 0 {name=l161 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 820 -400 0 0 {name=l162 sig_type=std_logic lab=vss}
 T {Cs top to vcm in hold: 4 kOhm, 1 ns with Cs} 840 -360 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 -400 0 0 {name=MPCHP W=4 L=0.35 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1080 -370 0 0 {name=l163 sig_type=std_logic lab=ctp}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 -400 0 0 {name=MDCHP W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1080 -430 0 0 {name=l163 sig_type=std_logic lab=ctp}
 C {lab_pin.sym} 1040 -400 0 0 {name=l164 sig_type=std_logic lab=chold_b}
-C {lab_pin.sym} 1080 -430 0 0 {name=l165 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1080 -400 0 0 {name=l166 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1080 -370 0 0 {name=l165 sig_type=std_logic lab=ctp}
+C {lab_pin.sym} 1080 -400 0 0 {name=l166 sig_type=std_logic lab=vss}
+T {dummy at half width on the Cs side of the hold switch} 1100 -360 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -200 0 0 {name=MNCHN W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 0 {name=l167 sig_type=std_logic lab=ctn}
 C {lab_pin.sym} 780 -200 0 0 {name=l168 sig_type=std_logic lab=chold}
 C {lab_pin.sym} 820 -170 0 0 {name=l169 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 820 -200 0 0 {name=l170 sig_type=std_logic lab=vss}
 T {Cs top to vcm, n side} 840 -160 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 -200 0 0 {name=MPCHN W=4 L=0.35 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1080 -170 0 0 {name=l171 sig_type=std_logic lab=ctn}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 -200 0 0 {name=MDCHN W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1080 -230 0 0 {name=l171 sig_type=std_logic lab=ctn}
 C {lab_pin.sym} 1040 -200 0 0 {name=l172 sig_type=std_logic lab=chold_b}
-C {lab_pin.sym} 1080 -230 0 0 {name=l173 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1080 -200 0 0 {name=l174 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1080 -170 0 0 {name=l173 sig_type=std_logic lab=ctn}
+C {lab_pin.sym} 1080 -200 0 0 {name=l174 sig_type=std_logic lab=vss}
+T {dummy, same as MDCHP} 1100 -160 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MNRGP W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l175 sig_type=std_logic lab=gbp}
 C {lab_pin.sym} 780 0 0 0 {name=l176 sig_type=std_logic lab=rsta}
@@ -508,3 +520,23 @@ C {capa.sym} 3750 1000 0 0 {name=CW7 m=1 value=2f}
 C {lab_pin.sym} 3750 970 0 0 {name=l285 sig_type=std_logic lab=obn}
 C {lab_pin.sym} 3750 1030 0 0 {name=l286 sig_type=std_logic lab=vss}
 T {wire estimate obn} 3790 1040 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -1600 0 0 {name=CXP model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4200 -1630 0 0 {name=lcxp1 sig_type=std_logic lab=fp_z}
+C {lab_pin.sym} 4200 -1570 0 0 {name=lcxp2 sig_type=std_logic lab=fxp}
+T {added to the Miller capacitor only in RST-b, where the loop has unity feedback} 4240 -1560 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 -1600 0 0 {name=CXN model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4600 -1630 0 0 {name=lcxn1 sig_type=std_logic lab=fn_z}
+C {lab_pin.sym} 4600 -1570 0 0 {name=lcxn2 sig_type=std_logic lab=fxn}
+T {same as CXP} 4640 -1560 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4200 -1300 0 0 {name=MXP W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4220 -1330 0 0 {name=lmxp1 sig_type=std_logic lab=fxp}
+C {lab_pin.sym} 4180 -1300 0 0 {name=lmxp2 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 4220 -1270 0 0 {name=lmxp3 sig_type=std_logic lab=ota_outp}
+C {lab_pin.sym} 4220 -1300 0 0 {name=lmxp4 sig_type=std_logic lab=vss}
+T {switch at the output, where the level sits near vcm in reset} 4240 -1260 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4600 -1300 0 0 {name=MXN W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4620 -1330 0 0 {name=lmxn1 sig_type=std_logic lab=fxn}
+C {lab_pin.sym} 4580 -1300 0 0 {name=lmxn2 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 4620 -1270 0 0 {name=lmxn3 sig_type=std_logic lab=ota_outn}
+C {lab_pin.sym} 4620 -1300 0 0 {name=lmxn4 sig_type=std_logic lab=vss}
+T {same as MXP} 4640 -1260 0 0 0.16 0.16 {}
