@@ -6,9 +6,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlist rtl sim test pytest signoff clean
+.PHONY: all netlist layout rtl sim test pytest signoff clean
 
-all: netlist rtl
+all: netlist layout rtl
 
 netlist: $(NETLISTS)
 
@@ -20,6 +20,17 @@ build/netlist/%.spice: design/$$*/$$*.sch
 	@echo "netlist $*"
 	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< >$(@D)/$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+# Draw residue_amp in Magic from its layout script
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/residue_amp.gds
+
+build/layout/residue_amp.gds: design/residue_amp/residue_amp_layout.tcl
+	@mkdir -p $(@D)
+	@echo "layout residue_amp"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $< >$(@D)/residue_amp.log 2>&1 </dev/null
+	@test -s $@ || { tail -20 $(@D)/residue_amp.log; echo "magic wrote no layout for residue_amp"; exit 1; }
 
 include mk/rtl.mk
 
