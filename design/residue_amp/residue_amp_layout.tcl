@@ -230,14 +230,14 @@ proc draw_transistor {name model width length fingers nets x y side} {
             if {$i % 2 == 0} {lappend source_stripes $stripe} else {lappend drain_stripes $stripe}
         }
     }
-    foreach stripe $source_stripes {square via1 $stripe $y_source 0.26 0.32}
-    foreach stripe $drain_stripes {square via1 $stripe $y_drain 0.26 0.32}
-    set left [expr {min([lindex $source_stripes 0], $x_source) - 0.2}]
-    set right [expr {max([lindex $source_stripes end], $x_source) + 0.2}]
-    rect m2 $left [expr {$y_source - 0.13}] $right [expr {$y_source + 0.13}]
-    set left [expr {min([lindex $drain_stripes 0], $x_drain) - 0.2}]
-    set right [expr {max([lindex $drain_stripes end], $x_drain) + 0.2}]
-    rect m2 $left [expr {$y_drain - 0.13}] $right [expr {$y_drain + 0.13}]
+    foreach stripe $source_stripes {square via1 $stripe $y_source 0.26 0.34}
+    foreach stripe $drain_stripes {square via1 $stripe $y_drain 0.26 0.34}
+    foreach stripes [list $source_stripes $drain_stripes] x_link [list $x_source $x_drain] \
+        y_strap [list $y_source $y_drain] {
+        set left [expr {min([lindex $stripes 0] - 0.13, $x_link - 0.2)}]
+        set right [expr {max([lindex $stripes end] + 0.13, $x_link + 0.2)}]
+        rect m2 $left [expr {$y_strap - 0.13}] $right [expr {$y_strap + 0.13}]
+    }
     link $source $x_source $y_source
     link $drain $x_drain $y_drain
 
@@ -255,6 +255,15 @@ proc draw_transistor {name model width length fingers nets x y side} {
     rect m2 [expr {min($x_pad, $x_gate) - 0.2}] [expr {$y_gate - 0.13}] \
         [expr {max($x_pad, $x_gate) + 0.2}] [expr {$y_gate + 0.13}]
     link $gate $x_gate $y_gate
+
+    # Widen the unused bottom poly contacts of short gates to the minimum m1 area
+    if {$length < 0.4} {
+        set y_low [expr {$y - $width / 2.0 - $gate_low}]
+        for {set i 0} {$i < $fingers} {incr i} {
+            set x_finger [expr {$first + ($i + 0.5) * $pitch}]
+            rect m1 [expr {$x_finger - 0.19}] [expr {$y_low - 0.23}] [expr {$x_finger + 0.19}] $y_low
+        }
+    }
 
     # Body through the guard ring on the channel side
     rect m1 $x [expr {$guard_y - 0.115}] $x_body [expr {$guard_y + 0.115}]
@@ -306,7 +315,7 @@ proc draw_miller {name width length top bottom x y side} {
 
     # Bottom plate: m3 tab from the plate edge
     set x_bottom [expr {$x + 5.5 * $::link_pitch}]
-    set y_tab [expr {$y + $half_length + 0.2}]
+    set y_tab [expr {$y + $half_length + 0.6}]
     rect m3 [expr {$x_bottom - 0.2}] [expr {$y + $half_length - 0.5}] [expr {$x_bottom + 0.2}] [expr {$y_tab + 0.2}]
     link $bottom $x_bottom $y_tab
 }
@@ -366,9 +375,9 @@ proc lay_row {items x_start y_edge side blocked phase} {
             }
         }
         if {$side eq "down"} {
-            set y_centre [expr {$y_edge + $height / 2.0}]
+            set y_centre [expr {round(($y_edge + $height / 2.0) * 100) / 100.0}]
         } else {
-            set y_centre [expr {$y_edge - $height / 2.0}]
+            set y_centre [expr {round(($y_edge - $height / 2.0) * 100) / 100.0}]
         }
         draw_item $item $x_centre $y_centre $side
         set x [expr {$x_centre + $span / 2.0}]
@@ -406,7 +415,7 @@ set left_nets {vcmfb ctp ctn sump sumn gbp gbn obp obn}
 set right_nets {vss outp outn bsp bsn bfp bfn gtp0 gtp1 gtp2 gtp3 gtp4 gtn0 gtn1 gtn2 gtn3 gtn4
     otp0 otp1 otp2 otp3 otn0 otn1 otn2 otn3}
 set channel_nets {vcmfb ctp ctn sump sumn gbp gbn obp obn vss outp outn}
-set x_left [expr {$upper_end + 1.0}]
+set x_left [expr {ceil($upper_end + 1.0)}]
 set k 0
 foreach net $left_nets {
     set trunk_x($net) [expr {$x_left + 0.2 + $k * $trunk_pitch}]
