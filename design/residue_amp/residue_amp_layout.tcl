@@ -66,23 +66,30 @@ set resistors {
 }
 
 # Placement rows, left to right. NAME:K places K fingers of NAME as one instance.
+# The lower row continues under the array, past the trunks, and the top row sits above the array.
 set upper_row {MSN MDN MLDN MLXN MC1 MM1:2 MM2:2 MT MM2:2 MM1:2 MC2 MLXP MLDP MDP MSP}
 set lower_row {
     MPB MPM MPC MNB MB1 MB2
-    MNS1N MPS1N MNS2N MPS2N MNTIN MPTIN MNCTN MPCTN MNCHN MPCHN MNRGN MPRGN MNRON MPRON
-    MNCL MPCL RZN CCN
-    CCP RZP
-    MNS1P MPS1P MNS2P MPS2P MNTIP MPTIP MNCTP MPCTP MNCHP MPCHP MNRGP MPRGP MNROP MPROP
+    MNS1N MPS1N MNS2N MPS2N MNTIN MPTIN MNCTN MPCTN MNCHN MPCHN
+    MNCHP MPCHP MNCTP MPCTP MNTIP MPTIP MNS2P MPS2P MNS1P MPS1P
 }
+set under_array_row {MNRGN MPRGN MNRON MPRON MNCL MPCL RZN CCN CCP RZP}
+set top_row {MNRGP MPRGP MNROP MPROP}
 
-# Channel tracks between the rows: net and width (um)
-set tracks {
-    {vss 2.0} {vdd 2.0} {vcm 0.6} {ibias 0.3} {vclamp 0.3} {nb 0.3} {vbc 0.3} {vb1 0.3}
-    {tail 0.6} {c1n 0.3} {c1p 0.3} {fn 0.3} {fp 0.3} {fn_z 0.3} {fp_z 0.3}
-    {ota_outn 0.6} {ota_outp 0.6} {outn 0.6} {outp 0.6} {sumn 0.3} {sump 0.3}
-    {ctn 0.3} {ctp 0.3} {vcmfb 0.3} {gbn 0.3} {gbp 0.3} {obn 0.3} {obp 0.3}
-    {rsta 0.3} {rsta_b 0.3} {rstb 0.3} {rstb_b 0.3} {ctop 0.3} {ctop_b 0.3}
-    {chold 0.3} {chold_b 0.3}
+# Channel tracks: net, width and space above (um). The main channel lies between the rows,
+# the top channel above the array. Sensitive nets get wider spaces.
+set main_tracks {
+    {vss 2.0 0.4} {vdd 2.0 0.4} {vcm 0.6 0.4} {ibias 0.3 0.4} {vclamp 0.3 0.4} {nb 0.3 0.4}
+    {vbc 0.3 0.4} {vb1 0.3 0.4} {tail 0.6 0.4} {c1n 0.3 0.4} {c1p 0.3 1.0} {fn 0.3 1.0}
+    {fp 0.3 1.0} {fn_z 0.3 0.4} {fp_z 0.3 0.4} {ota_outn 0.6 0.4} {ota_outp 0.6 0.4}
+    {outn 0.6 1.0} {outp 0.6 1.0} {sumn 0.3 1.0} {sump 0.3 1.0} {ctn 0.3 1.0} {ctp 0.3 1.0}
+    {vcmfb 0.3 1.0} {gbn 0.3 1.0} {obn 0.3 1.0} {rsta 0.3 0.4} {rsta_b 0.3 0.4}
+    {rstb 0.3 0.4} {rstb_b 0.3 0.4} {ctop 0.3 0.4} {ctop_b 0.3 0.4} {chold 0.3 0.4}
+    {chold_b 0.3 0.4}
+}
+set top_tracks {
+    {vss 0.6 0.4} {vdd 0.6 0.4} {vcm 0.3 0.4} {rsta 0.3 0.4} {rsta_b 0.3 1.0}
+    {gbp 0.3 1.0} {obp 0.3 0.4}
 }
 
 # Capacitor array: 16 active columns between dummy columns, rows from the bottom
@@ -112,8 +119,8 @@ set unit_pitch_x 5.6
 set unit_pitch_y 4.8
 set link_pitch 1.6
 set trunk_pitch 0.8
+set sensitive_trunk_pitch 1.6
 set device_gap 1.5
-set track_space 0.4
 set out_dir build/layout
 
 # Grid helpers
@@ -144,9 +151,9 @@ proc connect {net x y} {
 
 # Vertical m3 link from (x, y) to the channel track of a net
 proc link {net x y} {
-    global links
+    global links channel
     square via2 $x $y 0.4
-    lappend links [list $net $x $y]
+    lappend links [list $channel $net $x $y]
 }
 
 # Place a generated cell with its centre at (x, y)
@@ -361,7 +368,7 @@ proc draw_item {item x y side} {
 }
 
 # Lay a row left to right from x_start, skipping the blocked spans
-proc lay_row {items x_start y_edge side blocked phase} {
+proc lay_row {items x_start y_edge side blocked phase {draw 1}} {
     set x $x_start
     foreach item $items {
         lassign [item_size $item] width height
@@ -379,7 +386,12 @@ proc lay_row {items x_start y_edge side blocked phase} {
         } else {
             set y_centre [expr {round(($y_edge - $height / 2.0) * 100) / 100.0}]
         }
+        if {!$draw} {
+            set x [expr {$x_centre + $span / 2.0}]
+            continue
+        }
         draw_item $item $x_centre $y_centre $side
+        puts "residue_amp layout: [format %-8s $item] at [format "%7.2f %7.2f" $x_centre $y_centre]"
         set x [expr {$x_centre + $span / 2.0}]
     }
     return $x
@@ -396,33 +408,46 @@ foreach entry $millers {set miller([lindex $entry 0]) [lrange $entry 1 end]}
 foreach entry $resistors {set resistor([lindex $entry 0]) [lrange $entry 1 end]}
 set links {}
 
-# Channel tracks from y = 0 upward
-set y 0.0
-foreach entry $tracks {
-    lassign $entry net width
-    set track_y($net) [expr {$y + $width / 2.0}]
-    set track_width($net) $width
-    set y [expr {$y + $width + $track_space}]
+# Lay out the tracks of a channel from y_start upward
+proc lay_tracks {name tracks y_start} {
+    global track_y track_width
+    set y $y_start
+    foreach entry $tracks {
+        lassign $entry net width space
+        set track_y($name,$net) [expr {$y + $width / 2.0}]
+        set track_width($name,$net) $width
+        set y [expr {$y + $width + $space}]
+    }
+    return $y
 }
-set channel_top $y
 
-# Upper row: the OTA, links down into the channel
+# Main channel from y = 0 upward
+set channel_top [lay_tracks main $main_tracks 0.0]
+
+# Lower row first, then the OTA centred over it, links into the main channel
+set channel main
+puts "residue_amp layout: lower row"
+set lower_end [lay_row $lower_row 0.0 -2.0 up {} [expr {$link_pitch / 2.0}]]
+set upper_width [lay_row $upper_row 0.0 0.0 down {} 0.0 0]
+set upper_start [expr {max(0.0, floor(($lower_end - $upper_width) / 2.0))}]
 puts "residue_amp layout: upper row"
-set upper_end [lay_row $upper_row 0.0 [expr {$channel_top + 2.0}] down {} 0.0]
+set upper_end [lay_row $upper_row $upper_start [expr {$channel_top + 2.0}] down {} 0.0]
 
 # Array columns and trunks
-set left_nets {vcmfb ctp ctn sump sumn gbp gbn obp obn}
-set right_nets {vss outp outn bsp bsn bfp bfn gtp0 gtp1 gtp2 gtp3 gtp4 gtn0 gtn1 gtn2 gtn3 gtn4
-    otp0 otp1 otp2 otp3 otn0 otn1 otn2 otn3}
-set channel_nets {vcmfb ctp ctn sump sumn gbp gbn obp obn vss outp outn}
-set x_left [expr {ceil($upper_end + 1.0)}]
-set k 0
+set left_nets {vcmfb ctp sump gbn obn obp gbp sumn ctn}
+set right_nets {outp vss outn vdd vcm rsta rsta_b bsp bsn bfp bfn gtp0 gtp1 gtp2 gtp3 gtp4
+    gtn0 gtn1 gtn2 gtn3 gtn4 otp0 otp1 otp2 otp3 otn0 otn1 otn2 otn3}
+set main_nets {vcmfb ctp ctn sump sumn gbn obn vss outp outn vdd vcm rsta rsta_b}
+set top_nets {gbp obp vss vdd vcm rsta rsta_b}
+set x_left [expr {ceil(max($upper_end, $lower_end) + 1.0)}]
+set x 0.2
 foreach net $left_nets {
-    set trunk_x($net) [expr {$x_left + 0.2 + $k * $trunk_pitch}]
-    incr k
+    set trunk_x($net) [expr {$x_left + $x}]
+    set x [expr {$x + $sensitive_trunk_pitch}]
 }
+set x_left_end [expr {$x_left + $x}]
 set column_count [expr {$array_columns + 2}]
-set x_unit0 [expr {$x_left + $k * $trunk_pitch + 2.0 + 1.93}]
+set x_unit0 [expr {$x_left_end + 2.0 + 1.93}]
 set x_unit_last [expr {$x_unit0 + ($column_count - 1) * $unit_pitch_x}]
 set x_right [expr {$x_unit_last + 2.43 + 1.5}]
 set k 0
@@ -432,20 +457,14 @@ foreach net $right_nets {
 }
 set x_right_end [expr {$x_right + $k * $trunk_pitch}]
 
-# Lower row: bias, switches and compensation, links up into the channel
-puts "residue_amp layout: lower row"
+# Row under the array, past the trunks that enter the main channel
+puts "residue_amp layout: row under the array"
+set right_down 0
+foreach net $right_nets {if {[lsearch $main_nets $net] >= 0} {incr right_down}}
 set blocked [list \
-    [list [expr {$x_left - 1.0}] [expr {$x_left + [llength $left_nets] * $trunk_pitch + 1.0}]] \
-    [list [expr {$x_right - 1.0}] [expr {$x_right + 3 * $trunk_pitch + 1.0}]]]
-set lower_end [lay_row $lower_row 0.0 -2.0 up $blocked [expr {$link_pitch / 2.0}]]
-
-# Every finger drawn once
-foreach name [array names fingers_drawn] {
-    set expected [lindex $transistor($name) 3]
-    if {$fingers_drawn($name) != $expected} {
-        error "$name: $fingers_drawn($name) fingers placed, $expected in the table"
-    }
-}
+    [list [expr {$x_left - 1.0}] [expr {$x_left_end + 1.0}]] \
+    [list [expr {$x_right - 1.0}] [expr {$x_right + $right_down * $trunk_pitch + 1.0}]]]
+set under_end [lay_row $under_array_row $x_left -2.0 up $blocked [expr {$link_pitch / 2.0}]]
 
 # Unit capacitor cell
 set unit_cell [generate sky130_fd_pr__cap_mim_m3_1 w 2 l 2]
@@ -515,15 +534,18 @@ foreach row $array_rows {
         for {set i 0} {$i < 14} {incr i} {
             set c [expr {$i + 2}]
             set first [expr {($i % 2 == 0) == ($order eq "ab")}]
+            # Cs and Cf swap lines with the order, so both see both sides
+            set cs_line [expr {$order eq "ab" ? "above" : "below"}]
+            set cf_line [expr {$order eq "ab" ? "below" : "above"}]
             if {$first} {
-                set slot($r,$c) [list $ct bs$side above]
+                set slot($r,$c) [list $ct bs$side $cs_line]
             } else {
-                set slot($r,$c) [list $sum bf$side below]
+                set slot($r,$c) [list $sum bf$side $cf_line]
             }
         }
         if {$extra eq "bridges"} {
-            set slot($r,1) [list $sum gb$side below]
-            set slot($r,$array_columns) [list $sum ob$side below]
+            set slot($r,1) [list $sum gb$side $cf_line]
+            set slot($r,$array_columns) [list $sum ob$side $cf_line]
         }
     } elseif {$kind eq "cmfb"} {
         set order [lindex $row 1]
@@ -606,9 +628,11 @@ for {set r 0} {$r < $row_count} {incr r} {
     }
 
     # Bottom tracks on m2 under the row, each to its trunk
+    # Spread the tracks of a row with few nets to halve their coupling
+    set step [expr {[llength $bottoms] <= 5 ? 2 : 1}]
     set k 0
     foreach net $bottoms {
-        set y_track [expr {$yc - 1.8 + 0.45 * $k}]
+        set y_track [expr {$yc - 1.8 + 0.45 * $k * $step}]
         set xs [lmap point $tab($r) {if {[lindex $point 0] ne $net} continue; lindex $point 1}]
         foreach xt $xs {square via2 $xt $y_track 0.4}
         set xs [concat $xs [list $trunk_x($net)]]
@@ -623,44 +647,65 @@ for {set r 0} {$r < $row_count} {incr r} {
 set array_top [expr {$y_unit0 + ($row_count - 1) * $unit_pitch_y + 2.4}]
 set array_bottom [expr {$y_unit0 - 2.4}]
 
-# Trunks on m3: down into the channel, or from the array bottom for pins
-foreach net [concat $left_nets $right_nets] {
-    set ys [lmap point $points($net) {lindex $point 1}]
-    set high [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
-    if {[lsearch $channel_nets $net] >= 0} {
-        set low [expr {$track_y($net) - 0.2}]
-        square via2 $trunk_x($net) $track_y($net) 0.4
-        lappend links_trunk [list $net $trunk_x($net)]
-    } else {
-        set low [expr {$array_bottom - 1.0}]
+# Top channel and the row above it, for the bridge switches of the p side
+set top_channel_bottom [expr {$array_top + 2.0}]
+set top_channel_top [lay_tracks top $top_tracks $top_channel_bottom]
+set channel top
+puts "residue_amp layout: top row"
+lay_row $top_row [expr {ceil($x_left_end + 2.0)}] [expr {$top_channel_top + 2.0}] down {} 0.0
+
+# Every finger drawn once
+foreach name [array names fingers_drawn] {
+    set expected [lindex $transistor($name) 3]
+    if {$fingers_drawn($name) != $expected} {
+        error "$name: $fingers_drawn($name) fingers placed, $expected in the table"
     }
+}
+
+# Trunks on m3 into the channels, or from the array bottom for pins
+foreach net [concat $left_nets $right_nets] {
+    set ys {}
+    if {[info exists points($net)]} {set ys [lmap point $points($net) {lindex $point 1}]}
+    set pin_y [expr {$array_bottom - 0.8}]
+    if {[lsearch $main_nets $net] >= 0} {
+        lappend ys $track_y(main,$net)
+        square via2 $trunk_x($net) $track_y(main,$net) 0.4
+        lappend track_x(main,$net) $trunk_x($net)
+    } else {
+        lappend ys $pin_y
+    }
+    if {[lsearch $top_nets $net] >= 0} {
+        lappend ys $track_y(top,$net)
+        square via2 $trunk_x($net) $track_y(top,$net) 0.4
+        lappend track_x(top,$net) $trunk_x($net)
+    }
+    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
     rect m3 [expr {$trunk_x($net) - 0.2}] $low [expr {$trunk_x($net) + 0.2}] $high
-    set pin_point($net) [list $trunk_x($net) [expr {$low + 0.2}] m3]
+    set pin_point($net) [list $trunk_x($net) $pin_y m3]
 }
 
 # Links from the devices to the channel tracks
 puts "residue_amp layout: links and tracks"
 foreach entry $links {
-    lassign $entry net x y
-    if {![info exists track_y($net)]} {error "no channel track for $net"}
-    set yt $track_y($net)
+    lassign $entry name net x y
+    if {![info exists track_y($name,$net)]} {error "no $name channel track for $net"}
+    set yt $track_y($name,$net)
     rect m3 [expr {$x - 0.2}] [expr {min($y, $yt) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $yt) + 0.2}]
     square via2 $x $yt 0.4
-    lappend track_x($net) $x
+    lappend track_x($name,$net) $x
 }
-foreach entry $links_trunk {
-    lassign $entry net x
-    lappend track_x($net) $x
-}
-foreach entry $tracks {
-    lassign $entry net width
-    if {![info exists track_x($net)]} {error "channel track $net has no connection"}
-    set xs $track_x($net)
-    set low [expr {[tcl::mathfunc::min {*}$xs] - 1.2}]
-    set high [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-    set yt $track_y($net)
-    rect m2 $low [expr {$yt - $width / 2.0}] $high [expr {$yt + $width / 2.0}]
-    set pin_point($net) [list [expr {$low + 0.4}] $yt m2]
+foreach name {main top} tracks [list $main_tracks $top_tracks] {
+    foreach entry $tracks {
+        lassign $entry net width
+        if {![info exists track_x($name,$net)]} {error "$name channel track $net has no connection"}
+        set xs $track_x($name,$net)
+        set low [expr {[tcl::mathfunc::min {*}$xs] - 1.2}]
+        set high [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        set yt $track_y($name,$net)
+        rect m2 $low [expr {$yt - $width / 2.0}] $high [expr {$yt + $width / 2.0}]
+        if {$name eq "main"} {set pin_point($net) [list [expr {$low + 0.4}] $yt m2]}
+    }
 }
 
 # Port labels in the schematic's order, then the probed inner nets
