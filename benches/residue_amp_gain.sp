@@ -67,7 +67,7 @@ elevp lp outp levp 0 1
 elevn ln outn levn 0 1
 rdcp lp xamp.sump 1g
 rdcn ln xamp.sumn 1g
-bservo cmctl 0 v = 0.6 + 20 * (v(vcm) - (v(outp) + v(outn)) / 2)
+bservo cmctl 0 v = 0.6 + 20 * ((v(outp) + v(outn)) / 2 - v(vcm))
 rservo cmctl xamp.vcmfb 10g
 
 .control
