@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlist layout rtl sim test pytest signoff clean
+.PHONY: all netlist layout layout-plot rtl sim test pytest signoff clean
 
 all: netlist layout rtl
 
@@ -31,6 +31,12 @@ build/layout/residue_amp.gds: design/residue_amp/residue_amp_layout.tcl
 	@echo "layout residue_amp"
 	@magic -dnull -noconsole -rcfile $(MAGICRC) $< >$(@D)/residue_amp.log 2>&1 </dev/null
 	@test -s $@ || { tail -20 $(@D)/residue_amp.log; echo "magic wrote no layout for residue_amp"; exit 1; }
+
+# Plot the residue_amp layout for the documentation (KLayout's Python module)
+PYTHON_EXE ?= python3
+
+layout-plot: build/layout/residue_amp.gds
+	$(PYTHON_EXE) design/residue_amp/residue_amp_plot.py $< doc/img/residue_amp_layout.png
 
 include mk/rtl.mk
 
