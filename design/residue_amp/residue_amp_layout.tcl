@@ -119,7 +119,7 @@ set unit_pitch_x 5.6
 set unit_pitch_y 4.8
 set link_pitch 1.6
 set trunk_pitch 0.8
-set sensitive_trunk_pitch 1.6
+set sensitive_trunk_pitch 2.4
 set device_gap 1.5
 set out_dir build/layout
 
