@@ -69,11 +69,11 @@ set resistors {
 # The lower row continues under the array, past the trunks, and the top row sits above the array.
 set upper_row {MSN MDN MLDN MLXN MC1 MM1:2 MM2:2 MT MM2:2 MM1:2 MC2 MLXP MLDP MDP MSP}
 set lower_row {
-    MPB MPM MPC MNB MB1 MB2
+    RZN MPB MPM MPC MNB MB1 MB2
     MNS1N MPS1N MNS2N MPS2N MNTIN MPTIN MNCTN MPCTN MNCHN MPCHN
-    MNCHP MPCHP MNCTP MPCTP MNTIP MPTIP MNS2P MPS2P MNS1P MPS1P
+    MNCHP MPCHP MNCTP MPCTP MNTIP MPTIP MNS2P MPS2P MNS1P MPS1P RZP
 }
-set under_array_row {MNRGN MPRGN MNRON MPRON MNCL MPCL RZN CCN CCP RZP}
+set under_array_row {MNRGN MPRGN MNRON MPRON MNCL MPCL CCN CCP}
 set top_row {MNRGP MPRGP MNROP MPROP}
 
 # Channel tracks: net, width and space above (um). The main channel lies between the rows,
@@ -81,7 +81,7 @@ set top_row {MNRGP MPRGP MNROP MPROP}
 set main_tracks {
     {vss 2.0 0.4} {vdd 2.0 0.4} {vcm 0.6 0.4} {ibias 0.3 0.4} {vclamp 0.3 0.4} {nb 0.3 0.4}
     {vbc 0.3 0.4} {vb1 0.3 0.4} {tail 0.6 0.4} {c1n 0.3 0.4} {c1p 0.3 1.0} {fn 0.3 1.0}
-    {fp 0.3 1.0} {fn_z 0.3 0.4} {fp_z 0.3 0.4} {ota_outn 0.6 0.4} {ota_outp 0.6 0.4}
+    {fp 0.3 1.0} {fn_z 0.3 0.4} {fp_z 0.3 1.0} {ota_outn 0.6 0.4} {ota_outp 0.6 0.4}
     {outn 0.6 1.0} {outp 0.6 1.0} {sumn 0.3 1.0} {sump 0.3 1.0} {ctn 0.3 1.0} {ctp 0.3 1.0}
     {vcmfb 0.3 1.0} {gbn 0.3 1.0} {obn 0.3 1.0} {rsta 0.3 0.4} {rsta_b 0.3 0.4}
     {rstb 0.3 0.4} {rstb_b 0.3 0.4} {ctop 0.3 0.4} {ctop_b 0.3 0.4} {chold 0.3 0.4}
