@@ -28,6 +28,7 @@ layout: build/layout/residue_amp.gds
 
 build/layout/residue_amp.gds: design/residue_amp/residue_amp_layout.tcl
 	@mkdir -p $(@D)
+	@rm -f $@
 	@echo "layout residue_amp"
 	@magic -dnull -noconsole -rcfile $(MAGICRC) $< >$(@D)/residue_amp.log 2>&1 </dev/null
 	@test -s $@ || { tail -20 $(@D)/residue_amp.log; echo "magic wrote no layout for residue_amp"; exit 1; }

@@ -1,80 +1,73 @@
 # residue_amp layout
 
-# Transistors: name, model, total W, L, fingers, drain, gate, source, body (um)
+# Devices and their places. A place is ROW:SLOT, rows being upper (the OTA, over the main
+# channel), lower (under it), under (below the array) and top (above the array). Slots run
+# left to right, and a device with several places splits its fingers evenly among them.
+
+# Transistors: name, model, total W, L, fingers, drain, gate, source, body (um), places
 set transistors {
-    {MPB   pfet_01v8_lvt  4     2    1 ibias    ibias  vdd    vdd}
-    {MPM   pfet_01v8_lvt  2     2    1 nb       ibias  vdd    vdd}
-    {MPC   pfet_01v8_lvt  2     2    1 vbc      ibias  vdd    vdd}
-    {MNB   nfet_01v8      3.9   2    1 nb       nb     vss    vss}
-    {MB1   nfet_01v8_lvt  4     1    1 vbc      vbc    vb1    vss}
-    {MB2   nfet_01v8_lvt  4     1    1 vb1      vb1    vss    vss}
-    {MT    nfet_01v8      42    2    6 tail     nb     vss    vss}
-    {MM1   nfet_01v8_lvt  40    1    4 c1n      sump   tail   vss}
-    {MM2   nfet_01v8_lvt  40    1    4 c1p      sumn   tail   vss}
-    {MC1   nfet_01v8_lvt  20    0.5  2 fn       vbc    c1n    vss}
-    {MC2   nfet_01v8_lvt  20    0.5  2 fp       vbc    c1p    vss}
-    {MLDN  pfet_01v8_lvt  15    1.5  3 fn       fn     vdd    vdd}
-    {MLXN  pfet_01v8_lvt  14.55 1.5  3 fn       fp     vdd    vdd}
-    {MLXP  pfet_01v8_lvt  14.55 1.5  3 fp       fn     vdd    vdd}
-    {MLDP  pfet_01v8_lvt  15    1.5  3 fp       fp     vdd    vdd}
-    {MDP   pfet_01v8_lvt  42    1.25 6 ota_outp fp     vdd    vdd}
-    {MDN   pfet_01v8_lvt  42    1.25 6 ota_outn fn     vdd    vdd}
-    {MSP   nfet_01v8      18    1.5  3 ota_outp vcmfb  vss    vss}
-    {MSN   nfet_01v8      18    1.5  3 ota_outn vcmfb  vss    vss}
-    {MNS1P nfet_01v8_lvt  8     0.15 1 outp     rstb   sump   vss}
-    {MPS1P pfet_01v8_lvt  16    0.35 1 outp     rstb_b sump   vdd}
-    {MNS1N nfet_01v8_lvt  8     0.15 1 outn     rstb   sumn   vss}
-    {MPS1N pfet_01v8_lvt  16    0.35 1 outn     rstb_b sumn   vdd}
-    {MNS2P nfet_01v8_lvt  1     0.15 1 sump     rsta   vcm    vss}
-    {MPS2P pfet_01v8_lvt  2     0.35 1 sump     rsta_b vcm    vdd}
-    {MNS2N nfet_01v8_lvt  1     0.15 1 sumn     rsta   vcm    vss}
-    {MPS2N pfet_01v8_lvt  2     0.35 1 sumn     rsta_b vcm    vdd}
-    {MNTIP nfet_01v8_lvt  4     0.15 1 outp     rsta   vcm    vss}
-    {MPTIP pfet_01v8_lvt  8     0.35 1 outp     rsta_b vcm    vdd}
-    {MNTIN nfet_01v8_lvt  4     0.15 1 outn     rsta   vcm    vss}
-    {MPTIN pfet_01v8_lvt  8     0.35 1 outn     rsta_b vcm    vdd}
-    {MNCL  nfet_01v8_lvt  2     0.15 1 vcmfb    rsta   vclamp vss}
-    {MPCL  pfet_01v8_lvt  4     0.35 1 vcmfb    rsta_b vclamp vdd}
-    {MNCTP nfet_01v8_lvt  4     0.15 1 ctp      ctop   sump   vss}
-    {MPCTP pfet_01v8_lvt  8     0.35 1 ctp      ctop_b sump   vdd}
-    {MNCTN nfet_01v8_lvt  4     0.15 1 ctn      ctop   sumn   vss}
-    {MPCTN pfet_01v8_lvt  8     0.35 1 ctn      ctop_b sumn   vdd}
-    {MNCHP nfet_01v8_lvt  2     0.15 1 ctp      chold  vcm    vss}
-    {MPCHP pfet_01v8_lvt  4     0.35 1 ctp      chold_b vcm   vdd}
-    {MNCHN nfet_01v8_lvt  2     0.15 1 ctn      chold  vcm    vss}
-    {MPCHN pfet_01v8_lvt  4     0.35 1 ctn      chold_b vcm   vdd}
-    {MNRGP nfet_01v8_lvt  0.5   0.15 1 gbp      rsta   vcm    vss}
-    {MPRGP pfet_01v8_lvt  1     0.35 1 gbp      rsta_b vcm    vdd}
-    {MNRGN nfet_01v8_lvt  0.5   0.15 1 gbn      rsta   vcm    vss}
-    {MPRGN pfet_01v8_lvt  1     0.35 1 gbn      rsta_b vcm    vdd}
-    {MNROP nfet_01v8_lvt  0.5   0.15 1 obp      rsta   vcm    vss}
-    {MPROP pfet_01v8_lvt  1     0.35 1 obp      rsta_b vcm    vdd}
-    {MNRON nfet_01v8_lvt  0.5   0.15 1 obn      rsta   vcm    vss}
-    {MPRON pfet_01v8_lvt  1     0.35 1 obn      rsta_b vcm    vdd}
+    {MPB   pfet_01v8_lvt  4     2    1 ibias    ibias   vdd    vdd {lower:2}}
+    {MPM   pfet_01v8_lvt  2     2    1 nb       ibias   vdd    vdd {lower:3}}
+    {MPC   pfet_01v8_lvt  2     2    1 vbc      ibias   vdd    vdd {lower:4}}
+    {MNB   nfet_01v8      3.9   2    1 nb       nb      vss    vss {lower:5}}
+    {MB1   nfet_01v8_lvt  4     1    1 vbc      vbc     vb1    vss {lower:6}}
+    {MB2   nfet_01v8_lvt  4     1    1 vb1      vb1     vss    vss {lower:7}}
+    {MT    nfet_01v8      42    2    6 tail     nb      vss    vss {upper:8}}
+    {MM1   nfet_01v8_lvt  40    1    4 c1n      sump    tail   vss {upper:6 upper:10}}
+    {MM2   nfet_01v8_lvt  40    1    4 c1p      sumn    tail   vss {upper:7 upper:9}}
+    {MC1   nfet_01v8_lvt  20    0.5  2 fn       vbc     c1n    vss {upper:5}}
+    {MC2   nfet_01v8_lvt  20    0.5  2 fp       vbc     c1p    vss {upper:11}}
+    {MLDN  pfet_01v8_lvt  15    1.5  3 fn       fn      vdd    vdd {upper:3}}
+    {MLXN  pfet_01v8_lvt  14.55 1.5  3 fn       fp      vdd    vdd {upper:4}}
+    {MLXP  pfet_01v8_lvt  14.55 1.5  3 fp       fn      vdd    vdd {upper:12}}
+    {MLDP  pfet_01v8_lvt  15    1.5  3 fp       fp      vdd    vdd {upper:13}}
+    {MDP   pfet_01v8_lvt  42    1.25 6 ota_outp fp      vdd    vdd {upper:14}}
+    {MDN   pfet_01v8_lvt  42    1.25 6 ota_outn fn      vdd    vdd {upper:2}}
+    {MSP   nfet_01v8      18    1.5  3 ota_outp vcmfb   vss    vss {upper:15}}
+    {MSN   nfet_01v8      18    1.5  3 ota_outn vcmfb   vss    vss {upper:1}}
+    {MNS1P nfet_01v8_lvt  8     0.15 1 outp     rstb    sump   vss {lower:26}}
+    {MPS1P pfet_01v8_lvt  16    0.35 1 outp     rstb_b  sump   vdd {lower:27}}
+    {MNS1N nfet_01v8_lvt  8     0.15 1 outn     rstb    sumn   vss {lower:8}}
+    {MPS1N pfet_01v8_lvt  16    0.35 1 outn     rstb_b  sumn   vdd {lower:9}}
+    {MNS2P nfet_01v8_lvt  1     0.15 1 sump     rsta    vcm    vss {lower:24}}
+    {MPS2P pfet_01v8_lvt  2     0.35 1 sump     rsta_b  vcm    vdd {lower:25}}
+    {MNS2N nfet_01v8_lvt  1     0.15 1 sumn     rsta    vcm    vss {lower:10}}
+    {MPS2N pfet_01v8_lvt  2     0.35 1 sumn     rsta_b  vcm    vdd {lower:11}}
+    {MNTIP nfet_01v8_lvt  4     0.15 1 outp     rsta    vcm    vss {lower:22}}
+    {MPTIP pfet_01v8_lvt  8     0.35 1 outp     rsta_b  vcm    vdd {lower:23}}
+    {MNTIN nfet_01v8_lvt  4     0.15 1 outn     rsta    vcm    vss {lower:12}}
+    {MPTIN pfet_01v8_lvt  8     0.35 1 outn     rsta_b  vcm    vdd {lower:13}}
+    {MNCL  nfet_01v8_lvt  2     0.15 1 vcmfb    rsta    vclamp vss {under:5}}
+    {MPCL  pfet_01v8_lvt  4     0.35 1 vcmfb    rsta_b  vclamp vdd {under:6}}
+    {MNCTP nfet_01v8_lvt  4     0.15 1 ctp      ctop    sump   vss {lower:20}}
+    {MPCTP pfet_01v8_lvt  8     0.35 1 ctp      ctop_b  sump   vdd {lower:21}}
+    {MNCTN nfet_01v8_lvt  4     0.15 1 ctn      ctop    sumn   vss {lower:14}}
+    {MPCTN pfet_01v8_lvt  8     0.35 1 ctn      ctop_b  sumn   vdd {lower:15}}
+    {MNCHP nfet_01v8_lvt  2     0.15 1 ctp      chold   vcm    vss {lower:18}}
+    {MPCHP pfet_01v8_lvt  4     0.35 1 ctp      chold_b vcm    vdd {lower:19}}
+    {MNCHN nfet_01v8_lvt  2     0.15 1 ctn      chold   vcm    vss {lower:16}}
+    {MPCHN pfet_01v8_lvt  4     0.35 1 ctn      chold_b vcm    vdd {lower:17}}
+    {MNRGP nfet_01v8_lvt  0.5   0.15 1 gbp      rsta    vcm    vss {top:1}}
+    {MPRGP pfet_01v8_lvt  1     0.35 1 gbp      rsta_b  vcm    vdd {top:2}}
+    {MNRGN nfet_01v8_lvt  0.5   0.15 1 gbn      rsta    vcm    vss {under:1}}
+    {MPRGN pfet_01v8_lvt  1     0.35 1 gbn      rsta_b  vcm    vdd {under:2}}
+    {MNROP nfet_01v8_lvt  0.5   0.15 1 obp      rsta    vcm    vss {top:3}}
+    {MPROP pfet_01v8_lvt  1     0.35 1 obp      rsta_b  vcm    vdd {top:4}}
+    {MNRON nfet_01v8_lvt  0.5   0.15 1 obn      rsta    vcm    vss {under:3}}
+    {MPRON pfet_01v8_lvt  1     0.35 1 obn      rsta_b  vcm    vdd {under:4}}
 }
 
-# Miller capacitors: name, W, L, top plate, bottom plate (um)
+# Miller capacitors: name, W, L, top plate, bottom plate (um), places
 set millers {
-    {CCP 34 34 fp_z ota_outp}
-    {CCN 34 34 fn_z ota_outn}
+    {CCP 34 34 fp_z ota_outp {under:8}}
+    {CCN 34 34 fn_z ota_outn {under:7}}
 }
 
-# Nulling resistors: name, L, ends (um)
+# Nulling resistors: name, L, ends (um), places
 set resistors {
-    {RZP 8.5 fp fp_z}
-    {RZN 8.5 fn fn_z}
+    {RZP 8.5 fp fp_z {lower:28}}
+    {RZN 8.5 fn fn_z {lower:1}}
 }
-
-# Placement rows, left to right. NAME:K places K fingers of NAME as one instance.
-# The lower row continues under the array, past the trunks, and the top row sits above the array.
-set upper_row {MSN MDN MLDN MLXN MC1 MM1:2 MM2:2 MT MM2:2 MM1:2 MC2 MLXP MLDP MDP MSP}
-set lower_row {
-    RZN MPB MPM MPC MNB MB1 MB2
-    MNS1N MPS1N MNS2N MPS2N MNTIN MPTIN MNCTN MPCTN MNCHN MPCHN
-    MNCHP MPCHP MNCTP MPCTP MNTIP MPTIP MNS2P MPS2P MNS1P MPS1P RZP
-}
-set under_array_row {MNRGN MPRGN MNRON MPRON MNCL MPCL CCN CCP}
-set top_row {MNRGP MPRGP MNROP MPROP}
 
 # Channel tracks: net, width and space above (um). The main channel lies between the rows,
 # the top channel above the array. Sensitive nets get wider spaces.
@@ -403,9 +396,36 @@ load residue_amp
 foreach entry $transistors {
     set transistor([lindex $entry 0]) [list {*}[lrange $entry 1 4] [lrange $entry 5 8]]
     set fingers_drawn([lindex $entry 0]) 0
+    set places([lindex $entry 0]) [lindex $entry 9]
 }
-foreach entry $millers {set miller([lindex $entry 0]) [lrange $entry 1 end]}
-foreach entry $resistors {set resistor([lindex $entry 0]) [lrange $entry 1 end]}
+foreach entry $millers {
+    set miller([lindex $entry 0]) [lrange $entry 1 4]
+    set places([lindex $entry 0]) [lindex $entry 5]
+}
+foreach entry $resistors {
+    set resistor([lindex $entry 0]) [lrange $entry 1 3]
+    set places([lindex $entry 0]) [lindex $entry 4]
+}
+
+# Rows from the places, in slot order
+foreach name [array names places] {
+    set count [llength $places($name)]
+    foreach place $places($name) {
+        lassign [split $place :] row position
+        set item $name
+        if {$count > 1} {
+            set fingers [lindex $transistor($name) 3]
+            if {$fingers % $count != 0} {error "$name: $fingers fingers do not split into $count places"}
+            set item $name:[expr {$fingers / $count}]
+        }
+        if {[info exists taken($row,$position)]} {error "$name and $taken($row,$position) share $row:$position"}
+        set taken($row,$position) $name
+        lappend row_items($row) [list $position $item]
+    }
+}
+foreach row {upper lower under top} {
+    set ${row}_row [lmap entry [lsort -integer -index 0 $row_items($row)] {lindex $entry 1}]
+}
 set links {}
 
 # Lay out the tracks of a channel from y_start upward
@@ -464,7 +484,7 @@ foreach net $right_nets {if {[lsearch $main_nets $net] >= 0} {incr right_down}}
 set blocked [list \
     [list [expr {$x_left - 1.0}] [expr {$x_left_end + 1.0}]] \
     [list [expr {$x_right - 1.0}] [expr {$x_right + $right_down * $trunk_pitch + 1.0}]]]
-set under_end [lay_row $under_array_row $x_left -2.0 up $blocked [expr {$link_pitch / 2.0}]]
+set under_end [lay_row $under_row $x_left -2.0 up $blocked [expr {$link_pitch / 2.0}]]
 
 # Unit capacitor cell
 set unit_cell [generate sky130_fd_pr__cap_mim_m3_1 w 2 l 2]
