@@ -169,17 +169,17 @@ C {lab_pin.sym} 3020 -1270 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3020 -1300 0 0 {name=l76 sig_type=std_logic lab=vss}
 T {sink on the CMFB node; L=1.5 trades gain against CMFB gate load} 3040 -1260 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 -1600 0 0 {name=CCP model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3400 -1630 0 0 {name=l77 sig_type=std_logic lab=fp_z}
-C {lab_pin.sym} 3400 -1570 0 0 {name=l78 sig_type=std_logic lab=ota_outp}
-T {Miller cap 2.3 pF, sized for reset (unity feedback, heaviest load)} 3440 -1560 0 0 0.16 0.16 {}
+C {lab_pin.sym} 3400 -1630 0 0 {name=l77 sig_type=std_logic lab=ota_outp}
+C {lab_pin.sym} 3400 -1570 0 0 {name=l78 sig_type=std_logic lab=fp_z}
+T {Miller cap about 2.05 pF for the amplify bandwidth; bottom plate on fp_z, where its substrate capacitance sees only RZ} 3440 -1560 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 3400 -1300 0 0 {name=RZP L=5 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 3400 -1330 0 0 {name=l79 sig_type=std_logic lab=fp_z}
 C {lab_pin.sym} 3400 -1270 0 0 {name=l80 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 3380 -1300 0 0 {name=l81 sig_type=std_logic lab=vss}
-T {nulling resistor about 4.6 kOhm: LHP zero near p2} 3440 -1260 0 0 0.16 0.16 {}
+T {nulling resistor about 2.7 kOhm: LHP zero near p2} 3440 -1260 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 -1600 0 0 {name=CCN model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3800 -1630 0 0 {name=l82 sig_type=std_logic lab=fn_z}
-C {lab_pin.sym} 3800 -1570 0 0 {name=l83 sig_type=std_logic lab=ota_outn}
+C {lab_pin.sym} 3800 -1630 0 0 {name=l82 sig_type=std_logic lab=ota_outn}
+C {lab_pin.sym} 3800 -1570 0 0 {name=l83 sig_type=std_logic lab=fn_z}
 T {Miller cap} 3840 -1560 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 3800 -1300 0 0 {name=RZN L=5 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 3800 -1330 0 0 {name=l84 sig_type=std_logic lab=fn_z}
@@ -487,39 +487,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4850 300 0 0 {name=COSN[20:0] model=cap_mim_m3
 C {lab_pin.sym} 4850 270 0 0 {name=l269 sig_type=std_logic lab=obn}
 C {lab_pin.sym} 4850 330 0 0 {name=l270 sig_type=std_logic lab=vss}
 T {offset shunt: 21 units, 37 on the bridge node} 4890 340 0 0 0.16 0.16 {}
-T {Wire estimates (not kit devices): remove once the cell is drawn and extracted} 2000 900 0 0 0.3 0.3 {}
-C {capa.sym} 2000 1000 0 0 {name=CW0 m=1 value=5f}
-C {lab_pin.sym} 2000 970 0 0 {name=l271 sig_type=std_logic lab=sump}
-C {lab_pin.sym} 2000 1030 0 0 {name=l272 sig_type=std_logic lab=vss}
-T {wire estimate sump} 2040 1040 0 0 0.16 0.16 {}
-C {capa.sym} 2250 1000 0 0 {name=CW1 m=1 value=5f}
-C {lab_pin.sym} 2250 970 0 0 {name=l273 sig_type=std_logic lab=sumn}
-C {lab_pin.sym} 2250 1030 0 0 {name=l274 sig_type=std_logic lab=vss}
-T {wire estimate sumn} 2290 1040 0 0 0.16 0.16 {}
-C {capa.sym} 2500 1000 0 0 {name=CW2 m=1 value=5f}
-C {lab_pin.sym} 2500 970 0 0 {name=l275 sig_type=std_logic lab=ota_outp}
-C {lab_pin.sym} 2500 1030 0 0 {name=l276 sig_type=std_logic lab=vss}
-T {wire estimate ota_outp} 2540 1040 0 0 0.16 0.16 {}
-C {capa.sym} 2750 1000 0 0 {name=CW3 m=1 value=5f}
-C {lab_pin.sym} 2750 970 0 0 {name=l277 sig_type=std_logic lab=ota_outn}
-C {lab_pin.sym} 2750 1030 0 0 {name=l278 sig_type=std_logic lab=vss}
-T {wire estimate ota_outn} 2790 1040 0 0 0.16 0.16 {}
-C {capa.sym} 3000 1000 0 0 {name=CW4 m=1 value=4f}
-C {lab_pin.sym} 3000 970 0 0 {name=l279 sig_type=std_logic lab=gbp}
-C {lab_pin.sym} 3000 1030 0 0 {name=l280 sig_type=std_logic lab=vss}
-T {wire estimate gbp} 3040 1040 0 0 0.16 0.16 {}
-C {capa.sym} 3250 1000 0 0 {name=CW5 m=1 value=4f}
-C {lab_pin.sym} 3250 970 0 0 {name=l281 sig_type=std_logic lab=gbn}
-C {lab_pin.sym} 3250 1030 0 0 {name=l282 sig_type=std_logic lab=vss}
-T {wire estimate gbn} 3290 1040 0 0 0.16 0.16 {}
-C {capa.sym} 3500 1000 0 0 {name=CW6 m=1 value=2f}
-C {lab_pin.sym} 3500 970 0 0 {name=l283 sig_type=std_logic lab=obp}
-C {lab_pin.sym} 3500 1030 0 0 {name=l284 sig_type=std_logic lab=vss}
-T {wire estimate obp} 3540 1040 0 0 0.16 0.16 {}
-C {capa.sym} 3750 1000 0 0 {name=CW7 m=1 value=2f}
-C {lab_pin.sym} 3750 970 0 0 {name=l285 sig_type=std_logic lab=obn}
-C {lab_pin.sym} 3750 1030 0 0 {name=l286 sig_type=std_logic lab=vss}
-T {wire estimate obn} 3790 1040 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -1600 0 0 {name=CXP model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4200 -1630 0 0 {name=lcxp1 sig_type=std_logic lab=fp_z}
 C {lab_pin.sym} 4200 -1570 0 0 {name=lcxp2 sig_type=std_logic lab=fxp}
@@ -540,3 +507,15 @@ C {lab_pin.sym} 4580 -1300 0 0 {name=lmxn2 sig_type=std_logic lab=rstb}
 C {lab_pin.sym} 4620 -1270 0 0 {name=lmxn3 sig_type=std_logic lab=ota_outn}
 C {lab_pin.sym} 4620 -1300 0 0 {name=lmxn4 sig_type=std_logic lab=vss}
 T {same as MXP} 4640 -1260 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4200 -1000 0 0 {name=MXAP W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4220 -1030 0 0 {name=lmxap1 sig_type=std_logic lab=fxp}
+C {lab_pin.sym} 4180 -1000 0 0 {name=lmxap2 sig_type=std_logic lab=rsta}
+C {lab_pin.sym} 4220 -970 0 0 {name=lmxap3 sig_type=std_logic lab=ota_outp}
+C {lab_pin.sym} 4220 -1000 0 0 {name=lmxap4 sig_type=std_logic lab=vss}
+T {closed in RST-a too, so that fxp starts RST-b at the tied output level} 4240 -960 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4600 -1000 0 0 {name=MXAN W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4620 -1030 0 0 {name=lmxan1 sig_type=std_logic lab=fxn}
+C {lab_pin.sym} 4580 -1000 0 0 {name=lmxan2 sig_type=std_logic lab=rsta}
+C {lab_pin.sym} 4620 -970 0 0 {name=lmxan3 sig_type=std_logic lab=ota_outn}
+C {lab_pin.sym} 4620 -1000 0 0 {name=lmxan4 sig_type=std_logic lab=vss}
+T {same as MXAP} 4640 -960 0 0 0.16 0.16 {}
