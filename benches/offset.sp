@@ -15,8 +15,9 @@ vinn_source vinn_source 0 0.85
 rvinp vinp_source vinp 50
 rvinn vinn_source vinn 50
 
-* Reset released early, so frame 0 starts at the clock edge at 0.3333 us
-vreset reset_source 0 PWL(0 0 0.25u 0 0.251u {vdd})
+* Reset released at 0.9 us, so frame 0 starts at the clock edge at 1 us once the
+* first stage's common-mode sense has settled from the operating point
+vreset reset_source 0 PWL(0 0 0.9u 0 0.901u {vdd})
 rreset reset_source rst_n 100
 
 vhigh high 0 {vdd}
@@ -31,22 +32,22 @@ xadc vdd vss vinp vinn vrefp vrefn vcm ibias clk rst_n
 .save v(xadc.xcore.outp) v(xadc.xcore.outn) v(xadc.xcore.xamp.sump) v(xadc.xcore.xamp.sumn) v(vcm)
 
 .control
-tran 1n 1.75u 0 5n
+tran 1n 2.42u 0 5n
 
-* RST-b ends at 1.1667 us, H0 at 1.5 us and A1 at 1.6667 us
+* RST-b ends at 1.8333 us, H0 at 2.1667 us and A1 at 2.3333 us
 let stored = v(xadc.xcore.xamp.sump) - v(xadc.xcore.xamp.sumn)
 let residue = v(xadc.xcore.outp) - v(xadc.xcore.outn)
-meas tran ota_input find stored at=1.163u
-meas tran held find residue at=1.497u
-meas tran first find residue at=1.663u
+meas tran ota_input find stored at=1.830u
+meas tran held find residue at=2.163u
+meas tran first find residue at=2.330u
 let ota_mv = ota_input * 1000
 let held_mv = held * 1000
 let first_mv = first * 1000
 
 * Output common mode against vcm at the end of RST-b and of A1
 let common = (v(xadc.xcore.outp) + v(xadc.xcore.outn)) / 2 - v(vcm)
-meas tran cm_rstb find common at=1.163u
-meas tran cm_a1 find common at=1.663u
+meas tran cm_rstb find common at=1.830u
+meas tran cm_a1 find common at=2.330u
 let cm_rstb_mv = cm_rstb * 1000
 let cm_a1_mv = cm_a1 * 1000
 let cm_error_mv = max(abs(cm_rstb_mv), abs(cm_a1_mv))

@@ -156,13 +156,13 @@ C {lab_pin.sym} 2980 -1600 0 0 {name=l66 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 3020 -1630 0 0 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3020 -1600 0 0 {name=l68 sig_type=std_logic lab=vdd}
 T {110 uA driver at 3.66 times the load: gm for the reset pole; L=2 for gain} 3040 -1560 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 -1300 0 0 {name=MSP W=18 L=1.5 nf=3 mult=1 ad=3.48 as=3.48 pd=25.16 ps=25.16 nrd=0.0161 nrs=0.0161 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -1300 0 0 {name=MSP W=18 L=1.5 nf=4 mult=1 ad=2.61 as=3.915 pd=19.16 ps=28.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 -1330 0 0 {name=l69 sig_type=std_logic lab=ota_outp}
 C {lab_pin.sym} 2580 -1300 0 0 {name=l70 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 2620 -1270 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2620 -1300 0 0 {name=l72 sig_type=std_logic lab=vss}
 T {sink on the CMFB node; L=1.5 trades gain against CMFB gate load} 2640 -1260 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 -1300 0 0 {name=MSN W=18 L=1.5 nf=3 mult=1 ad=3.48 as=3.48 pd=25.16 ps=25.16 nrd=0.0161 nrs=0.0161 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -1300 0 0 {name=MSN W=18 L=1.5 nf=4 mult=1 ad=2.61 as=3.915 pd=19.16 ps=28.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 -1330 0 0 {name=l73 sig_type=std_logic lab=ota_outn}
 C {lab_pin.sym} 2980 -1300 0 0 {name=l74 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 3020 -1270 0 0 {name=l75 sig_type=std_logic lab=vss}
