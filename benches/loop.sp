@@ -162,14 +162,14 @@ inq 0 outn_q dc 0 ac 0
 
 * Starting guesses for the operating point. The first stage's common-mode sense and the
 * CMFB form loops that the DC solver can leave at a rail without a guess near the real levels.
-.nodeset v(outp_a)=0.85 v(outn_a)=0.85 v(xa.xamp.sump)=0.85 v(xa.xamp.sumn)=0.85 v(xa.xamp.fp)={vdd-0.65} v(xa.xamp.fn)={vdd-0.65} v(xa.xamp.xc)={vdd-0.65}
-+ v(xa.xamp.fxp)=0.85 v(xa.xamp.fxn)=0.85
-+ v(outp_h)=0.85 v(outn_h)=0.85 v(xh.xamp.sump)=0.85 v(xh.xamp.sumn)=0.85 v(xh.xamp.fp)={vdd-0.65} v(xh.xamp.fn)={vdd-0.65} v(xh.xamp.xc)={vdd-0.65}
-+ v(xh.xamp.fxp)=0.85 v(xh.xamp.fxn)=0.85
-+ v(outp_r)=0.85 v(outn_r)=0.85 v(xr.xamp.sump)=0.85 v(xr.xamp.sumn)=0.85 v(xr.xamp.fp)={vdd-0.65} v(xr.xamp.fn)={vdd-0.65} v(xr.xamp.xc)={vdd-0.65}
-+ v(xr.xamp.fxp)=0.85 v(xr.xamp.fxn)=0.85
-+ v(outp_q)=0.85 v(outn_q)=0.85 v(xq.xamp.sump)=0.85 v(xq.xamp.sumn)=0.85 v(xq.xamp.fp)={vdd-0.65} v(xq.xamp.fn)={vdd-0.65} v(xq.xamp.xc)={vdd-0.65}
-+ v(xq.xamp.fxp)=0.85 v(xq.xamp.fxn)=0.85
+.nodeset v(outp_a)=0.85 v(outn_a)=0.85 v(xa.xamp.sump)=0.85 v(xa.xamp.sumn)=0.85 v(xa.xamp.fp)={vdd-0.8} v(xa.xamp.fn)={vdd-0.8} v(xa.xamp.xc)={vdd-0.8}
++ v(xa.xamp.fxp)=0.85 v(xa.xamp.fxn)=0.85 v(xa.xamp.vcmfb)=0.85 v(xa.xamp.tail)=0.3
++ v(outp_h)=0.85 v(outn_h)=0.85 v(xh.xamp.sump)=0.85 v(xh.xamp.sumn)=0.85 v(xh.xamp.fp)={vdd-0.8} v(xh.xamp.fn)={vdd-0.8} v(xh.xamp.xc)={vdd-0.8}
++ v(xh.xamp.fxp)=0.85 v(xh.xamp.fxn)=0.85 v(xh.xamp.vcmfb)=0.85 v(xh.xamp.tail)=0.3
++ v(outp_r)=0.85 v(outn_r)=0.85 v(xr.xamp.sump)=0.85 v(xr.xamp.sumn)=0.85 v(xr.xamp.fp)={vdd-0.8} v(xr.xamp.fn)={vdd-0.8} v(xr.xamp.xc)={vdd-0.8}
++ v(xr.xamp.fxp)=0.85 v(xr.xamp.fxn)=0.85 v(xr.xamp.vcmfb)=0.85 v(xr.xamp.tail)=0.3
++ v(outp_q)=0.85 v(outn_q)=0.85 v(xq.xamp.sump)=0.85 v(xq.xamp.sumn)=0.85 v(xq.xamp.fp)={vdd-0.8} v(xq.xamp.fn)={vdd-0.8} v(xq.xamp.xc)={vdd-0.8}
++ v(xq.xamp.fxp)=0.85 v(xq.xamp.fxn)=0.85 v(xq.xamp.vcmfb)=0.85 v(xq.xamp.tail)=0.3
 
 .control
 set wr_singlescale
