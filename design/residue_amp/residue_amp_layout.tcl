@@ -1,91 +1,110 @@
 # residue_amp layout
 
-# Devices and their places. A place is ROW:SLOT, rows being upper (the OTA, over the main
-# channel), lower (under it), under (below the array) and top (above the array). Slots run
-# left to right, and a device with several places splits its fingers evenly among them.
+# Devices and their places. A place is ROW:SLOT. The switch row (switch) lies between the
+# capacitor array and the main channel, the OTA row (ota) under the main channel, and the far
+# row (far) under the second channel. Slots run left to right, and a device with several places
+# splits its fingers evenly among them.
 
 # Transistors: name, model, total W, L, fingers, drain, gate, source, body (um), places
 set transistors {
-    {MPB   pfet_01v8_lvt  4     2    1 ibias    ibias   vdd    vdd {lower:2}}
-    {MPM   pfet_01v8_lvt  2     2    1 nb       ibias   vdd    vdd {lower:3}}
-    {MPC   pfet_01v8_lvt  2     2    1 vbc      ibias   vdd    vdd {lower:4}}
-    {MNB   nfet_01v8      3.9   2    1 nb       nb      vss    vss {lower:5}}
-    {MB1   nfet_01v8_lvt  4     1    1 vbc      vbc     vb1    vss {lower:6}}
-    {MB2   nfet_01v8_lvt  4     1    1 vb1      vb1     vss    vss {lower:7}}
-    {MT    nfet_01v8      42    2    6 tail     nb      vss    vss {upper:8}}
-    {MM1   nfet_01v8_lvt  40    1    4 c1n      sump    tail   vss {upper:6 upper:10}}
-    {MM2   nfet_01v8_lvt  40    1    4 c1p      sumn    tail   vss {upper:7 upper:9}}
-    {MC1   nfet_01v8_lvt  20    0.5  2 fn       vbc     c1n    vss {upper:5}}
-    {MC2   nfet_01v8_lvt  20    0.5  2 fp       vbc     c1p    vss {upper:11}}
-    {MLDN  pfet_01v8_lvt  15    1.5  3 fn       fn      vdd    vdd {upper:3}}
-    {MLXN  pfet_01v8_lvt  14.55 1.5  3 fn       fp      vdd    vdd {upper:4}}
-    {MLXP  pfet_01v8_lvt  14.55 1.5  3 fp       fn      vdd    vdd {upper:12}}
-    {MLDP  pfet_01v8_lvt  15    1.5  3 fp       fp      vdd    vdd {upper:13}}
-    {MDP   pfet_01v8_lvt  42    1.25 6 ota_outp fp      vdd    vdd {upper:14}}
-    {MDN   pfet_01v8_lvt  42    1.25 6 ota_outn fn      vdd    vdd {upper:2}}
-    {MSP   nfet_01v8      18    1.5  3 ota_outp vcmfb   vss    vss {upper:15}}
-    {MSN   nfet_01v8      18    1.5  3 ota_outn vcmfb   vss    vss {upper:1}}
-    {MNS1P nfet_01v8_lvt  8     0.15 1 outp     rstb    sump   vss {lower:26}}
-    {MPS1P pfet_01v8_lvt  16    0.35 1 outp     rstb_b  sump   vdd {lower:27}}
-    {MNS1N nfet_01v8_lvt  8     0.15 1 outn     rstb    sumn   vss {lower:8}}
-    {MPS1N pfet_01v8_lvt  16    0.35 1 outn     rstb_b  sumn   vdd {lower:9}}
-    {MNS2P nfet_01v8_lvt  1     0.15 1 sump     rsta    vcm    vss {lower:24}}
-    {MPS2P pfet_01v8_lvt  2     0.35 1 sump     rsta_b  vcm    vdd {lower:25}}
-    {MNS2N nfet_01v8_lvt  1     0.15 1 sumn     rsta    vcm    vss {lower:10}}
-    {MPS2N pfet_01v8_lvt  2     0.35 1 sumn     rsta_b  vcm    vdd {lower:11}}
-    {MNTIP nfet_01v8_lvt  4     0.15 1 outp     rsta    vcm    vss {lower:22}}
-    {MPTIP pfet_01v8_lvt  8     0.35 1 outp     rsta_b  vcm    vdd {lower:23}}
-    {MNTIN nfet_01v8_lvt  4     0.15 1 outn     rsta    vcm    vss {lower:12}}
-    {MPTIN pfet_01v8_lvt  8     0.35 1 outn     rsta_b  vcm    vdd {lower:13}}
-    {MNCL  nfet_01v8_lvt  2     0.15 1 vcmfb    rsta    vclamp vss {under:5}}
-    {MPCL  pfet_01v8_lvt  4     0.35 1 vcmfb    rsta_b  vclamp vdd {under:6}}
-    {MNCTP nfet_01v8_lvt  4     0.15 1 ctp      ctop    sump   vss {lower:20}}
-    {MPCTP pfet_01v8_lvt  8     0.35 1 ctp      ctop_b  sump   vdd {lower:21}}
-    {MNCTN nfet_01v8_lvt  4     0.15 1 ctn      ctop    sumn   vss {lower:14}}
-    {MPCTN pfet_01v8_lvt  8     0.35 1 ctn      ctop_b  sumn   vdd {lower:15}}
-    {MNCHP nfet_01v8_lvt  2     0.15 1 ctp      chold   vcm    vss {lower:18}}
-    {MPCHP pfet_01v8_lvt  4     0.35 1 ctp      chold_b vcm    vdd {lower:19}}
-    {MNCHN nfet_01v8_lvt  2     0.15 1 ctn      chold   vcm    vss {lower:16}}
-    {MPCHN pfet_01v8_lvt  4     0.35 1 ctn      chold_b vcm    vdd {lower:17}}
-    {MNRGP nfet_01v8_lvt  0.5   0.15 1 gbp      rsta    vcm    vss {top:1}}
-    {MPRGP pfet_01v8_lvt  1     0.35 1 gbp      rsta_b  vcm    vdd {top:2}}
-    {MNRGN nfet_01v8_lvt  0.5   0.15 1 gbn      rsta    vcm    vss {under:1}}
-    {MPRGN pfet_01v8_lvt  1     0.35 1 gbn      rsta_b  vcm    vdd {under:2}}
-    {MNROP nfet_01v8_lvt  0.5   0.15 1 obp      rsta    vcm    vss {top:3}}
-    {MPROP pfet_01v8_lvt  1     0.35 1 obp      rsta_b  vcm    vdd {top:4}}
-    {MNRON nfet_01v8_lvt  0.5   0.15 1 obn      rsta    vcm    vss {under:3}}
-    {MPRON pfet_01v8_lvt  1     0.35 1 obn      rsta_b  vcm    vdd {under:4}}
+    {MPB   pfet_01v8_lvt  4     2    1 ibias    ibias   vdd      vdd {ota:1}}
+    {MPM   pfet_01v8_lvt  2     2    1 nb       ibias   vdd      vdd {ota:2}}
+    {MPC   pfet_01v8_lvt  2     2    1 vbc      ibias   vdd      vdd {ota:3}}
+    {MNB   nfet_01v8      3.9   2    1 nb       nb      vss      vss {ota:4}}
+    {MB1   nfet_01v8_lvt  4     1    1 vbc      vbc     vb1      vss {ota:5}}
+    {MB2   nfet_01v8_lvt  4     1    1 vb1      vb1     vss      vss {ota:6}}
+    {MNCHN nfet_01v8_lvt  2     0.15 1 ctn      chold   vcm      vss {ota:8}}
+    {MDCHN nfet_01v8_lvt  1     0.15 1 ctn      chold_b ctn      vss {ota:9}}
+    {MNTIN nfet_01v8_lvt  4     0.15 1 outn     rsta    vcm      vss {ota:10}}
+    {MPTIN pfet_01v8_lvt  8     0.35 1 outn     rsta_b  vcm      vdd {ota:11}}
+    {MSN   nfet_01v8      18    1.5  3 ota_outn vcmfb   vss      vss {ota:12}}
+    {MDN   pfet_01v8_lvt  72    2    8 ota_outn fn      vdd      vdd {ota:14}}
+    {MLN   pfet_01v8_lvt  29.5  3    4 fn       xc      vdd      vdd {ota:16}}
+    {MC1   nfet_01v8_lvt  20    0.5  2 fn       vbc     c1n      vss {ota:17}}
+    {MM1   nfet_01v8_lvt  40    1    4 c1n      sump    tail     vss {ota:18 ota:22}}
+    {MM2   nfet_01v8_lvt  40    1    4 c1p      sumn    tail     vss {ota:19 ota:21}}
+    {MT    nfet_01v8      42    2    6 tail     nb      vss      vss {ota:20}}
+    {MC2   nfet_01v8_lvt  20    0.5  2 fp       vbc     c1p      vss {ota:23}}
+    {MLP   pfet_01v8_lvt  29.5  3    4 fp       xc      vdd      vdd {ota:24}}
+    {MDP   pfet_01v8_lvt  72    2    8 ota_outp fp      vdd      vdd {ota:26}}
+    {MSP   nfet_01v8      18    1.5  3 ota_outp vcmfb   vss      vss {ota:28}}
+    {MPTIP pfet_01v8_lvt  8     0.35 1 outp     rsta_b  vcm      vdd {ota:29}}
+    {MNTIP nfet_01v8_lvt  4     0.15 1 outp     rsta    vcm      vss {ota:30}}
+    {MDCHP nfet_01v8_lvt  1     0.15 1 ctp      chold_b ctp      vss {ota:31}}
+    {MNCHP nfet_01v8_lvt  2     0.15 1 ctp      chold   vcm      vss {ota:32}}
+    {MNCL  nfet_01v8_lvt  2     0.15 1 vcmfb    rsta    vclamp   vss {ota:34}}
+    {MPCL  pfet_01v8_lvt  4     0.35 1 vcmfb    rsta_b  vclamp   vdd {ota:35}}
+    {MPRON pfet_01v8_lvt  1     0.35 1 obn      rsta_b  vcm      vdd {switch:1}}
+    {MNRON nfet_01v8_lvt  0.5   0.15 1 obn      rsta    vcm      vss {switch:2}}
+    {MPRGN pfet_01v8_lvt  1     0.35 1 gbn      rsta_b  vcm      vdd {switch:3}}
+    {MNRGN nfet_01v8_lvt  0.5   0.15 1 gbn      rsta    vcm      vss {switch:4}}
+    {MPS2N pfet_01v8_lvt  2     0.35 1 sumn     rsta_b  vcm      vdd {switch:5}}
+    {MNS2N nfet_01v8_lvt  1     0.15 1 sumn     rsta    vcm      vss {switch:6}}
+    {MDCTN nfet_01v8_lvt  2     0.15 1 sumn     ctop_b  sumn     vss {switch:7}}
+    {MNCTN nfet_01v8_lvt  4     0.15 1 ctn      ctop    sumn     vss {switch:8}}
+    {MDS1N nfet_01v8_lvt  2     0.15 1 sumn     rstb_b  sumn     vss {switch:9}}
+    {MNS1N nfet_01v8_lvt  4     0.15 1 outn     rstb    sumn     vss {switch:10}}
+    {MNS1P nfet_01v8_lvt  4     0.15 1 outp     rstb    sump     vss {switch:12}}
+    {MDS1P nfet_01v8_lvt  2     0.15 1 sump     rstb_b  sump     vss {switch:13}}
+    {MNCTP nfet_01v8_lvt  4     0.15 1 ctp      ctop    sump     vss {switch:14}}
+    {MDCTP nfet_01v8_lvt  2     0.15 1 sump     ctop_b  sump     vss {switch:15}}
+    {MNS2P nfet_01v8_lvt  1     0.15 1 sump     rsta    vcm      vss {switch:16}}
+    {MPS2P pfet_01v8_lvt  2     0.35 1 sump     rsta_b  vcm      vdd {switch:17}}
+    {MNRGP nfet_01v8_lvt  0.5   0.15 1 gbp      rsta    vcm      vss {switch:18}}
+    {MPRGP pfet_01v8_lvt  1     0.35 1 gbp      rsta_b  vcm      vdd {switch:19}}
+    {MNROP nfet_01v8_lvt  0.5   0.15 1 obp      rsta    vcm      vss {switch:20}}
+    {MPROP pfet_01v8_lvt  1     0.35 1 obp      rsta_b  vcm      vdd {switch:21}}
+    {MXN   nfet_01v8_lvt  8     0.15 1 fxn      rstb    ota_outn vss {far:4}}
+    {MXAN  nfet_01v8_lvt  8     0.15 1 fxn      rsta    ota_outn vss {far:5}}
+    {MXAP  nfet_01v8_lvt  8     0.15 1 fxp      rsta    ota_outp vss {far:12}}
+    {MXP   nfet_01v8_lvt  8     0.15 1 fxp      rstb    ota_outp vss {far:13}}
 }
 
-# Miller capacitors: name, W, L, top plate, bottom plate (um), places
-set millers {
-    {CCP 34 34 fp_z ota_outp {under:8}}
-    {CCN 34 34 fn_z ota_outn {under:7}}
+# MIM capacitors outside the array: name, W, L, top plate, bottom plate (um), places
+set mims {
+    {CCN 32 32 ota_outn fn_z     {far:1}}
+    {CXN 32 32 fn_z     fxn      {far:3}}
+    {CRN 12 12 fn       xc       {far:7}}
+    {CRP 12 12 fp       xc       {far:10}}
+    {CXP 32 32 fp_z     fxp      {far:14}}
+    {CCP 32 32 ota_outp fp_z     {far:16}}
 }
 
-# Nulling resistors: name, L, ends (um), places
+# Resistors: name, model, total L, segments, ends (um), places. The segments lie side by side
+# and are joined in series at alternate ends.
 set resistors {
-    {RZP 8.5 fp fp_z {lower:28}}
-    {RZN 8.5 fn fn_z {lower:1}}
+    {RZN res_high_po_0p69 5   1  fn fn_z      {far:6}}
+    {RCN res_high_po_0p35 800 32 xc fn        {far:8}}
+    {RCP res_high_po_0p35 800 32 xc fp        {far:9}}
+    {RZP res_high_po_0p69 5   1  fp fp_z      {far:11}}
 }
 
-# Channel tracks: net, width and space above (um). The main channel lies between the rows,
-# the top channel above the array. Sensitive nets get wider spaces.
+# Risers join a net's tracks in the main and second channels through a gap in the OTA row:
+# place, net
+set risers {
+    {ota:7 rstb} {ota:7.5 vss} {ota:13 ota_outn} {ota:15 fn} {ota:15.5 xc}
+    {ota:24.5 xc} {ota:25 fp} {ota:27 ota_outp} {ota:33 rsta}
+}
+
+# Channel tracks: net, width and space above (um). The main channel lies between the switch
+# row and the OTA row, the second channel between the OTA row and the far row. Sensitive nets
+# get wider spaces.
 set main_tracks {
-    {vss 2.0 0.4} {vdd 2.0 0.4} {vcm 0.6 0.4} {ibias 0.3 0.4} {vclamp 0.3 0.4} {nb 0.3 0.4}
-    {vbc 0.3 0.4} {vb1 0.3 0.4} {tail 0.6 0.4} {c1n 0.3 0.4} {c1p 0.3 1.0} {fn 0.3 1.0}
-    {fp 0.3 1.0} {fn_z 0.3 0.4} {fp_z 0.3 1.0} {ota_outn 0.6 0.4} {ota_outp 0.6 0.4}
-    {outn 0.6 1.0} {outp 0.6 1.0} {sumn 0.3 1.0} {sump 0.3 1.0} {ctn 0.3 1.0} {ctp 0.3 1.0}
-    {vcmfb 0.3 1.0} {gbn 0.3 1.0} {obn 0.3 1.0} {rsta 0.3 0.4} {rsta_b 0.3 0.4}
-    {rstb 0.3 0.4} {rstb_b 0.3 0.4} {ctop 0.3 0.4} {ctop_b 0.3 0.4} {chold 0.3 0.4}
-    {chold_b 0.3 0.4}
+    {vdd 2.0 0.4} {vss 2.0 0.4} {ibias 0.3 0.4} {vclamp 0.3 0.4} {nb 0.3 0.4} {vbc 0.3 0.4}
+    {vb1 0.3 0.4} {tail 0.6 0.4} {c1n 0.3 0.4} {c1p 0.3 1.0} {xc 0.3 1.0} {fn 0.3 1.0}
+    {fp 0.3 1.0} {ota_outn 0.6 0.6} {ota_outp 0.6 1.0} {vcm 0.6 0.4} {chold 0.3 0.4}
+    {chold_b 0.3 0.4} {rsta 0.3 0.4} {rsta_b 0.3 0.4} {rstb 0.3 0.4} {rstb_b 0.3 0.4}
+    {ctop 0.3 0.4} {ctop_b 0.3 1.0} {outn 0.6 1.0} {outp 0.6 1.0} {vcmfb 0.3 1.0}
+    {ctn 0.3 1.0} {ctp 0.3 1.0} {sumn 0.3 1.0} {sump 0.3 1.0} {gbn 0.3 1.0} {gbp 0.3 1.0}
+    {obn 0.3 1.0} {obp 0.3 1.0}
 }
-set top_tracks {
-    {vss 0.6 0.4} {vdd 0.6 0.4} {vcm 0.3 0.4} {rsta 0.3 0.4} {rsta_b 0.3 1.0}
-    {gbp 0.3 1.0} {obp 0.3 0.4}
+set far_tracks {
+    {vss 1.0 0.4} {rsta 0.3 0.4} {rstb 0.3 1.0} {fxn 0.3 0.6} {fxp 0.3 0.6} {fn_z 0.3 0.6}
+    {fp_z 0.3 1.0} {xc 0.3 1.0} {fn 0.3 1.0} {fp 0.3 1.0} {ota_outn 0.6 0.6} {ota_outp 0.6 0.4}
 }
 
-# Capacitor array: 16 active columns between dummy columns, rows from the bottom
+# Capacitor array: 16 active columns between dummy columns, rows from the bottom. The
+# top-plate trunks run down a corridor between columns 8 and 9, over the OTA's input pair.
 set array_columns 16
 set array_rows {
     dummy
@@ -112,10 +131,9 @@ set unit_pitch_x 5.6
 set unit_pitch_y 4.8
 set link_pitch 1.6
 set trunk_pitch 0.8
-set sensitive_trunk_pitch 2.4
+set corridor_pitch 1.6
 set device_gap 1.5
 set out_dir build/layout
-
 # Grid helpers
 proc on_grid {value} {
     return [expr {round($value * 200.0) / 200.0}]
@@ -271,27 +289,66 @@ proc draw_transistor {name model width length fingers nets x y side} {
     link $body $x_body $guard_y
 }
 
-# Draw a nulling resistor with both ends linked
-proc draw_resistor {name length ends x y side} {
+# Draw a resistor as one or more kit segments side by side, joined in series at alternate
+# ends. With an even count both ends of the chain lie at the top.
+proc draw_resistor {name model length segments ends x y side} {
     lassign $ends end_a end_b
-    set cellname [generate sky130_fd_pr__res_high_po_0p69 l $length]
+    set piece [expr {double($length) / $segments}]
+    if {$segments == 1} {
+        set cellname [generate sky130_fd_pr__$model l $length]
+    } else {
+        set cellname [generate sky130_fd_pr__$model l $piece nx $segments]
+    }
     place $cellname $x $y
-    set reach [expr {$length / 2.0 + 1.0}]
-    foreach net [list $end_a $end_b] sign {1 -1} column {-1.5 1.5} {
-        set y_end [expr {$y + $sign * $reach}]
+    set reach [expr {$piece / 2.0 + 1.0}]
+
+    # Single segment: one end at each side
+    if {$segments == 1} {
+        foreach net [list $end_a $end_b] sign {1 -1} column {-1.5 1.5} {
+            set y_end [expr {$y + $sign * $reach}]
+            set x_link [expr {$x + $column * $::link_pitch}]
+            square via1 $x $y_end 0.32 0.32
+            rect m2 [expr {min($x, $x_link) - 0.2}] [expr {$y_end - 0.13}] \
+                [expr {max($x, $x_link) + 0.2}] [expr {$y_end + 0.13}]
+            link $net $x_link $y_end
+        }
+        return
+    }
+    if {$segments % 2 != 0} {error "$name: an odd segment count leaves an end at the bottom"}
+
+    # Series joints on m1, at the bottom after even segments and at the top after odd ones
+    set pitch [resistor_pitch $model]
+    for {set k 0} {$k < $segments - 1} {incr k} {
+        set x_a [expr {$x + ($k - ($segments - 1) / 2.0) * $pitch}]
+        set x_b [expr {$x_a + $pitch}]
+        set y_joint [expr {$k % 2 == 0 ? $y - $reach : $y + $reach}]
+        rect m1 [expr {$x_a - 0.125}] [expr {$y_joint - 0.15}] [expr {$x_b + 0.125}] [expr {$y_joint + 0.15}]
+    }
+
+    # Chain ends at the top of the first and last segments
+    set y_end [expr {$y + $reach}]
+    foreach net [list $end_a $end_b] k [list 0 [expr {$segments - 1}]] {
+        set x_end [expr {$x + ($k - ($segments - 1) / 2.0) * $pitch}]
+        set column [expr {round(($x_end - $x - 0.5 * $::link_pitch) / $::link_pitch) + 0.5}]
         set x_link [expr {$x + $column * $::link_pitch}]
-        square via1 $x $y_end 0.32 0.32
-        rect m2 [expr {min($x, $x_link) - 0.2}] [expr {$y_end - 0.13}] \
-            [expr {max($x, $x_link) + 0.2}] [expr {$y_end + 0.13}]
+        square via1 $x_end $y_end 0.26 0.32
+        rect m2 [expr {min($x_end, $x_link) - 0.2}] [expr {$y_end - 0.13}] \
+            [expr {max($x_end, $x_link) + 0.2}] [expr {$y_end + 0.13}]
         link $net $x_link $y_end
     }
 }
 
-# Draw a Miller capacitor through the kit's drawing procedure.
+# Segment pitch of the kit's resistor generator
+proc resistor_pitch {model} {
+    set widths {res_high_po_0p35 0.35 res_high_po_0p69 0.69}
+    return [expr {[dict get $widths $model] + 0.48}]
+}
+
+# Draw a MIM capacitor through the kit's drawing procedure.
 # The generator limits a MIM to 30 um a side, so the cell is drawn by its own draw procedure.
-proc draw_miller {name width length top bottom x y side} {
+proc draw_mim {name width length top bottom x y side} {
     global generated
-    set key [list miller $width $length]
+    set key [list mim $width $length]
     if {![info exists generated($key)]} {
         set cellname residue_amp_mim_${width}x${length}
         load $cellname
@@ -306,15 +363,18 @@ proc draw_miller {name width length top bottom x y side} {
     set half_width [expr {$width / 2.0}]
     set half_length [expr {$length / 2.0}]
 
+    # Link columns inside the plate, on the row's link grid
+    set offset [expr {(floor(($half_width - 1.5) / $::link_pitch - 0.5) + 0.5) * $::link_pitch}]
+
     # Top plate: m4 up past the plate, then m3 at the capm.11 distance
-    set x_top [expr {$x - 5.5 * $::link_pitch}]
+    set x_top [expr {$x - $offset}]
     set y_via [expr {$y + $half_length + 1.6}]
     rect m4 [expr {$x_top - 0.3}] [expr {$y + $half_length - 1.0}] [expr {$x_top + 0.3}] [expr {$y_via + 0.2}]
     square via3 $x_top $y_via 0.4
     link $top $x_top $y_via
 
     # Bottom plate: m3 tab from the plate edge
-    set x_bottom [expr {$x + 5.5 * $::link_pitch}]
+    set x_bottom [expr {$x + $offset}]
     set y_tab [expr {$y + $half_length + 0.6}]
     rect m3 [expr {$x_bottom - 0.2}] [expr {$y + $half_length - 0.5}] [expr {$x_bottom + 0.2}] [expr {$y_tab + 0.2}]
     link $bottom $x_bottom $y_tab
@@ -322,53 +382,63 @@ proc draw_miller {name width length top bottom x y side} {
 
 # Size of a placed item: width, height
 proc item_size {item} {
-    global transistor miller resistor
+    global transistor mim resistor
     lassign [split $item :] name count
+    if {$name eq "riser"} {return {0.4 0.0}}
     if {[info exists transistor($name)]} {
         lassign $transistor($name) model width length fingers
         set per_finger [expr {double($width) / $fingers}]
         if {$count ne ""} {set fingers $count}
         return [device_size $model $per_finger $length $fingers]
     }
-    if {[info exists miller($name)]} {
-        lassign $miller($name) width length
+    if {[info exists mim($name)]} {
+        lassign $mim($name) width length
         return [list [expr {$width + 1.86}] [expr {$length + 0.4}]]
     }
     if {[info exists resistor($name)]} {
-        lassign $resistor($name) length
-        return [list 2.24 [expr {$length + 5.71}]]
+        lassign $resistor($name) model length segments
+        set piece [expr {double($length) / $segments}]
+        return [list [expr {$segments * [resistor_pitch $model] + 1.18}] [expr {$piece + 5.82}]]
     }
     error "unknown device $name"
 }
 
 # Draw a placed item centred at (x, y)
 proc draw_item {item x y side} {
-    global transistor miller resistor fingers_drawn
+    global transistor mim resistor fingers_drawn riser_points
     lassign [split $item :] name count
-    if {[info exists transistor($name)]} {
+    if {$name eq "riser"} {
+        lappend riser_points($count) [expr {$x + $::link_pitch / 2.0}]
+    } elseif {[info exists transistor($name)]} {
         lassign $transistor($name) model width length fingers nets
         set per_finger [expr {double($width) / $fingers}]
         if {$count eq ""} {set count $fingers}
         incr fingers_drawn($name) $count
         draw_transistor $name $model $per_finger $length $count $nets $x $y $side
-    } elseif {[info exists miller($name)]} {
-        lassign $miller($name) width length top bottom
-        draw_miller $name $width $length $top $bottom $x $y $side
+    } elseif {[info exists mim($name)]} {
+        lassign $mim($name) width length top bottom
+        draw_mim $name $width $length $top $bottom $x $y $side
     } else {
-        lassign $resistor($name) length end_a end_b
-        draw_resistor $name $length [list $end_a $end_b] $x $y $side
+        lassign $resistor($name) model length segments end_a end_b
+        draw_resistor $name $model $length $segments [list $end_a $end_b] $x $y $side
     }
 }
 
-# Lay a row left to right from x_start, skipping the blocked spans
+# Lay a row left to right from x_start, skipping the blocked spans. Every item's centre is
+# kept in item_x, also on a dry run (draw 0).
 proc lay_row {items x_start y_edge side blocked phase {draw 1}} {
+    global item_x
     set x $x_start
     foreach item $items {
         lassign [item_size $item] width height
-        set span [expr {max($width, 3 * $::link_pitch + 0.4) + $::device_gap}]
+        if {[string match riser:* $item]} {
+            set span [expr {2 * $::link_pitch}]
+        } else {
+            set span [expr {max($width, 3 * $::link_pitch + 0.4) + $::device_gap}]
+        }
         for {set pass 0} {$pass < 3} {incr pass} {
             set x_centre [expr {$x + $span / 2.0}]
-            set x_centre [expr {ceil(($x_centre - $phase) / $::link_pitch) * $::link_pitch + $phase}]
+            set x_centre [expr {ceil(($x_centre - $phase) / $::link_pitch - 1e-6) * $::link_pitch + $phase}]
             foreach interval $blocked {
                 lassign $interval low high
                 if {$x_centre + $span / 2.0 > $low && $x_centre - $span / 2.0 < $high} {set x $high}
@@ -379,54 +449,21 @@ proc lay_row {items x_start y_edge side blocked phase {draw 1}} {
         } else {
             set y_centre [expr {round(($y_edge - $height / 2.0) * 100) / 100.0}]
         }
-        if {!$draw} {
-            set x [expr {$x_centre + $span / 2.0}]
-            continue
-        }
-        draw_item $item $x_centre $y_centre $side
-        puts "residue_amp layout: [format %-8s $item] at [format "%7.2f %7.2f" $x_centre $y_centre]"
+        set item_x($item) $x_centre
         set x [expr {$x_centre + $span / 2.0}]
+        if {!$draw} continue
+        draw_item $item $x_centre $y_centre $side
+        puts "residue_amp layout: [format %-14s $item] at [format "%7.2f %7.2f" $x_centre $y_centre]"
     }
     return $x
 }
 
-# Start a fresh top cell
-puts "residue_amp layout: generating devices"
-load residue_amp
-foreach entry $transistors {
-    set transistor([lindex $entry 0]) [list {*}[lrange $entry 1 4] [lrange $entry 5 8]]
-    set fingers_drawn([lindex $entry 0]) 0
-    set places([lindex $entry 0]) [lindex $entry 9]
+# Tallest item of a row
+proc row_height {items} {
+    set height 0.0
+    foreach item $items {set height [expr {max($height, [lindex [item_size $item] 1])}]}
+    return $height
 }
-foreach entry $millers {
-    set miller([lindex $entry 0]) [lrange $entry 1 4]
-    set places([lindex $entry 0]) [lindex $entry 5]
-}
-foreach entry $resistors {
-    set resistor([lindex $entry 0]) [lrange $entry 1 3]
-    set places([lindex $entry 0]) [lindex $entry 4]
-}
-
-# Rows from the places, in slot order
-foreach name [array names places] {
-    set count [llength $places($name)]
-    foreach place $places($name) {
-        lassign [split $place :] row position
-        set item $name
-        if {$count > 1} {
-            set fingers [lindex $transistor($name) 3]
-            if {$fingers % $count != 0} {error "$name: $fingers fingers do not split into $count places"}
-            set item $name:[expr {$fingers / $count}]
-        }
-        if {[info exists taken($row,$position)]} {error "$name and $taken($row,$position) share $row:$position"}
-        set taken($row,$position) $name
-        lappend row_items($row) [list $position $item]
-    }
-}
-foreach row {upper lower under top} {
-    set ${row}_row [lmap entry [lsort -integer -index 0 $row_items($row)] {lindex $entry 1}]
-}
-set links {}
 
 # Lay out the tracks of a channel from y_start upward
 proc lay_tracks {name tracks y_start} {
@@ -441,35 +478,118 @@ proc lay_tracks {name tracks y_start} {
     return $y
 }
 
+# Start a fresh top cell
+puts "residue_amp layout: generating devices"
+load residue_amp
+foreach entry $transistors {
+    set transistor([lindex $entry 0]) [list {*}[lrange $entry 1 4] [lrange $entry 5 8]]
+    set fingers_drawn([lindex $entry 0]) 0
+    set places([lindex $entry 0]) [lindex $entry 9]
+}
+foreach entry $mims {
+    set mim([lindex $entry 0]) [lrange $entry 1 4]
+    set places([lindex $entry 0]) [lindex $entry 5]
+}
+foreach entry $resistors {
+    set resistor([lindex $entry 0]) [lrange $entry 1 5]
+    set places([lindex $entry 0]) [lindex $entry 6]
+}
+
+# Rows from the places, in slot order
+proc take_place {place item} {
+    global taken row_items
+    lassign [split $place :] row position
+    if {[info exists taken($row,$position)]} {error "$item and $taken($row,$position) share $row:$position"}
+    set taken($row,$position) $item
+    lappend row_items($row) [list $position $item]
+}
+foreach name [array names places] {
+    set count [llength $places($name)]
+    foreach place $places($name) {
+        set item $name
+        if {$count > 1} {
+            set fingers [lindex $transistor($name) 3]
+            if {$fingers % $count != 0} {error "$name: $fingers fingers do not split into $count places"}
+            set item $name:[expr {$fingers / $count}]
+        }
+        take_place $place $item
+    }
+}
+foreach entry $risers {
+    lassign $entry place net
+    take_place $place riser:$net
+}
+foreach row {switch ota far} {
+    set ${row}_row [lmap entry [lsort -real -index 0 $row_items($row)] {lindex $entry 1}]
+}
+set links {}
+
+# Corridor trunks in the middle of the array, on the switch row's link grid
+set corridor_nets {gbn obn ctn sumn outn vss vcmfb outp sump ctp obp gbp}
+set right_nets {bsp bsn bfp bfn gtp0 gtp1 gtp2 gtp3 gtp4 gtn0 gtn1 gtn2 gtn3 gtn4
+    otp0 otp1 otp2 otp3 otn0 otn1 otn2 otn3}
+set k 0
+foreach net $corridor_nets {
+    set trunk_x($net) [expr {($k - [llength $corridor_nets] / 2) * $corridor_pitch}]
+    incr k
+}
+set corridor_low [expr {$trunk_x([lindex $corridor_nets 0]) - 1.2}]
+set corridor_high [expr {$trunk_x([lindex $corridor_nets end]) + 1.2}]
+
 # Main channel from y = 0 upward
 set channel_top [lay_tracks main $main_tracks 0.0]
 
-# Lower row first, then the OTA centred over it, links into the main channel
+# OTA row under the main channel, the tail transistor on the corridor's axis
 set channel main
-puts "residue_amp layout: lower row"
-set lower_end [lay_row $lower_row 0.0 -2.0 up {} [expr {$link_pitch / 2.0}]]
-set upper_width [lay_row $upper_row 0.0 0.0 down {} 0.0 0]
-set upper_start [expr {max(0.0, floor(($lower_end - $upper_width) / 2.0))}]
-puts "residue_amp layout: upper row"
-set upper_end [lay_row $upper_row $upper_start [expr {$channel_top + 2.0}] down {} 0.0]
+lay_row $ota_row 0.0 -2.0 up {} 0.0 0
+set shift [expr {round(-$item_x(MT) / $link_pitch) * $link_pitch}]
+puts "residue_amp layout: OTA row"
+set ota_end [lay_row $ota_row $shift -2.0 up {} 0.0]
+set ota_start [expr {$shift}]
+set ota_height [row_height $ota_row]
 
-# Array columns and trunks
-set left_nets {vcmfb ctp sump gbn obn obp gbp sumn ctn}
-set right_nets {outp vss outn vdd vcm rsta rsta_b bsp bsn bfp bfn gtp0 gtp1 gtp2 gtp3 gtp4
-    gtn0 gtn1 gtn2 gtn3 gtn4 otp0 otp1 otp2 otp3 otn0 otn1 otn2 otn3}
-set main_nets {vcmfb ctp ctn sump sumn gbn obn vss outp outn vdd vcm rsta rsta_b}
-set top_nets {gbp obp vss vdd vcm rsta rsta_b}
-set x_left [expr {ceil(max($upper_end, $lower_end) + 1.0)}]
-set x 0.2
-foreach net $left_nets {
-    set trunk_x($net) [expr {$x_left + $x}]
-    set x [expr {$x + $sensitive_trunk_pitch}]
+# Switch row over the main channel, the n side left of the corridor and the p side right of it
+set switch_left {}
+set switch_right {}
+foreach entry [lsort -real -index 0 $row_items(switch)] {
+    lassign $entry position item
+    if {$position < 11} {lappend switch_left $item} else {lappend switch_right $item}
 }
-set x_left_end [expr {$x_left + $x}]
+set switch_y [expr {$channel_top + 2.0}]
+set left_width [expr {[lay_row $switch_left 0.0 $switch_y down {} 0.8 0] - 0.0}]
+set left_start [expr {floor(($corridor_low - $left_width) / $link_pitch) * $link_pitch}]
+puts "residue_amp layout: switch row"
+set switch_start [expr {$left_start}]
+lay_row $switch_left $left_start $switch_y down {} 0.8
+set switch_end [lay_row $switch_right $corridor_high $switch_y down {} 0.8]
+set switch_height [expr {max([row_height $switch_left], [row_height $switch_right])}]
+
+# Second channel and the far row under the OTA row
+set far_tracks_height [expr {[lay_tracks probe $far_tracks 0.0]}]
+set far_channel_top [expr {-2.0 - $ota_height - 2.0}]
+set far_channel_bottom [expr {$far_channel_top - $far_tracks_height}]
+lay_tracks far $far_tracks $far_channel_bottom
+set channel far
+lay_row $far_row 0.0 [expr {$far_channel_bottom - 2.0}] up {} 0.8 0
+set middle [expr {($item_x(RCN) + $item_x(RCP)) / 2.0}]
+set shift [expr {round(-$middle / $link_pitch) * $link_pitch}]
+puts "residue_amp layout: far row"
+set far_end [lay_row $far_row $shift [expr {$far_channel_bottom - 2.0}] up {} 0.8]
+set far_start $shift
+set channel main
+# Array columns on both sides of the corridor, and the port trunks at its right side
 set column_count [expr {$array_columns + 2}]
-set x_unit0 [expr {$x_left_end + 2.0 + 1.93}]
-set x_unit_last [expr {$x_unit0 + ($column_count - 1) * $unit_pitch_x}]
-set x_right [expr {$x_unit_last + 2.43 + 1.5}]
+set half_count [expr {$column_count / 2}]
+set x_last_left [expr {$corridor_low - 1.5 - 2.43}]
+set x_first_right [expr {$corridor_high + 1.5 + 1.93}]
+for {set c 0} {$c < $column_count} {incr c} {
+    if {$c < $half_count} {
+        set column_x($c) [expr {$x_last_left - ($half_count - 1 - $c) * $unit_pitch_x}]
+    } else {
+        set column_x($c) [expr {$x_first_right + ($c - $half_count) * $unit_pitch_x}]
+    }
+}
+set x_right [expr {$column_x([expr {$column_count - 1}]) + 2.43 + 1.5}]
 set k 0
 foreach net $right_nets {
     set trunk_x($net) [expr {$x_right + 0.2 + $k * $trunk_pitch}]
@@ -477,21 +597,12 @@ foreach net $right_nets {
 }
 set x_right_end [expr {$x_right + $k * $trunk_pitch}]
 
-# Row under the array, past the trunks that enter the main channel
-puts "residue_amp layout: row under the array"
-set right_down 0
-foreach net $right_nets {if {[lsearch $main_nets $net] >= 0} {incr right_down}}
-set blocked [list \
-    [list [expr {$x_left - 1.0}] [expr {$x_left_end + 1.0}]] \
-    [list [expr {$x_right - 1.0}] [expr {$x_right + $right_down * $trunk_pitch + 1.0}]]]
-set under_end [lay_row $under_row $x_left -2.0 up $blocked [expr {$link_pitch / 2.0}]]
-
 # Unit capacitor cell
 set unit_cell [generate sky130_fd_pr__cap_mim_m3_1 w 2 l 2]
 
 # Assign every array slot a top net, a bottom net and a line (above or below)
 set row_count [llength $array_rows]
-set y_unit0 [expr {$channel_top + 3.0 + 2.4}]
+set y_unit0 [expr {$switch_y + $switch_height + 2.0 + 2.4}]
 for {set r 0} {$r < $row_count} {incr r} {
     for {set c 0} {$c < $column_count} {incr c} {
         set slot($r,$c) {dummy}
@@ -608,7 +719,7 @@ for {set r 0} {$r < $row_count} {incr r} {
     set bottoms {}
     array unset line
     for {set c 0} {$c < $column_count} {incr c} {
-        set xc [expr {$x_unit0 + $c * $unit_pitch_x}]
+        set xc $column_x($c)
         place $unit_cell $xc $yc
         set entry $slot($r,$c)
         if {[lindex $entry 0] eq "dummy"} {
@@ -634,15 +745,17 @@ for {set r 0} {$r < $row_count} {incr r} {
     }
     if {[llength $bottoms] > 9} {error "array row $r needs [llength $bottoms] tracks"}
 
-    # Top lines on m4, each to its trunk on the left
+    # Top lines on m4 across the row, each to its trunk in the corridor
     foreach where {above below} sign {1 -1} {
         if {![info exists line($where)]} continue
         set nets [lsort -unique [lmap point $line($where) {lindex $point 0}]]
         if {[llength $nets] != 1} {error "array row $r: line $where carries $nets"}
         set net [lindex $nets 0]
         set y_line [expr {$yc + $sign * 1.65}]
-        set x_end [tcl::mathfunc::max {*}[lmap point $line($where) {lindex $point 1}]]
-        rect m4 [expr {$trunk_x($net) - 0.2}] [expr {$y_line - 0.15}] [expr {$x_end - 0.4}] [expr {$y_line + 0.15}]
+        set xs [lmap point $line($where) {lindex $point 1}]
+        set low [expr {min([tcl::mathfunc::min {*}$xs] - 1.0, $trunk_x($net) - 0.2)}]
+        set high [expr {max([tcl::mathfunc::max {*}$xs] - 0.4, $trunk_x($net) + 0.2)}]
+        rect m4 $low [expr {$y_line - 0.15}] $high [expr {$y_line + 0.15}]
         square via3 $trunk_x($net) $y_line 0.4
         connect $net $trunk_x($net) $y_line
     }
@@ -667,13 +780,6 @@ for {set r 0} {$r < $row_count} {incr r} {
 set array_top [expr {$y_unit0 + ($row_count - 1) * $unit_pitch_y + 2.4}]
 set array_bottom [expr {$y_unit0 - 2.4}]
 
-# Top channel and the row above it, for the bridge switches of the p side
-set top_channel_bottom [expr {$array_top + 2.0}]
-set top_channel_top [lay_tracks top $top_tracks $top_channel_bottom]
-set channel top
-puts "residue_amp layout: top row"
-lay_row $top_row [expr {ceil($x_left_end + 2.0)}] [expr {$top_channel_top + 2.0}] down {} 0.0
-
 # Every finger drawn once
 foreach name [array names fingers_drawn] {
     set expected [lindex $transistor($name) 3]
@@ -682,23 +788,22 @@ foreach name [array names fingers_drawn] {
     }
 }
 
-# Trunks on m3 into the channels, or from the array bottom for pins
-foreach net [concat $left_nets $right_nets] {
-    set ys {}
-    if {[info exists points($net)]} {set ys [lmap point $points($net) {lindex $point 1}]}
-    set pin_y [expr {$array_bottom - 0.8}]
-    if {[lsearch $main_nets $net] >= 0} {
-        lappend ys $track_y(main,$net)
-        square via2 $trunk_x($net) $track_y(main,$net) 0.4
-        lappend track_x(main,$net) $trunk_x($net)
-    } else {
-        lappend ys $pin_y
-    }
-    if {[lsearch $top_nets $net] >= 0} {
-        lappend ys $track_y(top,$net)
-        square via2 $trunk_x($net) $track_y(top,$net) 0.4
-        lappend track_x(top,$net) $trunk_x($net)
-    }
+# Corridor trunks on m3 down into the main channel
+foreach net $corridor_nets {
+    set ys [lmap point $points($net) {lindex $point 1}]
+    lappend ys $track_y(main,$net)
+    square via2 $trunk_x($net) $track_y(main,$net) 0.4
+    lappend track_x(main,$net) $trunk_x($net)
+    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    rect m3 [expr {$trunk_x($net) - 0.2}] $low [expr {$trunk_x($net) + 0.2}] $high
+}
+
+# Port trunks on m3 up to their pins over the array
+set pin_y [expr {$array_top + 0.8}]
+foreach net $right_nets {
+    set ys [lmap point $points($net) {lindex $point 1}]
+    lappend ys $pin_y
     set low [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
     set high [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
     rect m3 [expr {$trunk_x($net) - 0.2}] $low [expr {$trunk_x($net) + 0.2}] $high
@@ -715,7 +820,22 @@ foreach entry $links {
     square via2 $x $yt 0.4
     lappend track_x($name,$net) $x
 }
-foreach name {main top} tracks [list $main_tracks $top_tracks] {
+
+# Risers between the two channels through the OTA row's gaps
+foreach net [array names riser_points] {
+    foreach x $riser_points($net) {
+        set y_far $track_y(far,$net)
+        set y_main $track_y(main,$net)
+        rect m3 [expr {$x - 0.2}] [expr {$y_far - 0.2}] [expr {$x + 0.2}] [expr {$y_main + 0.2}]
+        square via2 $x $y_far 0.4
+        square via2 $x $y_main 0.4
+        lappend track_x(far,$net) $x
+        lappend track_x(main,$net) $x
+    }
+}
+
+# Channel tracks on m2 between their outermost connections
+foreach name {far main} tracks [list $far_tracks $main_tracks] {
     foreach entry $tracks {
         lassign $entry net width
         if {![info exists track_x($name,$net)]} {error "$name channel track $net has no connection"}
@@ -724,7 +844,7 @@ foreach name {main top} tracks [list $main_tracks $top_tracks] {
         set high [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
         set yt $track_y($name,$net)
         rect m2 $low [expr {$yt - $width / 2.0}] $high [expr {$yt + $width / 2.0}]
-        if {$name eq "main"} {set pin_point($net) [list [expr {$low + 0.4}] $yt m2]}
+        set pin_point($net) [list [expr {$low + 0.4}] $yt m2]
     }
 }
 
@@ -732,7 +852,7 @@ foreach name {main top} tracks [list $main_tracks $top_tracks] {
 set ports {vdd vss vcm ibias vclamp ota_outp ota_outn outp outn bsp bsn bfp bfn
     gtp0 gtp1 gtp2 gtp3 gtp4 gtn0 gtn1 gtn2 gtn3 gtn4 otp0 otp1 otp2 otp3 otn0 otn1 otn2 otn3
     rsta rsta_b rstb rstb_b ctop ctop_b chold chold_b}
-set inner {sump sumn ctp ctn vcmfb fp fn gbp gbn obp obn tail}
+set inner {sump sumn ctp ctn vcmfb fp fn gbp gbn obp obn tail xc fxp fxn}
 set index 1
 foreach net $ports {
     lassign $pin_point($net) x y layer
