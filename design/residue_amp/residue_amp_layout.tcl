@@ -62,12 +62,12 @@ set transistors {
 
 # MIM capacitors outside the array: name, W, L, top plate, bottom plate (um), places
 set mims {
-    {CCN 32 32 ota_outn fn_z     {far:1}}
-    {CXN 32 32 fn_z     fxn      {far:3}}
+    {CXN 32 32 fn_z     fxn      {far:1}}
+    {CCN 32 32 ota_outn fn_z     {far:3}}
     {CRN 12 12 fn       xc       {far:7}}
     {CRP 12 12 fp       xc       {far:10}}
-    {CXP 32 32 fp_z     fxp      {far:14}}
-    {CCP 32 32 ota_outp fp_z     {far:16}}
+    {CCP 32 32 ota_outp fp_z     {far:14}}
+    {CXP 32 32 fp_z     fxp      {far:16}}
 }
 
 # Resistors: name, model, total L, segments, ends (um), places. The segments lie side by side
@@ -92,15 +92,15 @@ set risers {
 set main_tracks {
     {vdd 2.0 0.4} {vss 2.0 0.4} {ibias 0.3 0.4} {vclamp 0.3 0.4} {nb 0.3 0.4} {vbc 0.3 0.4}
     {vb1 0.3 0.4} {tail 0.6 0.4} {c1n 0.3 0.4} {c1p 0.3 1.0} {xc 0.3 1.0} {fn 0.3 1.0}
-    {fp 0.3 1.0} {ota_outn 0.6 0.6} {ota_outp 0.6 1.0} {vcm 0.6 0.4} {chold 0.3 0.4}
+    {fp 0.3 1.0} {ota_outn 0.4 1.0} {ota_outp 0.4 1.0} {vcm 0.6 0.4} {chold 0.3 0.4}
     {chold_b 0.3 0.4} {rsta 0.3 0.4} {rsta_b 0.3 0.4} {rstb 0.3 0.4} {rstb_b 0.3 0.4}
-    {ctop 0.3 0.4} {ctop_b 0.3 1.0} {outn 0.6 1.0} {outp 0.6 1.0} {vcmfb 0.3 1.0}
+    {ctop 0.3 0.4} {ctop_b 0.3 1.0} {outn 0.3 1.0} {outp 0.3 1.0} {vcmfb 0.3 1.0}
     {ctn 0.3 1.0} {ctp 0.3 1.0} {sumn 0.3 1.0} {sump 0.3 1.0} {gbn 0.3 1.0} {gbp 0.3 1.0}
     {obn 0.3 1.0} {obp 0.3 1.0}
 }
 set far_tracks {
     {vss 1.0 0.4} {rsta 0.3 0.4} {rstb 0.3 1.0} {fxn 0.3 0.6} {fxp 0.3 0.6} {fn_z 0.3 0.6}
-    {fp_z 0.3 1.0} {xc 0.3 1.0} {fn 0.3 1.0} {fp 0.3 1.0} {ota_outn 0.6 0.6} {ota_outp 0.6 0.4}
+    {fp_z 0.3 1.0} {xc 0.3 1.0} {fn 0.3 1.0} {fp 0.3 1.0} {ota_outn 0.4 1.0} {ota_outp 0.4 0.4}
 }
 
 # Capacitor array: 16 active columns between dummy columns, rows from the bottom. The
@@ -761,11 +761,12 @@ for {set r 0} {$r < $row_count} {incr r} {
     }
 
     # Bottom tracks on m2 under the row, each to its trunk
-    # Spread the tracks of a row with few nets to halve their coupling
-    set step [expr {[llength $bottoms] <= 5 ? 2 : 1}]
+    # Centre the tracks on the row so that they stay clear of the top-plate lines, and
+    # spread the tracks of a row with few nets to halve their coupling.
+    set step [expr {[llength $bottoms] <= 4 ? 2 : 1}]
     set k 0
     foreach net $bottoms {
-        set y_track [expr {$yc - 1.8 + 0.45 * $k * $step}]
+        set y_track [expr {$yc + ($k - ([llength $bottoms] - 1) / 2.0) * 0.45 * $step}]
         set xs [lmap point $tab($r) {if {[lindex $point 0] ne $net} continue; lindex $point 1}]
         foreach xt $xs {square via2 $xt $y_track 0.4}
         set xs [concat $xs [list $trunk_x($net)]]
