@@ -127,9 +127,8 @@ set cs_units 28
 set cf_units 28
 
 # Pitches and spacings (um)
-set unit_pitch_x 4.8
-set unit_pitch_y 5.6
-set line_offset 2.2
+set unit_pitch_x 5.6
+set unit_pitch_y 4.8
 set link_pitch 1.6
 set trunk_pitch 0.8
 set corridor_pitch 1.6
@@ -737,10 +736,10 @@ for {set r 0} {$r < $row_count} {incr r} {
 
         # Top plate strap to its line
         if {$where eq "above"} {
-            rect m4 [expr {$xc - 1.0}] [expr {$yc + 0.5}] [expr {$xc - 0.4}] [expr {$yc + $line_offset + 0.15}]
+            rect m4 [expr {$xc - 1.0}] [expr {$yc + 0.5}] [expr {$xc - 0.4}] [expr {$yc + 1.8}]
             lappend line(above) [list $top $xc]
         } elseif {$where eq "below"} {
-            rect m4 [expr {$xc - 1.0}] [expr {$yc - $line_offset - 0.15}] [expr {$xc - 0.4}] [expr {$yc - 0.5}]
+            rect m4 [expr {$xc - 1.0}] [expr {$yc - 1.8}] [expr {$xc - 0.4}] [expr {$yc - 0.5}]
             lappend line(below) [list $top $xc]
         }
     }
@@ -752,7 +751,7 @@ for {set r 0} {$r < $row_count} {incr r} {
         set nets [lsort -unique [lmap point $line($where) {lindex $point 0}]]
         if {[llength $nets] != 1} {error "array row $r: line $where carries $nets"}
         set net [lindex $nets 0]
-        set y_line [expr {$yc + $sign * $line_offset}]
+        set y_line [expr {$yc + $sign * 1.65}]
         set xs [lmap point $line($where) {lindex $point 1}]
         set low [expr {min([tcl::mathfunc::min {*}$xs] - 1.0, $trunk_x($net) - 0.2)}]
         set high [expr {max([tcl::mathfunc::max {*}$xs] - 0.4, $trunk_x($net) + 0.2)}]
