@@ -13,10 +13,6 @@ set transistors {
     {MNB   nfet_01v8      3.9   2    1 nb       nb      vss      vss {ota:4}}
     {MB1   nfet_01v8_lvt  4     1    1 vbc      vbc     vb1      vss {ota:5}}
     {MB2   nfet_01v8_lvt  4     1    1 vb1      vb1     vss      vss {ota:6}}
-    {MNCHN nfet_01v8_lvt  2     0.15 1 ctn      chold   vcm      vss {ota:8}}
-    {MDCHN nfet_01v8_lvt  1     0.15 1 ctn      chold_b ctn      vss {ota:9}}
-    {MNTIN nfet_01v8_lvt  4     0.15 1 outn     rsta    vcm      vss {ota:10}}
-    {MPTIN pfet_01v8_lvt  8     0.35 1 outn     rsta_b  vcm      vdd {ota:11}}
     {MSN   nfet_01v8      18    1.5  3 ota_outn vcmfb   vss      vss {ota:12}}
     {MDN   pfet_01v8_lvt  72    2    8 ota_outn fn      vdd      vdd {ota:14}}
     {MLN   pfet_01v8_lvt  29.5  3    4 fn       xc      vdd      vdd {ota:16}}
@@ -28,32 +24,36 @@ set transistors {
     {MLP   pfet_01v8_lvt  29.5  3    4 fp       xc      vdd      vdd {ota:24}}
     {MDP   pfet_01v8_lvt  72    2    8 ota_outp fp      vdd      vdd {ota:26}}
     {MSP   nfet_01v8      18    1.5  3 ota_outp vcmfb   vss      vss {ota:28}}
-    {MPTIP pfet_01v8_lvt  8     0.35 1 outp     rsta_b  vcm      vdd {ota:29}}
-    {MNTIP nfet_01v8_lvt  4     0.15 1 outp     rsta    vcm      vss {ota:30}}
-    {MDCHP nfet_01v8_lvt  1     0.15 1 ctp      chold_b ctp      vss {ota:31}}
-    {MNCHP nfet_01v8_lvt  2     0.15 1 ctp      chold   vcm      vss {ota:32}}
     {MNCL  nfet_01v8_lvt  2     0.15 1 vcmfb    rsta    vclamp   vss {ota:34}}
     {MPCL  pfet_01v8_lvt  4     0.35 1 vcmfb    rsta_b  vclamp   vdd {ota:35}}
     {MPRON pfet_01v8_lvt  1     0.35 1 obn      rsta_b  vcm      vdd {switch:1}}
     {MNRON nfet_01v8_lvt  0.5   0.15 1 obn      rsta    vcm      vss {switch:2}}
     {MPRGN pfet_01v8_lvt  1     0.35 1 gbn      rsta_b  vcm      vdd {switch:3}}
     {MNRGN nfet_01v8_lvt  0.5   0.15 1 gbn      rsta    vcm      vss {switch:4}}
-    {MPS2N pfet_01v8_lvt  2     0.35 1 sumn     rsta_b  vcm      vdd {switch:5}}
-    {MNS2N nfet_01v8_lvt  1     0.15 1 sumn     rsta    vcm      vss {switch:6}}
-    {MDCTN nfet_01v8_lvt  2     0.15 1 sumn     ctop_b  sumn     vss {switch:7}}
-    {MNCTN nfet_01v8_lvt  4     0.15 1 ctn      ctop    sumn     vss {switch:8}}
-    {MDS1N nfet_01v8_lvt  2     0.15 1 sumn     rstb_b  sumn     vss {switch:9}}
-    {MNS1N nfet_01v8_lvt  4     0.15 1 outn     rstb    sumn     vss {switch:10}}
-    {MNS1P nfet_01v8_lvt  4     0.15 1 outp     rstb    sump     vss {switch:12}}
-    {MDS1P nfet_01v8_lvt  2     0.15 1 sump     rstb_b  sump     vss {switch:13}}
-    {MNCTP nfet_01v8_lvt  4     0.15 1 ctp      ctop    sump     vss {switch:14}}
-    {MDCTP nfet_01v8_lvt  2     0.15 1 sump     ctop_b  sump     vss {switch:15}}
-    {MNS2P nfet_01v8_lvt  1     0.15 1 sump     rsta    vcm      vss {switch:16}}
-    {MPS2P pfet_01v8_lvt  2     0.35 1 sump     rsta_b  vcm      vdd {switch:17}}
-    {MNRGP nfet_01v8_lvt  0.5   0.15 1 gbp      rsta    vcm      vss {switch:18}}
-    {MPRGP pfet_01v8_lvt  1     0.35 1 gbp      rsta_b  vcm      vdd {switch:19}}
-    {MNROP nfet_01v8_lvt  0.5   0.15 1 obp      rsta    vcm      vss {switch:20}}
-    {MPROP pfet_01v8_lvt  1     0.35 1 obp      rsta_b  vcm      vdd {switch:21}}
+    {MPTIN pfet_01v8_lvt  8     0.35 1 outn     rsta_b  vcm      vdd {switch:5}}
+    {MNTIN nfet_01v8_lvt  4     0.15 1 outn     rsta    vcm      vss {switch:6}}
+    {MDCHN nfet_01v8_lvt  1     0.15 1 ctn      chold_b ctn      vss {switch:7}}
+    {MNCHN nfet_01v8_lvt  2     0.15 1 ctn      chold   vcm      vss {switch:8}}
+    {MPS2N pfet_01v8_lvt  2     0.35 1 sumn     rsta_b  vcm      vdd {switch:9}}
+    {MNS2N nfet_01v8_lvt  1     0.15 1 sumn     rsta    vcm      vss {switch:10}}
+    {MDCTN nfet_01v8_lvt  2     0.15 1 sumn     ctop_b  sumn     vss {switch:11}}
+    {MNCTN nfet_01v8_lvt  4     0.15 1 ctn      ctop    sumn     vss {switch:12}}
+    {MDS1N nfet_01v8_lvt  2     0.15 1 sumn     rstb_b  sumn     vss {switch:13}}
+    {MNS1N nfet_01v8_lvt  4     0.15 1 outn     rstb    sumn     vss {switch:14}}
+    {MNS1P nfet_01v8_lvt  4     0.15 1 outp     rstb    sump     vss {switch:16}}
+    {MDS1P nfet_01v8_lvt  2     0.15 1 sump     rstb_b  sump     vss {switch:17}}
+    {MNCTP nfet_01v8_lvt  4     0.15 1 ctp      ctop    sump     vss {switch:18}}
+    {MDCTP nfet_01v8_lvt  2     0.15 1 sump     ctop_b  sump     vss {switch:19}}
+    {MNS2P nfet_01v8_lvt  1     0.15 1 sump     rsta    vcm      vss {switch:20}}
+    {MPS2P pfet_01v8_lvt  2     0.35 1 sump     rsta_b  vcm      vdd {switch:21}}
+    {MNCHP nfet_01v8_lvt  2     0.15 1 ctp      chold   vcm      vss {switch:22}}
+    {MDCHP nfet_01v8_lvt  1     0.15 1 ctp      chold_b ctp      vss {switch:23}}
+    {MNTIP nfet_01v8_lvt  4     0.15 1 outp     rsta    vcm      vss {switch:24}}
+    {MPTIP pfet_01v8_lvt  8     0.35 1 outp     rsta_b  vcm      vdd {switch:25}}
+    {MNRGP nfet_01v8_lvt  0.5   0.15 1 gbp      rsta    vcm      vss {switch:26}}
+    {MPRGP pfet_01v8_lvt  1     0.35 1 gbp      rsta_b  vcm      vdd {switch:27}}
+    {MNROP nfet_01v8_lvt  0.5   0.15 1 obp      rsta    vcm      vss {switch:28}}
+    {MPROP pfet_01v8_lvt  1     0.35 1 obp      rsta_b  vcm      vdd {switch:29}}
     {MXN   nfet_01v8_lvt  8     0.15 1 fxn      rstb    ota_outn vss {far:4}}
     {MXAN  nfet_01v8_lvt  8     0.15 1 fxn      rsta    ota_outn vss {far:5}}
     {MXAP  nfet_01v8_lvt  8     0.15 1 fxp      rsta    ota_outp vss {far:12}}
@@ -90,10 +90,10 @@ set risers {
 # row and the OTA row, the second channel between the OTA row and the far row. Sensitive nets
 # get wider spaces.
 set main_tracks {
-    {vdd 2.0 0.4} {vss 2.0 0.4} {ibias 0.3 0.4} {vclamp 0.3 0.4} {nb 0.3 0.4} {vbc 0.3 0.4}
-    {vb1 0.3 0.4} {tail 0.6 0.4} {c1n 0.3 0.4} {c1p 0.3 1.0} {xc 0.3 1.0} {fn 0.3 1.0}
-    {fp 0.3 1.0} {ota_outn 0.4 1.0} {ota_outp 0.4 1.0} {vcm 0.6 0.4} {chold 0.3 0.4}
-    {chold_b 0.3 0.4} {rsta 0.3 0.4} {rsta_b 0.3 0.4} {rstb 0.3 0.4} {rstb_b 0.3 0.4}
+    {ibias 0.3 0.4} {vclamp 0.3 0.4} {nb 0.3 0.4} {vbc 0.3 0.4} {vb1 0.3 0.4} {c1n 0.3 0.4}
+    {c1p 0.3 0.4} {tail 0.6 1.0} {xc 0.3 1.0} {fn 0.3 1.0} {fp 0.3 1.0} {ota_outn 0.4 1.0}
+    {ota_outp 0.4 1.0} {vdd 2.0 0.4} {vss 2.0 0.4} {vcm 0.6 0.4} {rsta 0.3 0.4}
+    {rsta_b 0.3 0.4} {rstb 0.3 0.4} {rstb_b 0.3 0.4} {chold 0.3 0.4} {chold_b 0.3 0.4}
     {ctop 0.3 0.4} {ctop_b 0.3 1.0} {outn 0.3 1.0} {outp 0.3 1.0} {vcmfb 0.3 1.0}
     {ctn 0.3 1.0} {ctp 0.3 1.0} {sumn 0.3 1.0} {sump 0.3 1.0} {gbn 0.3 1.0} {gbp 0.3 1.0}
     {obn 0.3 1.0} {obp 0.3 1.0}
@@ -553,7 +553,7 @@ set switch_left {}
 set switch_right {}
 foreach entry [lsort -real -index 0 $row_items(switch)] {
     lassign $entry position item
-    if {$position < 11} {lappend switch_left $item} else {lappend switch_right $item}
+    if {$position < 15} {lappend switch_left $item} else {lappend switch_right $item}
 }
 set switch_y [expr {$channel_top + 2.0}]
 set left_width [expr {[lay_row $switch_left 0.0 $switch_y down {} 0.8 0] - 0.0}]
