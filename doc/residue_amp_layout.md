@@ -6,9 +6,22 @@ residue_amp is the one drawn cell of the converter. Its layout is made by the Ma
 
 ## Floorplan
 
-The OTA sits in one row over a channel of horizontal m2 tracks, one for each net, and is mirror-symmetric about the tail transistor. The input pair is split into four instances in the order MM1 MM2 MM2 MM1 around the tail. The bias devices, the switches and the nulling resistors sit in a row under the channel. Every device reaches its track through a vertical m3 link, and the links of the two rows lie on alternate 0.8 um columns so that they never meet.
+The cell is built as a stack of rows around two channels of horizontal m2 tracks, one track for each net. From the top down you find the capacitor array, the switch row, the main channel, the OTA row, the second channel and the far row. Each device reaches its track through a vertical m3 link. The switch row links down into the main channel and the OTA row links up into it, on alternate 0.8 um columns so that the links of the two rows never meet. The far row links up into the second channel.
 
-The capacitor array stands over the right part of the channel. It holds every capacitor of the cell except the two Miller capacitors, all as the same 2 um by 2 um MIM unit, with a ring of dummy units whose plates are tied to vss. Each array row has two m4 lines for the top plates, one over and one under the row, and up to nine m2 tracks under the row for the bottom plates. The top-plate nets leave the array on m3 trunks at its left side and the bottom-plate nets on trunks at its right side. The Miller capacitors sit under the array, and the reset switches of the p-side bridge nodes sit in a row above it with their own short channel.
+| Row | Devices | Channel |
+|---|---|---|
+| Capacitor array | every unit capacitor of Cs, Cf, the CMFB and the trim arrays | main, through the corridor trunks |
+| Switch row | S1, S2, the Cs top-plate and hold switches with their dummies, the output tie switches and the bridge-node reset switches | main |
+| OTA row | bias devices, the OTA, the CMFB clamp | main |
+| Far row | Miller capacitors CCP and CCN, reset compensation CXP, CXN and their switches MXP, MXAP, MXN, MXAN, the first-stage load network RCP, RCN, CRP, CRN, the nulling resistors RZP and RZN | second |
+
+The array, the switch row and the OTA are mirror-symmetric about one vertical axis. The tail transistor MT sits on that axis, with the input pair split into four instances in the order MM1 MM2 MM2 MM1 around it. The top-plate trunks of the array run down a corridor on the same axis, so the summing-node trunks land in the main channel right over the input pair's gates, and the switches that touch the summing nodes sit on either side of the corridor. The n side lies left of the axis and the p side right of it.
+
+The far row is mirror-symmetric about the same axis. The two 800 um resistors RCP and RCN stand in its middle, each drawn as 32 segments of 25 um that the script joins in series at alternate ends. LVS merges the series segments back into one resistor. Nine risers carry the nets that both channels need (ota_outp, ota_outn, fp, fn, xc, rsta, rstb, vss) through gaps in the OTA row.
+
+## Capacitor array
+
+The array holds every capacitor of the cell except the six large MIM capacitors of the far row, all as the same 2 um by 2 um MIM unit, with a ring of dummy units whose plates are tied to vss. Each array row has two m4 lines for the top plates, one over and one under the row, and up to nine m2 tracks for the bottom plates, centred on the row to keep them clear of the m4 lines. The top-plate lines run across the row to their trunks in the central corridor, and the bottom-plate tracks run to the port trunks at the right side of the array, whose pins lie along its top edge. The corridor also carries the outp, outn and vss trunks.
 
 | Array rows, from the bottom | Top plate | Bottom plates |
 |---|---|---|
@@ -24,13 +37,13 @@ Cs and Cf alternate unit by unit within a row and swap order from row to row, an
 
 ## Editing the cell
 
-The device table at the top of the script gives every transistor's model, total width, length, finger count, nets and place, and the Miller capacitors and nulling resistors have tables of their own beside it. A place is a row and a slot, and a device with two places splits its fingers between them. The script stops with an error when a device's fingers are not all placed or when the array's unit counts differ from the schematic's.
+The device table at the top of the script gives every transistor's model, total width, length, finger count, nets and place. The MIM capacitors and the resistors have tables of their own beside it, and the risers have a list of their places. A place is a row and a slot, and a device with two places splits its fingers between them. To resize a device, you edit its line in the table and run `make layout`. The script stops with an error when a device's fingers are not all placed, when two devices share a place, or when the array's unit counts differ from the schematic's.
 
 ## Checks
 
 The cell has its own sign-off configuration, `signoff/residue_amp.toml`, of kind analog. It runs the kit's DRC decks, LVS against `build/netlist/residue_amp.spice`, the extraction, and one row on the extracted netlist, the OTA's open-loop gain in `benches/residue_amp_gain.sp` with a 10 uA bench bias current. The planted fault `tests/faults/residue_amp_cmfb_unit.patch` moves one CMFB unit onto the wrong output, which LVS must catch. In `signoff/cyclic_adc.toml` the cell has its `layout` key, so every converter bench simulates the extracted netlist.
 
-Run the configuration, which takes about 20 s:
+Run the configuration, which takes about 30 s:
 
     signoff run signoff/residue_amp.toml
 
@@ -39,9 +52,22 @@ While you edit the script, `signoff extract signoff/residue_amp.toml residue_amp
 | Check | Result | Run |
 |---|---|---|
 | DRC, KLayout deck and Magic full rules | no error | `signoff run signoff/residue_amp.toml` |
-| LVS | fails only because the schematic still holds the ideal wire loads CW0 to CW7. Against the same netlist without them it matches. | `signoff run signoff/residue_amp.toml`, and a local copy of the configuration with those eight lines removed |
-| OTA open-loop gain, extracted | 73.0 dB at tt, 73.1 dB at ss_cold, 70.8 dB at ff_hot (at least 70 dB) | `signoff run signoff/residue_amp.toml` |
-| Layout fault | caught by LVS against the netlist without CW0 to CW7 | the same local copy |
-| Cell area | 91,900 um2 | `signoff run signoff/residue_amp.toml` |
+| LVS | match | `signoff run signoff/residue_amp.toml` |
+| OTA open-loop gain, extracted | 80.9 dB at tt, 81.4 dB at ss_cold, 77.4 dB at ff_hot (at least 70 dB) | `signoff run signoff/residue_amp.toml` |
+| Layout fault | caught by LVS | `signoff run signoff/residue_amp.toml` |
+| Cell area | 75,762 um2 (bounding box) | `signoff run signoff/residue_amp.toml` |
 
-The extracted loads on the inner nets are far above the schematic's estimates, and they cost reset phase margin. The note `doc/notes/residue_amp_extracted_loads.md` gives the figures.
+The loop bench on the extracted cell meets every stability row at ff_hot and ss_cold.
+
+| Figure | ff_hot, extracted | ff_hot, schematic | ss_cold, extracted | Limit |
+|---|---|---|---|---|
+| pm_amp_deg | 73.8 | 78.6 | 82.0 | at least 60 |
+| pm_hold_deg | 63.0 | 69.5 | 71.1 | at least 60 |
+| pm_reset_deg | 75.7 | 81.7 | 78.8 | at least 60 |
+| pm_cm_deg | 117.5 | 117.5 | 131.2 | at least 45 |
+| cm_reset_margin_db | 21.7 | 16.7 | 20.6 | at least 6 |
+| beta_amp | 0.275 | 0.308 | 0.315 | |
+
+The extracted columns come from `signoff sim signoff/cyclic_adc.toml loop --corner CORNER` and the schematic column from the same command with `--schematic`. The schematic run at ss_cold gives no figure. Its operating point fails, ngspice falls back to a transient operating point, and the amplify loop read from it shows -17 dB with positive feedback at 10 kHz, so the post script finds no unity crossing.
+
+The wiring loads on the inner nets are lower than in the first layout but still above the targets, and the note `doc/notes/residue_amp_extracted_loads.md` gives the figures.

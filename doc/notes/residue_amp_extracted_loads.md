@@ -1,5 +1,24 @@
 # Extracted wiring loads of residue_amp
 
-The drawn residue_amp puts far more capacitance on its inner nets than the schematic's estimated wire loads (CW0 to CW7). Magic's extraction (parasitics "c") gives about 155 fF on each summing node against 5 fF, 136 to 138 fF on the gain-trim bridge nodes against 4 fF, 87 to 89 fF on the offset-trim bridge nodes against 2 fF, and 175 to 183 fF on the OTA outputs against 5 fF. About 0.5 fF of every MIM unit's total comes from the kit's unit cell itself, because the extraction adds a plate-to-plate capacitance beside the device, so Cs, Cf and the trim units each gain about 0.8 fF a unit with the straps. The same happens on the Miller capacitors (about 102 fF each). The rest is the m4 lines across the array rows, the m3 trunks to the channel, and the channel tracks. With these loads, the loop bench at ff_hot gives a reset phase margin of 53.1 degrees against 61.8 degrees on the schematic, with the feedback factor in amplify down from 0.291 to 0.249 and the amplify unity-gain frequency down from 10.9 to 8.7 MHz. At tt the reset margin falls from 67.6 to 61.3 degrees, and the settling bench at ss_hot gives 0.194% against 0.145% on the schematic. Separate schematic runs at ff_hot with one load each moved the reset margin by -2.8 degrees for 150 fF on each summing node, -2.3 degrees for 70 fF on each first-stage output, -1.4 degrees for 75 fF on each OTA output, and +2.1 degrees for 102 fF across each Miller capacitor.
+The first drawn residue_amp spread over about 92,000 um2 and ran every net through one long channel, so its inner nets carried far more wiring capacitance than the schematic assumed: about 155 fF on each summing node, 136 to 138 fF on the gain-trim bridge nodes, 87 to 89 fF on the offset-trim bridge nodes and 175 to 183 fF on the OTA outputs. The redrawn layout for the redesigned OTA puts the array right over the input pair, brings the top-plate trunks down a corridor on the symmetry axis, and keeps the large capacitors and the 800 um resistors in a far row under a second channel. This lowers the totals on the summing nodes, the outputs and the first-stage outputs by 6 to 36% and the cell area to 75,762 um2, but most nets stay well above the targets, and the gain-trim bridge nodes got worse. The table gives the total of Magic's C lines on each net (parasitics "c"), from `signoff extract signoff/residue_amp.toml residue_amp`. The first layout's figures come from the same command on the first layout with its own schematic. A part of each total is the MIM devices' own plate-to-plate capacitance beside the device, which scales with plate area (0.088 fF/um2 on the 32 um and 12 um plates) and is about 0.5 fF on each 2 um unit. The last column subtracts that estimate.
 
-In the layout, the bridge-node switches of the p side sit above the array on their own channel, those of the n side sit under the array beside the trunks, the nulling resistors sit beside the OTA, and the sensitive trunks and tracks are spaced wider. Cs and Cf swap their top-plate lines from row to row, so their extracted extras agree within 0.3 fF of 23 fF. The reset phase margin is not recovered by these steps, so the compensation and the summing-node budget must be set again from the extracted netlist.
+| Net | First layout (fF) | This layout (fF) | Of which MIM plates, estimate (fF) | This layout beyond the devices (fF) | Target (fF) |
+|---|---|---|---|---|---|
+| sump | 155.3 | 132.6 | 15 | 118 | 40 |
+| sumn | 153.3 | 124.5 | 15 | 110 | 40 |
+| gbp | 136.2 | 159.5 | 47 | 112 | 17 |
+| gbn | 138.4 | 147.4 | 47 | 100 | 17 |
+| obp | 86.8 | 89.4 | 17 | 72 | 17 |
+| obn | 88.9 | 86.4 | 17 | 69 | 17 |
+| ota_outp | 175.3 | 129.2 | 90.5 (CCP) | 39 | 80 with outp |
+| ota_outn | 182.5 | 128.7 | 90.6 (CCN) | 38 | 80 with outn |
+| outp | 116.3 | 93.1 | 7 | 86 | 80 with ota_outp |
+| outn | 144.5 | 92.5 | 7 | 86 | 80 with ota_outn |
+| fp | 75.6 | 64.7 | 12.7 (CRP) | 52 | 40 |
+| fn | 72.9 | 68.5 | 12.7 (CRN) | 56 | 40 |
+| xc | not drawn | 97.8 | 25.4 (CRP, CRN) | 72 | |
+| vcmfb | 102.2 | 108.1 | 14 | 94 | |
+
+Most of what remains lies in the array itself. Every array row carries its top-plate nets on m4 lines that run the full row width, about 95 um, across the corridor, and each line puts about 0.076 fF/um on the substrate and couples to the plates and bottom-plate tracks of its own row. The summing nodes have four such lines each, the gain-trim bridge nodes six, and the m3 trunk of gbp now runs the full height of the array down to the main channel, where the first layout had the p-side bridge reset switches above the array. Two trials on this layout moved little. Columns 4.8 um apart instead of 5.6 um lowered sump by 2.6 fF. Adding a 5.6 um row pitch with the lines 2.2 um off the unit centre lowered it by 4.1 fF more, but that layout failed capm.11 and grew to 90,978 um2, so both trials were dropped.
+
+To reach the targets, the array must be drawn again so that units connect to their neighbours without full-width lines. Units of one net can abut with their top plates joined by short m4 straps. Cs and Cf can each take whole rows in a common-centroid row order, which halves the line length per net. The bridge-node switches can move back next to their trim blocks, above the array for the p side. With these loads the loop bench still meets every stability row at ff_hot and ss_cold on the extracted cell, and the tightest figure is pm_hold_deg at 63.0 degrees at ff_hot against 69.5 degrees on the schematic.
