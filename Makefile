@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlist layout layout-plot rtl sim test pytest signoff clean
+.PHONY: all netlist layout layout-plot layout-loads rtl sim test pytest signoff clean
 
 all: netlist layout rtl
 
@@ -38,6 +38,11 @@ PYTHON_EXE ?= python3
 
 layout-plot: build/layout/residue_amp.gds
 	$(PYTHON_EXE) design/residue_amp/residue_amp_plot.py $< doc/img/residue_amp_layout.png
+
+# Wiring loads per net of the extracted residue_amp
+layout-loads: build/layout/residue_amp.gds
+	signoff extract signoff/residue_amp.toml residue_amp
+	$(PYTHON) design/residue_amp/residue_amp_loads.py build/extracted/residue_amp.spice
 
 include mk/rtl.mk
 

@@ -47,7 +47,7 @@ Run the configuration, which takes about 30 s:
 
     signoff run signoff/residue_amp.toml
 
-While you edit the script, `signoff extract signoff/residue_amp.toml residue_amp` runs the match in a few seconds and writes `build/extracted/residue_amp.spice`.
+While you edit the script, `signoff extract signoff/residue_amp.toml residue_amp` runs the match in a few seconds and writes `build/extracted/residue_amp.spice`. `make layout-loads` runs the same extraction and prints the total wiring capacitance of each inner net with its largest partners.
 
 | Check | Result | Run |
 |---|---|---|

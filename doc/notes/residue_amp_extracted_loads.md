@@ -1,6 +1,6 @@
 # Extracted wiring loads of residue_amp
 
-The first drawn residue_amp spread over about 92,000 um2 and ran every net through one long channel, so its inner nets carried far more wiring capacitance than the schematic assumed: about 155 fF on each summing node, 136 to 138 fF on the gain-trim bridge nodes, 87 to 89 fF on the offset-trim bridge nodes and 175 to 183 fF on the OTA outputs. The redrawn layout for the redesigned OTA puts the array right over the input pair, brings the top-plate trunks down a corridor on the symmetry axis, and keeps the large capacitors and the 800 um resistors in a far row under a second channel. This lowers the totals on the summing nodes, the outputs and the first-stage outputs by 6 to 36% and the cell area to 75,762 um2, but most nets stay well above the targets, and the gain-trim bridge nodes got worse. The table gives the total of Magic's C lines on each net (parasitics "c"), from `signoff extract signoff/residue_amp.toml residue_amp`. The first layout's figures come from the same command on the first layout with its own schematic. A part of each total is the MIM devices' own plate-to-plate capacitance beside the device, which scales with plate area (0.088 fF/um2 on the 32 um and 12 um plates) and is about 0.5 fF on each 2 um unit. The last column subtracts that estimate.
+The first drawn residue_amp spread over about 92,000 um2 and ran every net through one long channel, so its inner nets carried far more wiring capacitance than the schematic assumed: about 155 fF on each summing node, 136 to 138 fF on the gain-trim bridge nodes, 87 to 89 fF on the offset-trim bridge nodes and 175 to 183 fF on the OTA outputs. The redrawn layout for the redesigned OTA puts the array right over the input pair, brings the top-plate trunks down a corridor on the symmetry axis, and keeps the large capacitors and the 800 um resistors in a far row under a second channel. This lowers the totals on the summing nodes, the outputs and the first-stage outputs by 6 to 36% and the cell area to 75,762 um2, but most nets stay well above the targets, and the gain-trim bridge nodes got worse. The table gives the total of Magic's C lines on each net (parasitics "c"), which `make layout-loads` prints after `signoff extract signoff/residue_amp.toml residue_amp`. The first layout's figures come from the same command on the first layout with its own schematic. A part of each total is the MIM devices' own plate-to-plate capacitance beside the device, which scales with plate area (0.088 fF/um2 on the 32 um and 12 um plates) and is about 0.5 fF on each 2 um unit. The last column subtracts that estimate.
 
 | Net | First layout (fF) | This layout (fF) | Of which MIM plates, estimate (fF) | This layout beyond the devices (fF) | Target (fF) |
 |---|---|---|---|---|---|
