@@ -1,8 +1,9 @@
 # residue_amp layout
 
 # Devices and their places. A place is ROW:SLOT. The switch row (switch) lies between the
-# capacitor array and the main channel, the OTA row (ota) under the main channel, and the far
-# row (far) under the second channel. Slots run left to right, and a device with several places
+# capacitor array and the main channel, the OTA row (ota) under the main channel, the far
+# row (far) under the second channel, and the top row (top) over the top channel above the
+# array. Slots run left to right, and a device with several places
 # splits its fingers evenly among them.
 
 # Transistors: name, model, total W, L, fingers, drain, gate, source, body (um), places
@@ -50,10 +51,10 @@ set transistors {
     {MDCHP nfet_01v8_lvt  1     0.15 1 ctp      chold_b ctp      vss {switch:23}}
     {MNTIP nfet_01v8_lvt  4     0.15 1 outp     rsta    vcm      vss {switch:24}}
     {MPTIP pfet_01v8_lvt  8     0.35 1 outp     rsta_b  vcm      vdd {switch:25}}
-    {MNRGP nfet_01v8_lvt  0.5   0.15 1 gbp      rsta    vcm      vss {switch:26}}
-    {MPRGP pfet_01v8_lvt  1     0.35 1 gbp      rsta_b  vcm      vdd {switch:27}}
-    {MNROP nfet_01v8_lvt  0.5   0.15 1 obp      rsta    vcm      vss {switch:28}}
-    {MPROP pfet_01v8_lvt  1     0.35 1 obp      rsta_b  vcm      vdd {switch:29}}
+    {MNRGP nfet_01v8_lvt  0.5   0.15 1 gbp      rsta    vcm      vss {top:1}}
+    {MPRGP pfet_01v8_lvt  1     0.35 1 gbp      rsta_b  vcm      vdd {top:2}}
+    {MNROP nfet_01v8_lvt  0.5   0.15 1 obp      rsta    vcm      vss {top:3}}
+    {MPROP pfet_01v8_lvt  1     0.35 1 obp      rsta_b  vcm      vdd {top:4}}
     {MXN   nfet_01v8_lvt  8     0.15 1 fxn      rstb    ota_outn vss {far:4}}
     {MXAN  nfet_01v8_lvt  8     0.15 1 fxn      rsta    ota_outn vss {far:5}}
     {MXAP  nfet_01v8_lvt  8     0.15 1 fxp      rsta    ota_outp vss {far:12}}
@@ -88,15 +89,18 @@ set risers {
 
 # Channel tracks: net, width and space above (um). The main channel lies between the switch
 # row and the OTA row, the second channel between the OTA row and the far row. Sensitive nets
-# get wider spaces.
+# get wider spaces. The top channel above the array serves the p-side bridge-node resets.
 set main_tracks {
     {ibias 0.3 0.4} {vclamp 0.3 0.4} {nb 0.3 0.4} {vbc 0.3 0.4} {vb1 0.3 0.4} {c1n 0.3 0.4}
     {c1p 0.3 0.4} {tail 0.6 1.0} {xc 0.3 1.0} {fn 0.3 1.0} {fp 0.3 1.0} {ota_outn 0.4 1.0}
     {ota_outp 0.4 1.0} {vdd 2.0 0.4} {vss 2.0 0.4} {vcm 0.6 0.4} {rsta 0.3 0.4}
     {rsta_b 0.3 0.4} {rstb 0.3 0.4} {rstb_b 0.3 0.4} {chold 0.3 0.4} {chold_b 0.3 0.4}
     {ctop 0.3 0.4} {ctop_b 0.3 1.0} {outn 0.3 1.0} {outp 0.3 1.0} {vcmfb 0.3 1.0}
-    {ctn 0.3 1.0} {ctp 0.3 1.0} {sumn 0.3 1.0} {sump 0.3 1.0} {gbn 0.3 1.0} {gbp 0.3 1.0}
-    {obn 0.3 1.0} {obp 0.3 1.0}
+    {ctn 0.3 1.0} {ctp 0.3 1.0} {sumn 0.3 1.0} {sump 0.3 1.0} {gbn 0.3 1.0} {obn 0.3 1.0}
+}
+set top_tracks {
+    {vss 0.6 0.4} {vdd 0.6 0.4} {vcm 0.3 0.4} {rsta 0.3 0.4} {rsta_b 0.3 1.0} {gbp 0.3 1.0}
+    {obp 0.3 0.4}
 }
 set far_tracks {
     {vss 1.0 0.4} {rsta 0.3 0.4} {rstb 0.3 1.0} {fxn 0.3 0.6} {fxp 0.3 0.6} {fn_z 0.3 0.6}
@@ -519,13 +523,15 @@ foreach entry $risers {
     lassign $entry place net
     take_place $place riser:$net
 }
-foreach row {switch ota far} {
+foreach row {switch ota far top} {
     set ${row}_row [lmap entry [lsort -real -index 0 $row_items($row)] {lindex $entry 1}]
 }
 set links {}
 
 # Corridor trunks in the middle of the array, on the switch row's link grid
-set corridor_nets {gbn obn ctn sumn outn vss vcmfb outp sump ctp obp gbp}
+set corridor_nets {gbn obn ctn sumn outn vdd vcm vss vcmfb rsta rsta_b outp sump ctp obp gbp}
+set top_nets {gbp obp vss vdd vcm rsta rsta_b}
+set main_nets {gbn obn ctn sumn outn vdd vcm vss vcmfb rsta rsta_b outp sump ctp}
 set right_nets {bsp bsn bfp bfn gtp0 gtp1 gtp2 gtp3 gtp4 gtn0 gtn1 gtn2 gtn3 gtn4
     otp0 otp1 otp2 otp3 otn0 otn1 otn2 otn3}
 set k 0
@@ -781,6 +787,16 @@ for {set r 0} {$r < $row_count} {incr r} {
 set array_top [expr {$y_unit0 + ($row_count - 1) * $unit_pitch_y + 2.4}]
 set array_bottom [expr {$y_unit0 - 2.4}]
 
+# Top channel over the array and the row of p-side bridge-node resets above it, centred on
+# the corridor. Its links lie on the other columns than the corridor trunks.
+set top_channel_bottom [expr {$array_top + 2.0}]
+set top_channel_top [lay_tracks top $top_tracks $top_channel_bottom]
+set channel top
+set top_y [expr {$top_channel_top + 2.0}]
+set top_width [lay_row $top_row 0.0 $top_y down {} 0.0 0]
+puts "residue_amp layout: top row"
+lay_row $top_row [expr {round(-$top_width / 2.0 / $link_pitch) * $link_pitch}] $top_y down {} 0.0
+
 # Every finger drawn once
 foreach name [array names fingers_drawn] {
     set expected [lindex $transistor($name) 3]
@@ -789,12 +805,16 @@ foreach name [array names fingers_drawn] {
     }
 }
 
-# Corridor trunks on m3 down into the main channel
+# Corridor trunks on m3 down into the main channel and up into the top channel
 foreach net $corridor_nets {
-    set ys [lmap point $points($net) {lindex $point 1}]
-    lappend ys $track_y(main,$net)
-    square via2 $trunk_x($net) $track_y(main,$net) 0.4
-    lappend track_x(main,$net) $trunk_x($net)
+    set ys {}
+    if {[info exists points($net)]} {set ys [lmap point $points($net) {lindex $point 1}]}
+    foreach name {main top} nets [list $main_nets $top_nets] {
+        if {[lsearch $nets $net] < 0} continue
+        lappend ys $track_y($name,$net)
+        square via2 $trunk_x($net) $track_y($name,$net) 0.4
+        lappend track_x($name,$net) $trunk_x($net)
+    }
     set low [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
     set high [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
     rect m3 [expr {$trunk_x($net) - 0.2}] $low [expr {$trunk_x($net) + 0.2}] $high
@@ -836,7 +856,7 @@ foreach net [array names riser_points] {
 }
 
 # Channel tracks on m2 between their outermost connections
-foreach name {far main} tracks [list $far_tracks $main_tracks] {
+foreach name {far top main} tracks [list $far_tracks $top_tracks $main_tracks] {
     foreach entry $tracks {
         lassign $entry net width
         if {![info exists track_x($name,$net)]} {error "$name channel track $net has no connection"}
