@@ -6,12 +6,13 @@ residue_amp is the one drawn cell of the converter. Its layout is made by the Ma
 
 ## Floorplan
 
-The cell is built as a stack of rows around two channels of horizontal m2 tracks, one track for each net. From the top down you find the capacitor array, the switch row, the main channel, the OTA row, the second channel and the far row. Each device reaches its track through a vertical m3 link. The switch row links down into the main channel and the OTA row links up into it, on alternate 0.8 um columns so that the links of the two rows never meet. The far row links up into the second channel.
+The cell is built as a stack of rows around three channels of horizontal m2 tracks, one track for each net. From the top down you find the top row, the top channel, the capacitor array, the switch row, the main channel, the OTA row, the second channel and the far row. Each device reaches its track through a vertical m3 link. The switch row links down into the main channel and the OTA row links up into it, on alternate 0.8 um columns so that the links of the two rows never meet. The far row links up into the second channel, and the top row links down into the top channel.
 
 | Row | Devices | Channel |
 |---|---|---|
+| Top row | reset switches of the p-side bridge nodes gbp and obp | top |
 | Capacitor array | every unit capacitor of Cs, Cf, the CMFB and the trim arrays | main, through the corridor trunks |
-| Switch row | S1, S2, the Cs top-plate and hold switches with their dummies, the output tie switches and the bridge-node reset switches | main |
+| Switch row | S1, S2, the Cs top-plate and hold switches with their dummies, the output tie switches, and the reset switches of the n-side bridge nodes gbn and obn | main |
 | OTA row | bias devices, the OTA, the CMFB clamp | main |
 | Far row | Miller capacitors CCP and CCN, reset compensation CXP, CXN and their switches MXP, MXAP, MXN, MXAN, the first-stage load network RCP, RCN, CRP, CRN, the nulling resistors RZP and RZN | second |
 
@@ -21,7 +22,7 @@ The far row is mirror-symmetric about the same axis. The two 800 um resistors RC
 
 ## Capacitor array
 
-The array holds every capacitor of the cell except the six large MIM capacitors of the far row, all as the same 2 um by 2 um MIM unit, with a ring of dummy units whose plates are tied to vss. Each array row has two m4 lines for the top plates, one over and one under the row, and up to nine m2 tracks for the bottom plates, centred on the row to keep them clear of the m4 lines. The top-plate lines run across the row to their trunks in the central corridor, and the bottom-plate tracks run to the port trunks at the right side of the array, whose pins lie along its top edge. The corridor also carries the outp, outn and vss trunks.
+The array holds every capacitor of the cell except the six large MIM capacitors of the far row, all as the same 2 um by 2 um MIM unit, with a ring of dummy units whose plates are tied to vss. Each array row has two m4 lines for the top plates, one over and one under the row, and up to nine m2 tracks for the bottom plates, centred on the row to keep them clear of the m4 lines. The top-plate lines run across the row to their trunks in the central corridor, and the bottom-plate tracks run to the port trunks at the right side of the array, whose pins lie along its top edge. The corridor also carries the outp, outn and vss trunks, and the vdd, vcm, rsta and rsta_b trunks that feed the top channel. The gbp and obp trunks run up the corridor to the top channel, so the p-side bridge nodes stay short, and the gbn and obn trunks run down to the main channel.
 
 | Array rows, from the bottom | Top plate | Bottom plates |
 |---|---|---|
@@ -33,7 +34,7 @@ The array holds every capacitor of the cell except the six large MIM capacitors 
 | 20 to 22 | obp | otp0 to otp3 in binary groups, vss (shunt) |
 | 23 to 28 | gbp | gtp0 to gtp4 in binary groups, vss (shunt) |
 
-Cs and Cf alternate unit by unit within a row and swap order from row to row, and the p and n rows of the core are ordered p n n p, so both sides share one centroid. The trim groups are filled from the centre of their block outward, the single unit first, so every binary group is centred on its block.
+Cs and Cf alternate unit by unit within a row and swap order from row to row, and the p and n rows of the core are ordered p n n p, so both sides share one centroid. The extracted capacitance from each bottom plate to the summing node and its Cs top-plate net is 31.8 fF for Cs and for Cf on the p side, and 32.2 fF and 32.1 fF on the n side, so the wiring keeps the Cs to Cf ratio. The trim groups are filled from the centre of their block outward, the single unit first, so every binary group is centred on its block.
 
 ## Editing the cell
 
@@ -55,17 +56,17 @@ While you edit the script, `signoff extract signoff/residue_amp.toml residue_amp
 | LVS | match | `signoff run signoff/residue_amp.toml` |
 | OTA open-loop gain, extracted | 80.9 dB at tt, 81.4 dB at ss_cold, 77.4 dB at ff_hot (at least 70 dB) | `signoff run signoff/residue_amp.toml` |
 | Layout fault | caught by LVS | `signoff run signoff/residue_amp.toml` |
-| Cell area | 75,762 um2 (bounding box) | `signoff run signoff/residue_amp.toml` |
+| Cell area | 78,733 um2 (bounding box) | `signoff run signoff/residue_amp.toml` |
 
 The loop bench on the extracted cell meets every stability row at ff_hot and ss_cold.
 
 | Figure | ff_hot, extracted | ff_hot, schematic | ss_cold, extracted | Limit |
 |---|---|---|---|---|
-| pm_amp_deg | 73.8 | 78.6 | 82.0 | at least 60 |
-| pm_hold_deg | 63.0 | 69.5 | 71.1 | at least 60 |
+| pm_amp_deg | 73.6 | 78.6 | 81.8 | at least 60 |
+| pm_hold_deg | 62.8 | 69.5 | 70.9 | at least 60 |
 | pm_reset_deg | 75.7 | 81.7 | 78.8 | at least 60 |
-| pm_cm_deg | 117.5 | 117.5 | 131.2 | at least 45 |
-| cm_reset_margin_db | 21.7 | 16.7 | 20.6 | at least 6 |
+| pm_cm_deg | 116.6 | 117.5 | 130.5 | at least 45 |
+| cm_reset_margin_db | 21.9 | 16.7 | 20.7 | at least 6 |
 | beta_amp | 0.275 | 0.308 | 0.315 | |
 
 The extracted columns come from `signoff sim signoff/cyclic_adc.toml loop --corner CORNER` and the schematic column from the same command with `--schematic`. The schematic run at ss_cold gives no figure. Its operating point fails, ngspice falls back to a transient operating point, and the amplify loop read from it shows -17 dB with positive feedback at 10 kHz, so the post script finds no unity crossing.
