@@ -1,5 +1,24 @@
 # Extracted wiring loads of residue_amp
 
-The drawn residue_amp puts far more capacitance on its inner nets than the schematic's estimated wire loads (CW0 to CW7). Magic's extraction (parasitics "c") gives about 155 fF on each summing node against 5 fF, 136 to 138 fF on the gain-trim bridge nodes against 4 fF, 87 to 89 fF on the offset-trim bridge nodes against 2 fF, and 175 to 183 fF on the OTA outputs against 5 fF. About 0.5 fF of every MIM unit's total comes from the kit's unit cell itself, because the extraction adds a plate-to-plate capacitance beside the device, so Cs, Cf and the trim units each gain about 0.8 fF a unit with the straps. The same happens on the Miller capacitors (about 102 fF each). The rest is the m4 lines across the array rows, the m3 trunks to the channel, and the channel tracks. With these loads, the loop bench at ff_hot gives a reset phase margin of 53.1 degrees against 61.8 degrees on the schematic, with the feedback factor in amplify down from 0.291 to 0.249 and the amplify unity-gain frequency down from 10.9 to 8.7 MHz. At tt the reset margin falls from 67.6 to 61.3 degrees, and the settling bench at ss_hot gives 0.194% against 0.145% on the schematic. Separate schematic runs at ff_hot with one load each moved the reset margin by -2.8 degrees for 150 fF on each summing node, -2.3 degrees for 70 fF on each first-stage output, -1.4 degrees for 75 fF on each OTA output, and +2.1 degrees for 102 fF across each Miller capacitor.
+The first drawn residue_amp spread over about 92,000 um2 and ran every net through one long channel, so its inner nets carried far more wiring capacitance than the schematic assumed: about 155 fF on each summing node, 136 to 138 fF on the gain-trim bridge nodes, 87 to 89 fF on the offset-trim bridge nodes and 175 to 183 fF on the OTA outputs. The redrawn layout for the redesigned OTA puts the array right over the input pair, brings the top-plate trunks down a corridor on the symmetry axis, keeps the large capacitors and the 800 um resistors in a far row under a second channel, and puts the p-side bridge-node resets above the array. This lowers the totals on the summing nodes, the outputs and the first-stage outputs by 6 to 36% and the cell area to 78,733 um2, but most nets stay well above the targets, and gbn and gbp carry more than before. The table gives the total of Magic's C lines on each net (parasitics "c"), which `make layout-loads` prints after `signoff extract signoff/residue_amp.toml residue_amp`. The first layout's figures come from the same command on the first layout with its own schematic. A part of each total is the MIM devices' own plate-to-plate capacitance beside the device, which scales with plate area (0.088 fF/um2 on the 32 um and 12 um plates) and is about 0.5 fF on each 2 um unit. The last column subtracts that estimate.
 
-In the layout, the bridge-node switches of the p side sit above the array on their own channel, those of the n side sit under the array beside the trunks, the nulling resistors sit beside the OTA, and the sensitive trunks and tracks are spaced wider. Cs and Cf swap their top-plate lines from row to row, so their extracted extras agree within 0.3 fF of 23 fF. The reset phase margin is not recovered by these steps, so the compensation and the summing-node budget must be set again from the extracted netlist.
+| Net | First layout (fF) | This layout (fF) | Of which MIM plates, estimate (fF) | This layout beyond the devices (fF) | Target (fF) |
+|---|---|---|---|---|---|
+| sump | 155.3 | 131.7 | 15 | 117 | 40 |
+| sumn | 153.3 | 123.7 | 15 | 109 | 40 |
+| gbp | 136.2 | 142.1 | 47 | 95 | 17 |
+| gbn | 138.4 | 150.1 | 47 | 103 | 17 |
+| obp | 86.8 | 68.0 | 17 | 51 | 17 |
+| obn | 88.9 | 89.3 | 17 | 72 | 17 |
+| ota_outp | 175.3 | 129.2 | 90.5 (CCP) | 39 | 80 with outp |
+| ota_outn | 182.5 | 128.7 | 90.6 (CCN) | 38 | 80 with outn |
+| outp | 116.3 | 93.6 | 7 | 87 | 80 with ota_outp |
+| outn | 144.5 | 93.0 | 7 | 86 | 80 with ota_outn |
+| fp | 75.6 | 64.7 | 12.7 (CRP) | 52 | 40 |
+| fn | 72.9 | 68.5 | 12.7 (CRN) | 56 | 40 |
+| xc | not drawn | 97.8 | 25.4 (CRP, CRN) | 72 | |
+| vcmfb | 102.2 | 106.4 | 14 | 92 | |
+
+Most of what remains lies in the array itself. Every array row carries its top-plate nets on m4 lines that run the full row width, about 100 um with the 34 um corridor between the inner columns, and each line puts about 0.076 fF/um on the substrate and couples to the plates and bottom-plate tracks of its own row. The summing nodes have four such lines each and the gain-trim bridge nodes six. The n-side bridge nodes add a main-channel track of 90 to 110 um to their reset switches at the outer end of the switch row, which is why gbn and obn carry more than gbp and obp. Two trials on this layout moved little. Columns 4.8 um apart instead of 5.6 um lowered sump by 2.6 fF. Adding a 5.6 um row pitch with the lines 2.2 um off the unit centre lowered it by 4.1 fF more, but that layout failed capm.11 and grew to 90,978 um2, so both trials were dropped.
+
+To reach the targets, the array must be drawn again so that units connect to their neighbours without full-width lines. Units of one net can abut with their top plates joined by short m4 straps. Cs and Cf can each take whole rows in a common-centroid row order, which halves the line length per net but gives up the unit-by-unit interleaving that now keeps the extracted extras of Cs and Cf within 0.1 fF of each other. The n-side bridge-node switches can move under their trim blocks at the array's edge. With these loads the loop bench still meets every stability row at ff_hot and ss_cold on the extracted cell, and the tightest figure is pm_hold_deg at 62.8 degrees at ff_hot against 69.5 degrees on the schematic.
