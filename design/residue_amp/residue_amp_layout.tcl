@@ -14,7 +14,7 @@ set transistors {
     {MNB   nfet_01v8      3.9   2    1 nb       nb      vss      vss {ota:4}}
     {MB1   nfet_01v8_lvt  4     1    1 vbc      vbc     vb1      vss {ota:5}}
     {MB2   nfet_01v8_lvt  4     1    1 vb1      vb1     vss      vss {ota:6}}
-    {MSN   nfet_01v8      18    1.5  3 ota_outn vcmfb   vss      vss {ota:12}}
+    {MSN   nfet_01v8      18    1.5  4 ota_outn vcmfb   vss      vss {ota:12}}
     {MDN   pfet_01v8_lvt  72    2    8 ota_outn fn      vdd      vdd {ota:14}}
     {MLN   pfet_01v8_lvt  29.5  3    4 fn       xc      vdd      vdd {ota:16}}
     {MC1   nfet_01v8_lvt  20    0.5  2 fn       vbc     c1n      vss {ota:17}}
@@ -24,7 +24,7 @@ set transistors {
     {MC2   nfet_01v8_lvt  20    0.5  2 fp       vbc     c1p      vss {ota:23}}
     {MLP   pfet_01v8_lvt  29.5  3    4 fp       xc      vdd      vdd {ota:24}}
     {MDP   pfet_01v8_lvt  72    2    8 ota_outp fp      vdd      vdd {ota:26}}
-    {MSP   nfet_01v8      18    1.5  3 ota_outp vcmfb   vss      vss {ota:28}}
+    {MSP   nfet_01v8      18    1.5  4 ota_outp vcmfb   vss      vss {ota:28}}
     {MNCL  nfet_01v8_lvt  2     0.15 1 vcmfb    rsta    vclamp   vss {ota:34}}
     {MPCL  pfet_01v8_lvt  4     0.35 1 vcmfb    rsta_b  vclamp   vdd {ota:35}}
     {MPRON pfet_01v8_lvt  1     0.35 1 obn      rsta_b  vcm      vdd {switch:1}}
