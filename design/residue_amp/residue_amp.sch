@@ -52,24 +52,24 @@ C {lab_pin.sym} -20 -1600 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 -1630 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -1600 0 0 {name=l4 sig_type=std_logic lab=vdd}
 T {10 uA diode, long L for mirror accuracy} 40 -1560 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -1600 0 0 {name=MPM W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -1600 0 0 {name=MPM W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -1570 0 0 {name=l5 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 280 -1600 0 0 {name=l6 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 320 -1630 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 -1600 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {5 uA into the tail diode} 340 -1560 0 0 0.16 0.16 {}
+T {10 uA into the tail diode} 340 -1560 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -1600 0 0 {name=MPC W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -1570 0 0 {name=l9 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 580 -1600 0 0 {name=l10 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 620 -1630 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 -1600 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {5 uA into the cascode bias stack} 640 -1560 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -1400 0 0 {name=MNB W=3.9 L=2 nf=1 mult=1 ad=1.131 as=1.131 pd=8.38 ps=8.38 nrd=0.0744 nrs=0.0744 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -1400 0 0 {name=MNB W=7 L=2 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -1430 0 0 {name=l13 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 280 -1400 0 0 {name=l14 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 320 -1370 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 -1400 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {tail diode at 5 uA} 340 -1360 0 0 0.16 0.16 {}
+T {tail diode at 10 uA, one finger of the tail's width, so the ratio of 6 holds at every corner} 340 -1360 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -1400 0 0 {name=MB1 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -1430 0 0 {name=l17 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 580 -1400 0 0 {name=l18 sig_type=std_logic lab=vbc}
@@ -113,13 +113,13 @@ C {lab_pin.sym} 1380 -1400 0 0 {name=l42 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1420 -1370 0 0 {name=l43 sig_type=std_logic lab=c1p}
 C {lab_pin.sym} 1420 -1400 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {cascode removes the pair's gds} 1440 -1360 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -1600 0 0 {name=MLN W=29.5 L=3 nf=4 mult=1 ad=4.277 as=6.416 pd=30.66 ps=45.99 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -1600 0 0 {name=MLN W=29.5 L=3 nf=3 mult=1 ad=5.703 as=5.703 pd=40.49 ps=40.49 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -1570 0 0 {name=lnd sig_type=std_logic lab=fn}
 C {lab_pin.sym} 780 -1600 0 0 {name=lng sig_type=std_logic lab=xc}
 C {lab_pin.sym} 820 -1630 0 0 {name=lns sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 -1600 0 0 {name=lnb sig_type=std_logic lab=vdd}
 T {30 uA current-source load; L=3 keeps its gds under the 1.25 uS of the sense resistor} 840 -1560 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -1600 0 0 {name=MLP W=29.5 L=3 nf=4 mult=1 ad=4.277 as=6.416 pd=30.66 ps=45.99 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -1600 0 0 {name=MLP W=29.5 L=3 nf=3 mult=1 ad=5.703 as=5.703 pd=40.49 ps=40.49 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 -1570 0 0 {name=lpd sig_type=std_logic lab=fp}
 C {lab_pin.sym} 1680 -1600 0 0 {name=lpg sig_type=std_logic lab=xc}
 C {lab_pin.sym} 1720 -1630 0 0 {name=lps sig_type=std_logic lab=vdd}
@@ -144,25 +144,25 @@ C {lab_pin.sym} 1400 -1830 0 0 {name=crpa sig_type=std_logic lab=fp}
 C {lab_pin.sym} 1400 -1770 0 0 {name=crpb sig_type=std_logic lab=xc}
 T {bypass, same as CRN} 1440 -1760 0 0 0.16 0.16 {}
 T {Second stage: PMOS drivers, NMOS sinks on the CMFB node, Miller compensation} 2600 -1700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -1600 0 0 {name=MDP W=72 L=2 nf=8 mult=1 ad=10.44 as=13.05 pd=74.32 ps=92.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -1600 0 0 {name=MDP W=72 L=2 nf=6 mult=1 ad=10.44 as=13.92 pd=73.74 ps=98.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2620 -1570 0 0 {name=l61 sig_type=std_logic lab=ota_outp}
 C {lab_pin.sym} 2580 -1600 0 0 {name=l62 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 2620 -1630 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2620 -1600 0 0 {name=l64 sig_type=std_logic lab=vdd}
 T {110 uA driver at 3.66 times the load: gm for the reset pole; L=2 for gain} 2640 -1560 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -1600 0 0 {name=MDN W=72 L=2 nf=8 mult=1 ad=10.44 as=13.05 pd=74.32 ps=92.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -1600 0 0 {name=MDN W=72 L=2 nf=6 mult=1 ad=10.44 as=13.92 pd=73.74 ps=98.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 -1570 0 0 {name=l65 sig_type=std_logic lab=ota_outn}
 C {lab_pin.sym} 2980 -1600 0 0 {name=l66 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 3020 -1630 0 0 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3020 -1600 0 0 {name=l68 sig_type=std_logic lab=vdd}
 T {110 uA driver at 3.66 times the load: gm for the reset pole; L=2 for gain} 3040 -1560 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 -1300 0 0 {name=MSP W=18 L=1.5 nf=4 mult=1 ad=2.61 as=3.915 pd=19.16 ps=28.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -1300 0 0 {name=MSP W=18 L=1.5 nf=3 mult=1 ad=3.48 as=3.48 pd=25.16 ps=25.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 -1330 0 0 {name=l69 sig_type=std_logic lab=ota_outp}
 C {lab_pin.sym} 2580 -1300 0 0 {name=l70 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 2620 -1270 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2620 -1300 0 0 {name=l72 sig_type=std_logic lab=vss}
 T {sink on the CMFB node; L=1.5 trades gain against CMFB gate load} 2640 -1260 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 -1300 0 0 {name=MSN W=18 L=1.5 nf=4 mult=1 ad=2.61 as=3.915 pd=19.16 ps=28.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -1300 0 0 {name=MSN W=18 L=1.5 nf=3 mult=1 ad=3.48 as=3.48 pd=25.16 ps=25.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 -1330 0 0 {name=l73 sig_type=std_logic lab=ota_outn}
 C {lab_pin.sym} 2980 -1300 0 0 {name=l74 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 3020 -1270 0 0 {name=l75 sig_type=std_logic lab=vss}

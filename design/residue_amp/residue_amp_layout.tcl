@@ -9,22 +9,22 @@
 # Transistors: name, model, total W, L, fingers, drain, gate, source, body (um), places
 set transistors {
     {MPB   pfet_01v8_lvt  4     2    1 ibias    ibias   vdd      vdd {ota:1}}
-    {MPM   pfet_01v8_lvt  2     2    1 nb       ibias   vdd      vdd {ota:2}}
+    {MPM   pfet_01v8_lvt  4     2    1 nb       ibias   vdd      vdd {ota:2}}
     {MPC   pfet_01v8_lvt  2     2    1 vbc      ibias   vdd      vdd {ota:3}}
-    {MNB   nfet_01v8      3.9   2    1 nb       nb      vss      vss {ota:4}}
+    {MNB   nfet_01v8      7     2    1 nb       nb      vss      vss {ota:4}}
     {MB1   nfet_01v8_lvt  4     1    1 vbc      vbc     vb1      vss {ota:5}}
     {MB2   nfet_01v8_lvt  4     1    1 vb1      vb1     vss      vss {ota:6}}
-    {MSN   nfet_01v8      18    1.5  4 ota_outn vcmfb   vss      vss {ota:12}}
-    {MDN   pfet_01v8_lvt  72    2    8 ota_outn fn      vdd      vdd {ota:14}}
-    {MLN   pfet_01v8_lvt  29.5  3    4 fn       xc      vdd      vdd {ota:16}}
+    {MSN   nfet_01v8      18    1.5  3 ota_outn vcmfb   vss      vss {ota:12}}
+    {MDN   pfet_01v8_lvt  72    2    6 ota_outn fn      vdd      vdd {ota:14}}
+    {MLN   pfet_01v8_lvt  29.5  3    3 fn       xc      vdd      vdd {ota:16}}
     {MC1   nfet_01v8_lvt  20    0.5  2 fn       vbc     c1n      vss {ota:17}}
     {MM1   nfet_01v8_lvt  40    1    4 c1n      sump    tail     vss {ota:18 ota:22}}
     {MM2   nfet_01v8_lvt  40    1    4 c1p      sumn    tail     vss {ota:19 ota:21}}
     {MT    nfet_01v8      42    2    6 tail     nb      vss      vss {ota:20}}
     {MC2   nfet_01v8_lvt  20    0.5  2 fp       vbc     c1p      vss {ota:23}}
-    {MLP   pfet_01v8_lvt  29.5  3    4 fp       xc      vdd      vdd {ota:24}}
-    {MDP   pfet_01v8_lvt  72    2    8 ota_outp fp      vdd      vdd {ota:26}}
-    {MSP   nfet_01v8      18    1.5  4 ota_outp vcmfb   vss      vss {ota:28}}
+    {MLP   pfet_01v8_lvt  29.5  3    3 fp       xc      vdd      vdd {ota:24}}
+    {MDP   pfet_01v8_lvt  72    2    6 ota_outp fp      vdd      vdd {ota:26}}
+    {MSP   nfet_01v8      18    1.5  3 ota_outp vcmfb   vss      vss {ota:28}}
     {MNCL  nfet_01v8_lvt  2     0.15 1 vcmfb    rsta    vclamp   vss {ota:34}}
     {MPCL  pfet_01v8_lvt  4     0.35 1 vcmfb    rsta_b  vclamp   vdd {ota:35}}
     {MPRON pfet_01v8_lvt  1     0.35 1 obn      rsta_b  vcm      vdd {switch:1}}
