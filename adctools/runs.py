@@ -2,7 +2,6 @@
 
 import os
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from adctools import codes, frames, waves
@@ -12,7 +11,6 @@ HALF = 1 / 3e6 / 2
 FIRST_FRAME = 1.0e-6
 NORMAL_PERIODS = 12
 EXTENDED_PERIODS = 17
-WORKERS = 3
 
 FORCE_BITS = {None: (0, 0, 0), 0: (1, 0, 0), 1: (1, 0, 1), -1: (1, 1, 1)}
 
@@ -87,8 +85,13 @@ def write_deck(folder, header, netlist, vin, gtrim, otrim, ext, forced, stop, sa
 
 
 def run_decks(paths):
-    """Run ngspice on each deck in its own folder, a few at a time; every run must succeed."""
-    def one(path):
+    """Run ngspice on each deck in its own folder, one after another; every run must succeed.
+
+    signoff already runs corners and samples side by side, so a command
+    bench starts only one simulator at a time.
+    """
+    for path in paths:
+        print(f"running {path.parent.name}", flush=True)
         with open(path.parent / "run.log", "w") as log:
             result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent,
                                     stdout=log, stderr=subprocess.STDOUT)
@@ -97,10 +100,7 @@ def run_decks(paths):
             raise RuntimeError(f"ngspice failed in {path.parent} (exit {result.returncode})")
         if not (path.parent / "run.txt").exists():
             raise RuntimeError(f"ngspice wrote no table in {path.parent}")
-        return path
-
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        return list(pool.map(one, paths))
+    return list(paths)
 
 
 def extended_code(folder, vdd):
