@@ -1,5 +1,8 @@
 """Production trim procedure"""
 
+import math
+import re
+
 from adctools.codes import EXT_BITS, VREF
 
 GAIN_CODES = 32
@@ -84,3 +87,53 @@ def residue_gain(residue_zero, residue_plus, vref):
 def gain_error_pct(gain):
     """Return |gain/2 - 1| in percent."""
     return abs(gain / 2 - 1) * 100
+
+
+# Unbalanced capacitor of the recovery test: 0.4% of the 28 unit cells of Cs or Cf
+UNBALANCE = 0.004
+UNITS = 28
+UNIT_SIDE = 2.0
+MIM_EDGE = 0.15
+UNBALANCED_NETS = {"cs": ("ctp", "bsp"), "cf": ("sump", "bfp")}
+
+
+def unbalance_side(fraction=UNBALANCE, units=UNITS, unit_side=UNIT_SIDE, edge=MIM_EDGE):
+    """Return the side in um of a square kit MIM capacitor worth fraction of units unit cells.
+
+    The kit's MIM model is C = Ca (W + dW)(L + dW), so with one dW the
+    area terms compare directly. edge is the typical dW in um.
+    """
+    if not 0 < fraction < 1 or units <= 0 or unit_side <= 0 or edge < 0:
+        raise ValueError(f"no capacitor for {fraction} of {units} units of {unit_side} um")
+    side = math.sqrt(fraction * units) * (unit_side + edge) - edge
+    if side <= 0:
+        raise ValueError(f"capacitor side {side:.4f} um is not positive")
+    return side
+
+
+def unbalanced_netlist(text, case, side, cell="residue_amp"):
+    """Return a netlist with one extra kit MIM capacitor inside cell across the nets of case.
+
+    Both nets must already be used inside the subcircuit, so a renamed
+    net fails here rather than adding a floating capacitor.
+    """
+    if case not in UNBALANCED_NETS:
+        raise ValueError(f"unbalanced case {case!r} is not one of {', '.join(UNBALANCED_NETS)}")
+    top, bottom = UNBALANCED_NETS[case]
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines)
+              if re.match(rf"\.subckt\s+{cell}(\s|$)", line.strip(), re.IGNORECASE)]
+    if len(starts) != 1:
+        raise ValueError(f"netlist has {len(starts)} definitions of {cell}")
+    end = next((index for index in range(starts[0] + 1, len(lines))
+                if re.match(r"\.(ends|subckt)\b", lines[index].strip(), re.IGNORECASE)), None)
+    if end is None or not re.fullmatch(rf"\.ends(\s+{cell})?", lines[end].strip(), re.IGNORECASE):
+        raise ValueError(f"{cell} has no .ends of its own")
+    body = {token.lower() for line in lines[starts[0] + 1:end] if not line.startswith("*")
+            for token in line.split()}
+    for net in (top, bottom):
+        if net not in body:
+            raise ValueError(f"net {net} is not used inside {cell}")
+    extra = (f"XCUNBALANCED_{case.upper()} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 "
+             f"W={side:.4f} L={side:.4f} MF=1 m=1")
+    return "\n".join(lines[:end] + [extra] + lines[end:]) + "\n"

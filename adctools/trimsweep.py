@@ -125,3 +125,39 @@ def offset_steps_lsb(residues):
     return dict(whole=step(low, high, last - first),
                 low=step(low, middle, mid - first),
                 high=step(middle, high, last - mid))
+
+
+def gain_from_transfer(transfer):
+    """Return the residue gain G from the amplify configuration's DAC transfer.
+
+    A D = +1 step of the differential reference moves r1 by -(G - 1) Vref,
+    so G is one plus the magnitude of the transfer from the differential
+    reference to the differential output. A transfer of the wrong sign
+    (positive real part) means the DAC path is not inverting and raises.
+    """
+    if isinstance(transfer, bool) or not isinstance(transfer, (int, float, complex)):
+        raise ValueError(f"transfer is {transfer!r}, not a number")
+    transfer = complex(transfer)
+    if not (math.isfinite(transfer.real) and math.isfinite(transfer.imag)):
+        raise ValueError(f"transfer is {transfer}, not finite")
+    if transfer.real >= 0:
+        raise ValueError(f"transfer {transfer:.6g} is not inverting")
+    return 1 + abs(transfer)
+
+
+def offset_residue(transfer_p, transfer_n, step_p, step_n):
+    """Return the charge step of the offset units on r1 from their AC transfers.
+
+    transfer_p and transfer_n are the output's response to each reference
+    alone, step_p and step_n each reference's level less vcm, so the units'
+    step from vcm to their references moves r1 by the sum of the products.
+    """
+    total = 0.0
+    for transfer, step, what in ((transfer_p, step_p, "vrefp"), (transfer_n, step_n, "vrefn")):
+        if isinstance(transfer, bool) or not isinstance(transfer, (int, float, complex)):
+            raise ValueError(f"transfer from {what} is {transfer!r}, not a number")
+        transfer = complex(transfer)
+        if not (math.isfinite(transfer.real) and math.isfinite(transfer.imag)):
+            raise ValueError(f"transfer from {what} is {transfer}, not finite")
+        total += transfer.real * _number(step, f"{what} step")
+    return total

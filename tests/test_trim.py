@@ -86,3 +86,56 @@ def test_residue_gain_from_forced_pair():
     assert trim.gain_error_pct(1.998) == pytest.approx(0.1)
     with pytest.raises(ValueError):
         trim.residue_gain(0.6, -0.2, 0.0)
+
+
+NETLIST = """* cells
+.subckt residue_amp vdd vss sump bfp ctp bsp
+XCSP[0] ctp bsp sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+XCFP[0] sump bfp sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+.ends residue_amp
+
+.subckt sampler vdd vss bsp
+.ends sampler
+"""
+
+
+def test_unbalance_side_matches_the_kit_formula():
+    side = trim.unbalance_side()
+    unit_area = (trim.UNIT_SIDE + trim.MIM_EDGE) ** 2
+    extra_area = (side + trim.MIM_EDGE) ** 2
+    assert extra_area / (28 * unit_area) == pytest.approx(0.004, rel=1e-9)
+    assert 0.5 < side < 0.65
+    # Twice the share needs a larger capacitor, not half of it
+    assert trim.unbalance_side(fraction=0.008) > side * 1.3
+
+
+def test_unbalance_side_rejects_nonsense():
+    for arguments in (dict(fraction=0), dict(fraction=-0.004), dict(units=0), dict(edge=-0.1),
+                      dict(fraction=1e-6, edge=5.0)):
+        with pytest.raises(ValueError):
+            trim.unbalance_side(**arguments)
+
+
+def test_unbalanced_netlist_adds_one_capacitor_inside_the_amplifier():
+    for case, nets in (("cs", "ctp bsp"), ("cf", "sump bfp")):
+        text = trim.unbalanced_netlist(NETLIST, case, 0.5695)
+        lines = text.splitlines()
+        added = [line for line in lines if line.startswith("XCUNBALANCED")]
+        assert len(added) == 1
+        assert f" {nets} sky130_fd_pr__cap_mim_m3_1 W=0.5695 L=0.5695" in added[0]
+        position = lines.index(added[0])
+        assert lines[position + 1] == ".ends residue_amp"
+        assert lines.index(".subckt sampler vdd vss bsp") > position
+
+
+def test_unbalanced_netlist_fails_on_other_shapes():
+    with pytest.raises(ValueError):
+        trim.unbalanced_netlist(NETLIST, "cx", 0.5)
+    with pytest.raises(ValueError):
+        trim.unbalanced_netlist(NETLIST.replace("residue_amp", "ota"), "cs", 0.5)
+    with pytest.raises(ValueError):
+        trim.unbalanced_netlist(NETLIST.replace(".ends residue_amp", ""), "cf", 0.5)
+    with pytest.raises(ValueError):
+        trim.unbalanced_netlist(NETLIST.replace("ctp", "ctop_p"), "cs", 0.5)
+    with pytest.raises(ValueError):
+        trim.unbalanced_netlist(NETLIST + NETLIST, "cs", 0.5)

@@ -153,3 +153,41 @@ def test_join_refuses_runs_that_do_not_meet():
         trimsweep.join_gains(gains[:17], gains[17:])
     with pytest.raises(ValueError):
         trimsweep.join_gains(gains[:17], gains[16:-1] + [math.nan])
+
+
+def test_gain_from_transfer_known_values():
+    assert trimsweep.gain_from_transfer(-1.0) == pytest.approx(2.0, abs=1e-12)
+    assert trimsweep.gain_from_transfer(complex(-0.98, 0.0)) == pytest.approx(1.98, abs=1e-12)
+    assert trimsweep.gain_from_transfer(complex(-0.6, 0.8)) == pytest.approx(2.0, abs=1e-12)
+    assert trimsweep.gain_from_transfer(-2.0) == pytest.approx(3.0, abs=1e-12)
+
+
+def test_gain_from_transfer_rejects_garbage():
+    for transfer in (1.0, 0.0, complex(0.5, -0.5), float("nan"), complex(-1, float("inf")), "x", None, True):
+        with pytest.raises(ValueError):
+            trimsweep.gain_from_transfer(transfer)
+
+
+def test_transfer_gains_give_model_steps():
+    gains = [trimsweep.gain_from_transfer(-(model_gain(code) - 1)) for code in range(32)]
+    steps = trimsweep.steps_pct(gains)
+    assert steps[0] == pytest.approx((model_gain(0) - model_gain(1)) / 2 * 100, rel=1e-9)
+    assert 0.0375 < max(steps) < 0.0400
+
+
+def test_offset_residue_known_values():
+    # Units on vrefp alone: 0.4 V step times the transfer
+    assert trimsweep.offset_residue(-0.01, 0.0, 0.4, -0.4) == pytest.approx(-0.004)
+    # Units split between the references add both products
+    assert trimsweep.offset_residue(-0.01, 0.005, 0.4, -0.4) == pytest.approx(-0.006)
+    assert trimsweep.offset_residue(0.01, -0.005, 0.4, -0.4) == pytest.approx(0.006)
+    assert trimsweep.offset_residue(0.0, 0.0, 0.4, -0.4) == 0.0
+
+
+def test_offset_residue_rejects_garbage():
+    with pytest.raises(ValueError):
+        trimsweep.offset_residue("a", 0.0, 0.4, -0.4)
+    with pytest.raises(ValueError):
+        trimsweep.offset_residue(0.0, float("nan"), 0.4, -0.4)
+    with pytest.raises(ValueError):
+        trimsweep.offset_residue(0.0, 0.0, None, -0.4)
