@@ -254,9 +254,11 @@ def report(name, conversions, results):
 # Amplify configuration for the AC sweep: A1 with Cs on a DAC level and the offset units stepped
 AC_DRIVES = dict(rsta=0, rstb=0, ctop=1, chold=0, trk=0, flip=1, cso=0, ostep=1, orst=0)
 
-# The transfer is read at 1 kHz, where the OTA is still at its DC gain and the
-# bench's DC paths (1 TOhm) are far below the feedback capacitors' admittance.
-AC_FREQUENCIES = (100.0, 1e3, 10e3)
+# The transfer is read at 20 kHz, where the OTA's gain error is still its DC
+# value and the bench's 10 GOhm DC paths are 600 times the feedback capacitors'
+# impedance, so each moves the gain by less than 2e-6. The octaves on either
+# side show how flat it is.
+AC_FREQUENCIES = (10e3, 20e3, 40e3)
 AC_READ = 1
 
 AC_DECK = """* trim sweep: amplify configuration in AC, every gain code and three offset codes
@@ -308,16 +310,28 @@ cwire_bfp bfp vss 5f
 cwire_bfn bfn vss 5f
 
 * Operating point. The summing nodes and the CMFB node only hold charge in the
-* amplify phase, so 1 TOhm paths stand for the charge that reset leaves there:
-* each output to its summing node, as S1 does in RST-b, and the CMFB node to its
-* clamp level, as in RST-a.
-rhold_p outp xamp.sump 1t
-rhold_n outn xamp.sumn 1t
-rhold_cmfb xamp.vcmfb vclamp 1t
+* amplify phase, so 10 GOhm paths stand for the charge that reset leaves there.
+* Each output feeds its summing node, as S1 does in RST-b. The outputs feed the
+* CMFB node through a divider to ground set to vclamp / vcm, because the CMFB
+* capacitors hold it at the output common mode less vcm - vclamp, and a path to
+* vclamp alone leaves the common mode without feedback and the outputs at a rail.
+rhold_p outp xamp.sump 10g
+rhold_n outn xamp.sumn 10g
+rcmfb_p outp xamp.vcmfb 10g
+rcmfb_n outn xamp.vcmfb 10g
+rcmfb_ground xamp.vcmfb vss 37.7g
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* Divider of the CMFB path from this corner's clamp level
+op
+let ratio = v(vclamp) / v(vcm)
+let ground_resistance = 5e9 * ratio / (1 - ratio)
+alter rcmfb_ground = $&ground_resistance
+echo "CMFB divider ratio $&ratio"
+
 {analyses}
 .endc
 .end
@@ -371,7 +385,7 @@ def ac_commands(case, vdd):
     lines.append(f"alter vrefp_source acmag = {magnitude[0]}")
     lines.append(f"alter vrefn_source acmag = {magnitude[1]}")
     low, high = AC_FREQUENCIES[0], AC_FREQUENCIES[-1]
-    lines.append(f"ac dec 1 {low:g} {high:g}")
+    lines.append(f"ac oct 1 {low:g} {high:g}")
     lines.append("let out_real = real(v(outp) - v(outn))")
     lines.append("let out_imag = imag(v(outp) - v(outn))")
     lines.append(f"wrdata {case['name']}.txt out_real out_imag")
