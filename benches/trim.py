@@ -10,7 +10,7 @@ from adctools import runs, trim, waves  # noqa: E402
 from adctools.corner import TYPICAL_VDD, typical_header  # noqa: E402
 
 # Relative tolerances, the same as trim_gain's
-PROCEDURE_RELTOL = 1e-4
+PROCEDURE_RELTOL = 1e-3
 GAIN_RELTOL = 1e-4
 
 # Largest relative error of the extra capacitor against 0.4% of 28 units

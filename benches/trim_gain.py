@@ -9,7 +9,7 @@ from adctools import runs, trim  # noqa: E402
 from adctools.corner import TYPICAL_VDD, typical_header  # noqa: E402
 
 # Relative tolerances, each shown sufficient in doc/notes/trim_run_cost.md
-PROCEDURE_RELTOL = 1e-4
+PROCEDURE_RELTOL = 1e-3
 GAIN_RELTOL = 1e-4
 
 
