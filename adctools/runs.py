@@ -1,6 +1,7 @@
 """Macro runs for command benches"""
 
 import os
+import resource
 import subprocess
 from pathlib import Path
 
@@ -163,9 +164,13 @@ def run_decks(paths, table="run.txt"):
     """
     for path in paths:
         print(f"running {path.parent.name}", flush=True)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(path.parent / "run.log", "w") as log:
             result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent,
                                     stdout=log, stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        print(f"{path.parent.name} took {cpu:.1f} CPU seconds", flush=True)
         text = (path.parent / "run.log").read_text(errors="replace")
         if result.returncode != 0 or "simulation(s) aborted" in text:
             raise RuntimeError(f"ngspice failed in {path.parent} (exit {result.returncode})")
