@@ -71,8 +71,13 @@ def main():
     side = trim.unbalance_side()
     check_capacitor(typical, folder / "capacitor", side)
 
+    # Both cases unless the command line names some
+    cases = sys.argv[1:] or list(trim.UNBALANCED_NETS)
     errors, counts = {}, {}
-    for case, (top, bottom) in trim.UNBALANCED_NETS.items():
+    for case in cases:
+        if case not in trim.UNBALANCED_NETS:
+            raise ValueError(f"unbalanced case {case!r} is not one of {', '.join(trim.UNBALANCED_NETS)}")
+        top, bottom = trim.UNBALANCED_NETS[case]
         label = f"trim {case}"
         print(f"{label}: {case.capitalize()} p side 0.4% larger, extra capacitor from {top} to {bottom}")
         copy = folder / case / "cells.spice"

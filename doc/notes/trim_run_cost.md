@@ -1,0 +1,26 @@
+# Run time of the trim benches
+
+The first converter's CI spent about two thirds of its 513 CPU minutes in trim_gain and trim_sweep. trim_sweep ran 36 transient prefixes at a relative tolerance of 1e-5, and trim_gain ran six extended conversions, each in its own deck after its own start-up, three at a time inside each corner at 1e-4.
+
+## What a frame costs
+
+A whole-converter run of 5 us from reset at tt (one normal conversion, reltol 1e-3, KLU, 5 ns step ceiling) was profiled with `rusage all` on this machine while other simulations shared it. Each variant was run once, one at a time, in a scratch folder that is not kept.
+
+| Variant | CPU seconds | Newton iterations | Time points | Rejected points |
+|---|---|---|---|---|
+| As built | 192.8 | 27106 | 6145 | 1563 |
+| Bridge output edges 1 ns instead of 0.2 ns | 190.9 | 27525 | 6191 | 1566 |
+| Gear integration | 238.9 | 39213 | 9668 | 2646 |
+| Step ceiling 10 ns | 159.5 | 26517 | 5871 | 1600 |
+
+Device evaluation (matrix load) takes 144 of the 190 s, and the factor and solve steps 25 s. A run costs in proportion to its Newton iterations, about 4.4 a time point, and a quarter of the time points are rejected at switching events. Slower bridge edges and a longer step ceiling leave the iteration count within 2%, so the co-simulation's breakpoints do not set the cost, and Gear costs 45% more. The CPU seconds of one variant scatter by about 15% with the machine's load, so the iteration count is the figure to compare. The sequencer wrapper and the step ceiling are therefore left as they were.
+
+## What was changed
+
+Command benches now run their decks one after another, because signoff already runs corners and samples side by side. The tester procedure runs its six extended conversions as one chain of frames after one start-up, so a run holds 35.67 us instead of six runs of 7.07 us. The pins change in the frame before their own (ext and force halfway through it, the input and trim codes 20 ns into RST-a), as the sequencer takes them.
+
+trim_sweep reads the gain and offset trim from an AC analysis of the amplify configuration, which agrees with the transient prefixes within 0.0023% of gain at tt (see trim_sweep_ac.md).
+
+## Tolerances
+
+The forced-D1 gain runs stay at 1e-4, where the solver scatters the first residue by about 20 uV (trim_sweep_tolerance.md), 0.0025% of gain. The procedure's chain runs at 1e-3. Its gain resolution is set by the extended code, whose D1 differences move by about 3.5 codes for each gain code, so one code of error moves the root by about 0.3 of a gain code. A run of the chain at 1e-4 beside it was not made, so 1e-3 is not shown sufficient yet. On the unbalanced Cs the procedure at 1e-3 chose gtrim 16 (root 16.22), while the forced-gain runs put the best code near 17.2, and the trimmed error was 0.0455%.
