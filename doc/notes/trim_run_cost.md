@@ -33,6 +33,6 @@ Each figure is user plus system CPU time at tt on this 8-core machine while othe
 |---|---|---|---|---|
 | trim_sweep | 2 transient decks, 36 prefixes, reltol 1e-5 | 3160, estimate (1496 measured for the 17.67 us deck, the 19.67 us deck scaled from it) | 1 AC deck, 38 cases | 35.4 (`/usr/bin/time -v signoff sim signoff/cyclic_adc.toml trim_sweep --corner tt`) |
 | trim_gain | 8 decks, 6 extended conversions and 2 forced runs, reltol 1e-4 | not measured | 3 decks, one chain of 6 extended conversions at 1e-3 and 2 forced runs at 1e-4 | about 1830, estimate (the Cs case of the trim bench runs the same three decks) |
-| trim | did not exist | | 5 decks, a capacitor check and per case a chain and 2 forced runs | 1826 for the capacitor check and the Cs case, before the run timed out at 60 minutes in the Cf chain |
+| trim | did not exist | | 7 decks, a capacitor check and per case a chain and 2 forced runs | 1826 for the capacitor check and the Cs case, before the run timed out at 60 minutes in the Cf chain |
 
 The chain of 35.67 us took about 1600 CPU seconds, 45 s a microsecond, against about 20 s a microsecond that the first converter measured on an idle core. So trim_gain alone would cost about 120 CPU minutes over four corners on a machine this busy, and about 55 on an idle one, against 200 for the whole of CI.
