@@ -23,7 +23,9 @@ trim_sweep reads the gain and offset trim from an AC analysis of the amplify con
 
 ## Tolerances
 
-The forced-D1 gain runs stay at 1e-4, where the solver scatters the first residue by about 20 uV (trim_sweep_tolerance.md), 0.0025% of gain. The procedure's chain runs at 1e-3. Its gain resolution is set by the extended code, whose D1 differences move by about 3.5 codes for each gain code, so one code of error moves the root by about 0.3 of a gain code. A run of the chain at 1e-4 beside it was not made, so 1e-3 is not shown sufficient yet. On the unbalanced Cs the procedure at 1e-3 chose gtrim 16 (root 16.22), while the forced-gain runs put the best code near 17.2, and the trimmed error was 0.0455%.
+The forced-D1 gain runs stay at 1e-4, where the solver scatters the first residue by about 20 uV (trim_sweep_tolerance.md), 0.0025% of gain. The procedure's chain runs at 1e-3. Its gain resolution is set by the extended code, whose D1 differences move by about 3.5 codes for each gain code, so one code of error moves the root by about 0.3 of a gain code. No run of the chain at 1e-4 was made beside it, so 1e-3 is not shown sufficient.
+
+On the unbalanced pairs the procedure at 1e-3 chose one gain code below the best in both cases. The AC sweep of the same unbalanced netlists puts the root at about 17.3 for Cs and 12.1 for Cf, where the procedure found 16.22 and 11.17. The trimmed gain errors were 0.0455% (Cs, gtrim 16) and 0.0365% (Cf, gtrim 11), where the best codes would give about 0.012% and 0.003%. Whether the bias of about one code comes from the tolerance or from the extended conversions' own code errors is not known yet, and the next step is the same chain at 1e-4. At the chosen codes the forced-gain runs (1e-4) read 0.005% of gain below the AC sweep.
 
 ## CPU time at tt
 
@@ -33,6 +35,6 @@ Each figure is user plus system CPU time at tt on this 8-core machine while othe
 |---|---|---|---|---|
 | trim_sweep | 2 transient decks, 36 prefixes, reltol 1e-5 | 3160, estimate (1496 measured for the 17.67 us deck, the 19.67 us deck scaled from it) | 1 AC deck, 38 cases | 35.4 (`/usr/bin/time -v signoff sim signoff/cyclic_adc.toml trim_sweep --corner tt`) |
 | trim_gain | 8 decks, 6 extended conversions and 2 forced runs, reltol 1e-4 | not measured | 3 decks, one chain of 6 extended conversions at 1e-3 and 2 forced runs at 1e-4 | about 1830, estimate (the Cs case of the trim bench runs the same three decks) |
-| trim | did not exist | | 7 decks, a capacitor check and per case a chain and 2 forced runs | 1826 for the capacitor check and the Cs case, before the run timed out at 60 minutes in the Cf chain |
+| trim | did not exist | | 7 decks, a capacitor check and per case a chain and 2 forced runs | 1826 for the capacitor check and the Cs case, before the run timed out at 60 minutes in the Cf chain, and 1504 for the Cf case run alone (chain 1218, forced runs 144 and 140) |
 
 The chain of 35.67 us took about 1600 CPU seconds, 45 s a microsecond, against about 20 s a microsecond that the first converter measured on an idle core. So trim_gain alone would cost about 120 CPU minutes over four corners on a machine this busy, and about 55 on an idle one, against 200 for the whole of CI.
