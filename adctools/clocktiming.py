@@ -205,3 +205,74 @@ def dac_errors(table, vdd, frame_start, half_phase, amplify_phases=9, forced=Non
             if any(level(name, between) for name in want):
                 errors += 1
     return errors
+
+
+def leave_rail(time, values, vdd, low, high):
+    """Return the instants where a drive leaves a rail: falling through high, rising through low."""
+    rising, _ = crossings(time, values, low * vdd)
+    _, falling = crossings(time, values, high * vdd)
+    return sorted(rising + falling)
+
+
+def isolation_margin(table, vdd, start, stop, top_plate=TOP_PLATE, bottom_plate=BOTTOM_PLATE,
+                     strobe="strobe", low=0.1, high=0.9):
+    """Return the least time from a top-plate switch being fully off to the next event.
+
+    A top-plate switch is fully off once its drive has fallen below low and its
+    complement has risen above high. An event is any bottom-plate drive or
+    complement leaving its rail, or the strobe rising through low, within one
+    boundary of the top-plate drive's mid-rail fall. Returns (margin, count).
+    """
+    window = _window(table, start, stop)
+    names = [n for d in top_plate + bottom_plate for n in (d, d + "_b")] + [strobe]
+    _check_drives(window, vdd, names)
+    time = window["time"]
+
+    events = []
+    for name in bottom_plate:
+        events += leave_rail(time, window[name], vdd, low, high)
+        events += leave_rail(time, window[name + "_b"], vdd, low, high)
+    events += crossings(time, window[strobe], low * vdd)[0]
+    events = np.array(sorted(events))
+
+    margins = []
+    for name in top_plate:
+        _, mid_falls = crossings(time, window[name], vdd / 2)
+        _, low_falls = crossings(time, window[name], low * vdd)
+        high_rises, _ = crossings(time, window[name + "_b"], high * vdd)
+        for fall in mid_falls:
+            off_true = [t for t in low_falls if fall <= t < fall + BOUNDARY_S]
+            off_complement = [t for t in high_rises if fall - BOUNDARY_S < t < fall + BOUNDARY_S]
+            if not off_true or not off_complement:
+                raise ValueError(f"{name} at {fall * 1e9:.1f} ns never turns fully off")
+            off = max(off_true[0], min(off_complement, key=lambda t: abs(t - fall)))
+            near = events[(events > fall - BOUNDARY_S) & (events < fall + BOUNDARY_S)]
+            if near.size:
+                margins.append(float(near.min()) - off)
+    if not margins:
+        raise ValueError("no top-plate fall with a bottom-plate or strobe event near it")
+    return min(margins), len(margins)
+
+
+def amplify_glitches(table, vdd, frame_start, half, amplify_phases=9, guard=0.2,
+                     drives=("dacp", "dacz", "dacn")):
+    """Count DAC drive edges inside amplify phases.
+
+    A DAC drive may switch only near the ends of an amplify phase (half phase
+    2k + 5). Any mid-rail crossing between guard half phases after its start
+    and its end is a change of the DAC level while the amplifier settles.
+    """
+    time = table["time"]
+    count = 0
+    for name in drives:
+        for column in (name, name + "_b"):
+            if column not in table:
+                raise ValueError(f"no waveform for {column}")
+            rising, falling = crossings(time, table[column], vdd / 2)
+            for k in range(1, amplify_phases + 1):
+                begin = frame_start + (2 * k + 5 + guard) * half
+                end = frame_start + (2 * k + 6) * half
+                if not time[0] <= begin < end <= time[-1]:
+                    raise ValueError(f"amplify phase A{k} lies outside the record")
+                count += sum(begin < t < end for t in rising + falling)
+    return count

@@ -55,6 +55,9 @@ def main():
         raise ValueError(f"{len(strobes)} strobe pulses in the frame, expected 10")
     print(f"{figures['boundaries']} phase boundaries measured", flush=True)
     errors = clocktiming.dac_errors(table, vdd, start, HALF_PHASE, forced=FORCED_D1)
+    glitches = clocktiming.amplify_glitches(table, vdd, start, HALF_PHASE)
+    isolation, edges = clocktiming.isolation_margin(table, vdd, start - 20e-9, stop)
+    print(f"{edges} top-plate openings with a bottom-plate or strobe event near them", flush=True)
 
     print(f"min_pulse_ns = {figures['min_pulse'] * 1e9:.3f}")
     print(f"top_bottom_gap_min_ns = {figures['top_bottom_gap_min'] * 1e9:.3f}")
@@ -65,6 +68,8 @@ def main():
     print(f"strobe_min_ns = {min(strobes) * 1e9:.3f}")
     print(f"strobe_max_ns = {max(strobes) * 1e9:.3f}")
     print(f"dac_errors = {errors}")
+    print(f"dac_glitches = {glitches}")
+    print(f"isolation_min_ns = {isolation * 1e9:.3f}")
 
 
 if __name__ == "__main__":

@@ -11,8 +11,8 @@ vclkgen vdd_cg 0 {vdd}
 vclk clk_source 0 pulse(0 {vdd} 100n 2n 2n 164.667n 333.333n)
 rclk clk_source clk 1k
 
-* Reset released while the clock is low, so the first frame starts at 766.7 ns
-vrst rst_source 0 pwl(0 0 700n 0 702n {vdd})
+* Reset released while the clock is low, so the first frame starts at 433.3 ns
+vrst rst_source 0 pwl(0 0 350n 0 352n {vdd})
 rrst rst_source rst_n 1k
 vext ext 0 0
 
@@ -21,10 +21,16 @@ vforce force_en 0 {vdd}
 vfd1 force_d1 0 {vdd}
 vfd0 force_d0 0 {vdd}
 
-* Comparator outputs after each strobe: plus, minus, zero, repeating, so that
-* D1 to D10 are +1 -1 0 +1 -1 0 +1 -1 0 +1
-vhi hi_source 0 pulse(0 {vdd} 800n 2n 2n 331.333n 1000n)
-vlo lo_source 0 pulse(0 {vdd} 1133.333n 2n 2n 331.333n 1000n)
+* Comparator outputs that change in the middle of each amplify phase, as a
+* late decision would, and hold D2 to D10 = +1 -1 0 +1 -1 0 +1 -1 0 at the
+* end of each hold phase. The DAC drives must ignore every change until the
+* next hold phase.
+vhi hi_source 0 pwl(0 0 1680.0n 0 1682.0n {vdd} 2013.3n {vdd} 2015.3n 0 2346.7n 0 2348.7n {vdd}
++ 2473.3n {vdd} 2475.3n 0 2680.0n 0 2682.0n {vdd} 3013.3n {vdd} 3015.3n 0 3346.7n 0 3348.7n
++ {vdd} 3473.3n {vdd} 3475.3n 0 3680.0n 0 3682.0n {vdd} 4013.3n {vdd} 4015.3n 0 4346.7n 0
++ 4348.7n {vdd} 4473.3n {vdd} 4475.3n 0)
+vlo lo_source 0 pwl(0 0 2013.3n 0 2015.3n {vdd} 2346.7n {vdd} 2348.7n 0 3013.3n 0 3015.3n {vdd}
++ 3346.7n {vdd} 3348.7n 0 4013.3n 0 4015.3n {vdd} 4346.7n {vdd} 4348.7n 0)
 rhi hi_source hi 2k
 rlo lo_source lo 2k
 
@@ -45,33 +51,35 @@ xdut vdd_cg 0 clk
 + cso cso_b dacp dacp_b dacz dacz_b dacn dacn_b ostep ostep_b orst orst_b strobe
 + clockgen
 
-* Residue amplifier drives, transmission gates and wiring
-crsta rsta 0 50f
-crsta_b rsta_b 0 50f
-crstb rstb 0 50f
-crstb_b rstb_b 0 50f
-cctop ctop 0 50f
-cctop_b ctop_b 0 50f
-cchold chold 0 50f
-cchold_b chold_b 0 50f
+* Switch gates at about 9 fF/um2 with overlap, plus 10 fF of wiring. Every
+* complement drives PMOS gates of 4.7 times the true drive's NMOS gate area.
+* Residue amplifier drives
+crsta rsta 0 30f
+crsta_b rsta_b 0 100f
+crstb rstb 0 32f
+crstb_b rstb_b 0 110f
+cctop ctop 0 21f
+cctop_b ctop_b 0 60f
+cchold chold 0 15f
+cchold_b chold_b 0 35f
 
 * Sampler drives
-ctrk trk 0 150f
-ctrk_b trk_b 0 150f
-cflip flip 0 150f
-cflip_b flip_b 0 150f
-ccso cso 0 150f
-ccso_b cso_b 0 150f
-cdacp dacp 0 150f
-cdacp_b dacp_b 0 150f
-cdacz dacz 0 150f
-cdacz_b dacz_b 0 150f
-cdacn dacn 0 150f
-cdacn_b dacn_b 0 150f
-costep ostep 0 150f
-costep_b ostep_b 0 150f
-corst orst 0 150f
-corst_b orst_b 0 150f
+ctrk trk 0 32f
+ctrk_b trk_b 0 110f
+cflip flip 0 21f
+cflip_b flip_b 0 60f
+ccso cso 0 21f
+ccso_b cso_b 0 60f
+cdacp dacp 0 21f
+cdacp_b dacp_b 0 60f
+cdacz dacz 0 21f
+cdacz_b dacz_b 0 60f
+cdacn dacn 0 21f
+cdacn_b dacn_b 0 60f
+costep ostep 0 16f
+costep_b ostep_b 0 38f
+corst orst 0 16f
+corst_b orst_b 0 38f
 
 * Two comparator clock inputs and wiring
 cstrobe strobe 0 30f
@@ -82,11 +90,13 @@ cstrobe strobe 0 30f
 
 .control
 set num_threads=1
-tran 1n 5.0u 0 5n
+* Edge instants need no tighter tolerance, and it shortens the run
+option reltol=1e-3
+tran 1n 4.6u 0 5n
 
 * Supply current of clockgen over one whole frame
 let clockgen_supply_ua = -i(vclkgen) * 1e6
-meas tran clockgen_current_ua avg clockgen_supply_ua from=766.7n to=4766.7n
+meas tran clockgen_current_ua avg clockgen_supply_ua from=433.3n to=4433.3n
 
 set wr_singlescale
 set wr_vecnames

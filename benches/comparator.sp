@@ -63,6 +63,11 @@ let hi_ok = 0
 let lo_ok = 0
 let current = 0
 let cin = 0
+let decisions = vector(3)
+let overdrives = vector(3)
+let overdrive = 0
+let failed = 0
+let index = 0
 
 op
 let half = v(vdd)/2
@@ -73,13 +78,13 @@ echo Searching the hi threshold
 let low = 0.05
 let high = 0.35
 let step = 0
-while step < 12
+while step < 18
   let d = (low + high)/2
   alter vdp dc = $&d/2
   alter vdn dc = $&d/2
   alter @vfp[pulse] = [ -0.05 0 200n 1n 1n 1 2 ]
   alter @vfn[pulse] = [ -0.05 0 200n 1n 1n 1 2 ]
-  tran 0.1n 520n 0 0.1n
+  tran 0.05n 520n 0 0.05n
   let qhi = v(hi)[length(v(hi)) - 1]
   if qhi > half
     let high = d
@@ -96,13 +101,13 @@ echo Searching the lo threshold
 let low = -0.35
 let high = -0.05
 let step = 0
-while step < 12
+while step < 18
   let d = (low + high)/2
   alter vdp dc = $&d/2
   alter vdn dc = $&d/2
   alter @vfp[pulse] = [ 0.05 0 200n 1n 1n 1 2 ]
   alter @vfn[pulse] = [ 0.05 0 200n 1n 1n 1 2 ]
-  tran 0.1n 520n 0 0.1n
+  tran 0.05n 520n 0 0.05n
   let qlo = v(lo)[length(v(lo)) - 1]
   if qlo > half
     let low = d
@@ -114,38 +119,65 @@ end
 let threshold_lo = (low + high)/2
 echo lo threshold $&threshold_lo V
 
-* Decision time, 1 mV past each threshold after an opposite decision
-echo Timing both decisions at 1 mV overdrive
-let d = threshold_hi + 0.001
-alter vdp dc = $&d/2
-alter vdn dc = $&d/2
-alter @vfp[pulse] = [ -0.05 0 200n 1n 1n 1 2 ]
-alter @vfn[pulse] = [ -0.05 0 200n 1n 1n 1 2 ]
-tran 0.1n 520n 0 0.02n
-let hi_end = v(hi)[length(v(hi)) - 1]
-meas tran hi_first find v(hi) at=300n
-meas tran icmp avg i(vcmp) from=186.667n to=520n
-let current = -icmp/2
-if (hi_end > half) & (hi_first < half)
-  let hi_ok = 1
-  meas tran clk_rise when v(clk)=$&half rise=2
-  meas tran hi_rise when v(hi)=$&half rise=1 from=340n
-  let decision_hi = (hi_rise - clk_rise)*1e9
-end
+* Decision time past each threshold after an opposite decision, at 1 mV,
+* 0.3 mV and 0.1 mV of overdrive. The search above shares this time step,
+* because the threshold moves with it.
+echo Timing both decisions at 1 mV, 0.3 mV and 0.1 mV overdrive
+let overdrives[0] = 1e-3
+let overdrives[1] = 0.3e-3
+let overdrives[2] = 0.1e-3
+while index < 3
+  let overdrive = overdrives[index]
+  let decision_hi = 0
+  let decision_lo = 0
+  let hi_ok = 0
+  let lo_ok = 0
 
-let d = threshold_lo - 0.001
-alter vdp dc = $&d/2
-alter vdn dc = $&d/2
-alter @vfp[pulse] = [ 0.05 0 200n 1n 1n 1 2 ]
-alter @vfn[pulse] = [ 0.05 0 200n 1n 1n 1 2 ]
-tran 0.1n 520n 0 0.02n
-let lo_end = v(lo)[length(v(lo)) - 1]
-meas tran lo_first find v(lo) at=300n
-if (lo_end > half) & (lo_first < half)
-  let lo_ok = 1
-  meas tran clk_rise when v(clk)=$&half rise=2
-  meas tran lo_rise when v(lo)=$&half rise=1 from=340n
-  let decision_lo = (lo_rise - clk_rise)*1e9
+  let d = threshold_hi + overdrive
+  alter vdp dc = $&d/2
+  alter vdn dc = $&d/2
+  alter @vfp[pulse] = [ -0.05 0 200n 1n 1n 1 2 ]
+  alter @vfn[pulse] = [ -0.05 0 200n 1n 1n 1 2 ]
+  tran 0.05n 520n 0 0.02n
+  let hi_end = v(hi)[length(v(hi)) - 1]
+  meas tran hi_first find v(hi) at=300n
+  if index = 0
+    meas tran icmp avg i(vcmp) from=186.667n to=520n
+    let current = -icmp/2
+  end
+  if (hi_end > half) & (hi_first < half)
+    let hi_ok = 1
+    meas tran clk_rise when v(clk)=$&half rise=2
+    meas tran hi_rise when v(hi)=$&half rise=1 from=340n
+    let decision_hi = (hi_rise - clk_rise)*1e9
+  end
+
+  let d = threshold_lo - overdrive
+  alter vdp dc = $&d/2
+  alter vdn dc = $&d/2
+  alter @vfp[pulse] = [ 0.05 0 200n 1n 1n 1 2 ]
+  alter @vfn[pulse] = [ 0.05 0 200n 1n 1n 1 2 ]
+  tran 0.05n 520n 0 0.02n
+  let lo_end = v(lo)[length(v(lo)) - 1]
+  meas tran lo_first find v(lo) at=300n
+  if (lo_end > half) & (lo_first < half)
+    let lo_ok = 1
+    meas tran clk_rise when v(clk)=$&half rise=2
+    meas tran lo_rise when v(lo)=$&half rise=1 from=340n
+    let decision_lo = (lo_rise - clk_rise)*1e9
+  end
+
+  if hi_ok & lo_ok
+    let decisions[index] = decision_hi
+    if decision_lo > decision_hi
+      let decisions[index] = decision_lo
+    end
+    echo overdrive $&overdrive V: hi $&decision_hi ns, lo $&decision_lo ns
+  else
+    let failed = failed + 1
+    echo overdrive $&overdrive V: a decision failed
+  end
+  let index = index + 1
 end
 
 * Input capacitance of one signal input, small signal, in reset (clk low)
@@ -164,14 +196,15 @@ let threshold_hi_mv = threshold_hi*1000
 let threshold_lo_mv = threshold_lo*1000
 echo threshold_hi_mv = $&threshold_hi_mv
 echo threshold_lo_mv = $&threshold_lo_mv
-if hi_ok & lo_ok
-  let decision_ns = decision_hi
-  if decision_lo > decision_hi
-    let decision_ns = decision_lo
-  end
+if failed = 0
+  let decision_ns = decisions[0]
+  let decision_300uv_ns = decisions[1]
+  let decision_100uv_ns = decisions[2]
   echo decision_ns = $&decision_ns
+  echo decision_300uv_ns = $&decision_300uv_ns
+  echo decision_100uv_ns = $&decision_100uv_ns
 else
-  echo A decision at 1 mV overdrive failed, so no decision_ns
+  echo A decision failed, so no decision times
 end
 let comparator_ua = current*1e6
 echo comparator_ua = $&comparator_ua

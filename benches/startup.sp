@@ -8,8 +8,9 @@
 vsupply vdd_source 0 PWL(0 0 1u {vdd})
 rsupply vdd_source vdd 0.5
 
-* 3 MHz clock from a driver on the same supply ramp
-vclock clock_source 0 PULSE(0 {vdd} 0 1n 1n 165.667n 333.333n)
+* 3 MHz clock, running from time zero, its rising edges a quarter period
+* after each multiple of 333.3 ns so that none meets the reset release
+vclock clock_source 0 PULSE(0 {vdd} 83.333n 1n 1n 165.667n 333.333n)
 rclock clock_source clk 100
 
 * Mid-scale input
@@ -18,8 +19,8 @@ vinn_source vinn_source 0 {0.85 - 0.1537}
 rvinp vinp_source vinp 50
 rvinn vinn_source vinn 50
 
-* Reset held through the ramp, released so that frame 0 starts at 2 us
-vreset reset_source 0 PWL(0 0 1.9u 0 1.901u {vdd})
+* Reset released at the end of the supply ramp, so frame 0 starts at 1.0833 us
+vreset reset_source 0 PWL(0 0 1u 0 1.001u {vdd})
 rreset reset_source rst_n 100
 
 * Mid trim codes
@@ -35,7 +36,7 @@ xadc vdd vss vinp vinn vrefp vrefn vcm ibias clk rst_n
 .control
 * This figure needs no tighter tolerance, and it halves the run time
 option reltol=1e-3
-tran 1n 14u 0 5n uic
+tran 1n 13.2u 0 5n uic
 set wr_singlescale
 set wr_vecnames
 linearize

@@ -9,7 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from adctools import startup, waves
 
 HALF = 1 / 3e6 / 2
-FIRST_FRAME = 2.0e-6
+# Reset is released at the end of the supply ramp (1 us), so the first frame
+# starts at the next rising clock edge.
+FIRST_FRAME = 1e-6 + 0.25 / 3e6
 FRAMES = 3
 WINDOW = 25e-3
 

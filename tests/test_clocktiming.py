@@ -178,3 +178,78 @@ def test_dac_selection():
     del table["dacz"]
     with pytest.raises(ValueError):
         clocktiming.dac_errors(table, VDD, 0, half, amplify_phases=2)
+
+
+def isolation_table(true_fall, complement_rise, bottom_fall, strobe_rise):
+    """One amplify-to-hold boundary; each argument starts a 1 ns ramp, in ns."""
+    time = np.arange(0, 300 * NS, 0.01 * NS)
+
+    def ramp(begin, rising):
+        up = np.clip((time - begin * NS) / NS, 0, 1)
+        return VDD * (up if rising else 1 - up)
+
+    table = {"time": time}
+    closed = time < 50 * NS
+    table["ctop"] = np.where(closed, ramp(10, True), ramp(true_fall, False))
+    table["ctop_b"] = np.where(closed, ramp(10, False), ramp(complement_rise, True))
+    table["dacp"] = np.where(closed, ramp(12, True), ramp(bottom_fall, False))
+    table["dacp_b"] = VDD - table["dacp"]
+    table["strobe"] = np.where(time < (strobe_rise + 40) * NS, ramp(strobe_rise, True), 0.0)
+    return table
+
+
+# Crossing instants of a 1 ns ramp that starts at t: 10% of its swing at t + 0.1, 90% at t + 0.9
+@pytest.mark.parametrize("late", ["true", "complement"])
+def test_isolation_margin(late):
+    print(f"isolation margin with the {late} drive last off")
+    if late == "true":
+        table = isolation_table(true_fall=103, complement_rise=101, bottom_fall=105, strobe_rise=110)
+        off = 103.9
+    else:
+        table = isolation_table(true_fall=100, complement_rise=103, bottom_fall=105, strobe_rise=110)
+        off = 103.9
+    margin, count = clocktiming.isolation_margin(
+        table, VDD, 0, 290 * NS, top_plate=("ctop",), bottom_plate=("dacp",))
+    assert count == 1
+    assert margin == pytest.approx((105.1 - off) * NS, abs=0.02 * NS)
+
+
+def test_isolation_margin_sees_the_strobe_first():
+    print("strobe before the bottom plate")
+    table = isolation_table(true_fall=100, complement_rise=101, bottom_fall=108, strobe_rise=104)
+    margin, _ = clocktiming.isolation_margin(
+        table, VDD, 0, 290 * NS, top_plate=("ctop",), bottom_plate=("dacp",))
+    assert margin == pytest.approx((104.1 - 101.9) * NS, abs=0.02 * NS)
+
+
+def test_isolation_margin_negative_when_late():
+    print("bottom plate leaves before the top plate is off")
+    table = isolation_table(true_fall=100, complement_rise=106, bottom_fall=103, strobe_rise=120)
+    margin, _ = clocktiming.isolation_margin(
+        table, VDD, 0, 290 * NS, top_plate=("ctop",), bottom_plate=("dacp",))
+    assert margin == pytest.approx((103.1 - 106.9) * NS, abs=0.02 * NS)
+    del table["strobe"]
+    with pytest.raises(ValueError):
+        clocktiming.isolation_margin(table, VDD, 0, 290 * NS, top_plate=("ctop",), bottom_plate=("dacp",))
+
+
+def test_amplify_glitches():
+    print("DAC edge inside an amplify phase")
+    half = 10
+    clean = {"dacp": [(half * 7 + 1, half * 8 + 1)], "dacz": [(half * 9 + 1, half * 10 + 1)],
+             "dacn": [(half * 11 + 1, half * 12 + 1)]}
+    table = table_of(clean, stop=200 * NS)
+    for name in clean:
+        table[name + "_b"] = VDD - table[name]
+    assert clocktiming.amplify_glitches(table, VDD, 0, half * NS, amplify_phases=3) == 0
+
+    glitch = dict(clean)
+    glitch["dacz"] = [(half * 9 + 1, half * 9 + 5), (half * 9 + 7, half * 10 + 1)]
+    table = table_of(glitch, stop=200 * NS)
+    for name in glitch:
+        table[name + "_b"] = VDD - table[name]
+    assert clocktiming.amplify_glitches(table, VDD, 0, half * NS, amplify_phases=3) == 4
+
+    del table["dacn_b"]
+    with pytest.raises(ValueError):
+        clocktiming.amplify_glitches(table, VDD, 0, half * NS, amplify_phases=3)
