@@ -215,13 +215,15 @@ def leave_rail(time, values, vdd, low, high):
 
 
 def isolation_margin(table, vdd, start, stop, top_plate=TOP_PLATE, bottom_plate=BOTTOM_PLATE,
-                     strobe="strobe", low=0.1, high=0.9):
-    """Return the least time from a top-plate switch being fully off to the next event.
+                     strobe="strobe", off=0.5, low=0.1, high=0.9):
+    """Return the least time from a top-plate switch being off to the next event.
 
-    A top-plate switch is fully off once its drive has fallen below low and its
-    complement has risen above high. An event is any bottom-plate drive or
-    complement leaving its rail, or the strobe rising through low, within one
-    boundary of the top-plate drive's mid-rail fall. Returns (margin, count).
+    A top-plate switch is off once its drive has fallen through off and its
+    complement has risen through 1 - off. At mid-rail both devices of a switch
+    at vcm are then well under their thresholds. An event is any bottom-plate
+    drive or complement leaving its rail (through high falling or low rising),
+    or the strobe rising through low, within one boundary of the drive's fall.
+    Returns (margin, count).
     """
     window = _window(table, start, stop)
     names = [n for d in top_plate + bottom_plate for n in (d, d + "_b")] + [strobe]
@@ -237,18 +239,16 @@ def isolation_margin(table, vdd, start, stop, top_plate=TOP_PLATE, bottom_plate=
 
     margins = []
     for name in top_plate:
-        _, mid_falls = crossings(time, window[name], vdd / 2)
-        _, low_falls = crossings(time, window[name], low * vdd)
-        high_rises, _ = crossings(time, window[name + "_b"], high * vdd)
-        for fall in mid_falls:
-            off_true = [t for t in low_falls if fall <= t < fall + BOUNDARY_S]
-            off_complement = [t for t in high_rises if fall - BOUNDARY_S < t < fall + BOUNDARY_S]
-            if not off_true or not off_complement:
-                raise ValueError(f"{name} at {fall * 1e9:.1f} ns never turns fully off")
-            off = max(off_true[0], min(off_complement, key=lambda t: abs(t - fall)))
+        _, falls = crossings(time, window[name], off * vdd)
+        complement_rises, _ = crossings(time, window[name + "_b"], (1 - off) * vdd)
+        for fall in falls:
+            near_rises = [t for t in complement_rises if abs(t - fall) < BOUNDARY_S]
+            if not near_rises:
+                raise ValueError(f"{name}_b does not rise near {fall * 1e9:.1f} ns")
+            switch_off = max(fall, min(near_rises, key=lambda t: abs(t - fall)))
             near = events[(events > fall - BOUNDARY_S) & (events < fall + BOUNDARY_S)]
             if near.size:
-                margins.append(float(near.min()) - off)
+                margins.append(float(near.min()) - switch_off)
     if not margins:
         raise ValueError("no top-plate fall with a bottom-plate or strobe event near it")
     return min(margins), len(margins)

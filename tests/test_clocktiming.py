@@ -198,16 +198,16 @@ def isolation_table(true_fall, complement_rise, bottom_fall, strobe_rise):
     return table
 
 
-# Crossing instants of a 1 ns ramp that starts at t: 10% of its swing at t + 0.1, 90% at t + 0.9
+# A 1 ns ramp that starts at t crosses 10% of its swing at t + 0.1, mid-rail
+# at t + 0.5 and 90% at t + 0.9.
 @pytest.mark.parametrize("late", ["true", "complement"])
 def test_isolation_margin(late):
     print(f"isolation margin with the {late} drive last off")
     if late == "true":
         table = isolation_table(true_fall=103, complement_rise=101, bottom_fall=105, strobe_rise=110)
-        off = 103.9
     else:
         table = isolation_table(true_fall=100, complement_rise=103, bottom_fall=105, strobe_rise=110)
-        off = 103.9
+    off = 103.5
     margin, count = clocktiming.isolation_margin(
         table, VDD, 0, 290 * NS, top_plate=("ctop",), bottom_plate=("dacp",))
     assert count == 1
@@ -219,7 +219,7 @@ def test_isolation_margin_sees_the_strobe_first():
     table = isolation_table(true_fall=100, complement_rise=101, bottom_fall=108, strobe_rise=104)
     margin, _ = clocktiming.isolation_margin(
         table, VDD, 0, 290 * NS, top_plate=("ctop",), bottom_plate=("dacp",))
-    assert margin == pytest.approx((104.1 - 101.9) * NS, abs=0.02 * NS)
+    assert margin == pytest.approx((104.1 - 101.5) * NS, abs=0.02 * NS)
 
 
 def test_isolation_margin_negative_when_late():
@@ -227,7 +227,7 @@ def test_isolation_margin_negative_when_late():
     table = isolation_table(true_fall=100, complement_rise=106, bottom_fall=103, strobe_rise=120)
     margin, _ = clocktiming.isolation_margin(
         table, VDD, 0, 290 * NS, top_plate=("ctop",), bottom_plate=("dacp",))
-    assert margin == pytest.approx((103.1 - 106.9) * NS, abs=0.02 * NS)
+    assert margin == pytest.approx((103.1 - 106.5) * NS, abs=0.02 * NS)
     del table["strobe"]
     with pytest.raises(ValueError):
         clocktiming.isolation_margin(table, VDD, 0, 290 * NS, top_plate=("ctop",), bottom_plate=("dacp",))
