@@ -75,16 +75,16 @@ save v(hi) v(lo) v(clk) i(vcmp)
 
 * Threshold of hi by binary search over d, first strobe at d - 0.1 V (hi = 0)
 echo Searching the hi threshold
-let low = 0.05
-let high = 0.35
+let low = 0.12
+let high = 0.28
 let step = 0
-while step < 18
+while step < 15
   let d = (low + high)/2
   alter vdp dc = $&d/2
   alter vdn dc = $&d/2
   alter @vfp[pulse] = [ -0.05 0 200n 1n 1n 1 2 ]
   alter @vfn[pulse] = [ -0.05 0 200n 1n 1n 1 2 ]
-  tran 0.05n 520n 0 0.05n
+  tran 0.1n 400n 0 0.1n
   let qhi = v(hi)[length(v(hi)) - 1]
   if qhi > half
     let high = d
@@ -98,16 +98,16 @@ echo hi threshold $&threshold_hi V
 
 * Threshold of lo, first strobe at d + 0.1 V (lo = 0)
 echo Searching the lo threshold
-let low = -0.35
-let high = -0.05
+let low = -0.28
+let high = -0.12
 let step = 0
-while step < 18
+while step < 15
   let d = (low + high)/2
   alter vdp dc = $&d/2
   alter vdn dc = $&d/2
   alter @vfp[pulse] = [ 0.05 0 200n 1n 1n 1 2 ]
   alter @vfn[pulse] = [ 0.05 0 200n 1n 1n 1 2 ]
-  tran 0.05n 520n 0 0.05n
+  tran 0.1n 400n 0 0.1n
   let qlo = v(lo)[length(v(lo)) - 1]
   if qlo > half
     let low = d
@@ -121,7 +121,7 @@ echo lo threshold $&threshold_lo V
 
 * Decision time past each threshold after an opposite decision, at 1 mV,
 * 0.3 mV and 0.1 mV of overdrive. The search above shares this time step,
-* because the threshold moves with it.
+* because the threshold moves with it, and resolves it to 5 uV.
 echo Timing both decisions at 1 mV, 0.3 mV and 0.1 mV overdrive
 let overdrives[0] = 1e-3
 let overdrives[1] = 0.3e-3
@@ -138,11 +138,11 @@ while index < 3
   alter vdn dc = $&d/2
   alter @vfp[pulse] = [ -0.05 0 200n 1n 1n 1 2 ]
   alter @vfn[pulse] = [ -0.05 0 200n 1n 1n 1 2 ]
-  tran 0.05n 520n 0 0.02n
+  tran 0.1n 400n 0 0.1n
   let hi_end = v(hi)[length(v(hi)) - 1]
   meas tran hi_first find v(hi) at=300n
   if index = 0
-    meas tran icmp avg i(vcmp) from=186.667n to=520n
+    meas tran icmp avg i(vcmp) from=66.667n to=400n
     let current = -icmp/2
   end
   if (hi_end > half) & (hi_first < half)
@@ -157,7 +157,7 @@ while index < 3
   alter vdn dc = $&d/2
   alter @vfp[pulse] = [ 0.05 0 200n 1n 1n 1 2 ]
   alter @vfn[pulse] = [ 0.05 0 200n 1n 1n 1 2 ]
-  tran 0.05n 520n 0 0.02n
+  tran 0.1n 400n 0 0.1n
   let lo_end = v(lo)[length(v(lo)) - 1]
   meas tran lo_first find v(lo) at=300n
   if (lo_end > half) & (lo_first < half)
