@@ -205,3 +205,74 @@ def dac_errors(table, vdd, frame_start, half_phase, amplify_phases=9, forced=Non
             if any(level(name, between) for name in want):
                 errors += 1
     return errors
+
+
+def leave_rail(time, values, vdd, low, high):
+    """Return the instants where a drive leaves a rail: falling through high, rising through low."""
+    rising, _ = crossings(time, values, low * vdd)
+    _, falling = crossings(time, values, high * vdd)
+    return sorted(rising + falling)
+
+
+def isolation_margin(table, vdd, start, stop, top_plate=TOP_PLATE, bottom_plate=BOTTOM_PLATE,
+                     strobe="strobe", off=0.5, low=0.1, high=0.9):
+    """Return the least time from a top-plate switch being off to the next event.
+
+    A top-plate switch is off once its drive has fallen through off and its
+    complement has risen through 1 - off. At mid-rail both devices of a switch
+    at vcm are then well under their thresholds. An event is any bottom-plate
+    drive or complement leaving its rail (through high falling or low rising),
+    or the strobe rising through low, within one boundary of the drive's fall.
+    Returns (margin, count).
+    """
+    window = _window(table, start, stop)
+    names = [n for d in top_plate + bottom_plate for n in (d, d + "_b")] + [strobe]
+    _check_drives(window, vdd, names)
+    time = window["time"]
+
+    events = []
+    for name in bottom_plate:
+        events += leave_rail(time, window[name], vdd, low, high)
+        events += leave_rail(time, window[name + "_b"], vdd, low, high)
+    events += crossings(time, window[strobe], low * vdd)[0]
+    events = np.array(sorted(events))
+
+    margins = []
+    for name in top_plate:
+        _, falls = crossings(time, window[name], off * vdd)
+        complement_rises, _ = crossings(time, window[name + "_b"], (1 - off) * vdd)
+        for fall in falls:
+            near_rises = [t for t in complement_rises if abs(t - fall) < BOUNDARY_S]
+            if not near_rises:
+                raise ValueError(f"{name}_b does not rise near {fall * 1e9:.1f} ns")
+            switch_off = max(fall, min(near_rises, key=lambda t: abs(t - fall)))
+            near = events[(events > fall - BOUNDARY_S) & (events < fall + BOUNDARY_S)]
+            if near.size:
+                margins.append(float(near.min()) - switch_off)
+    if not margins:
+        raise ValueError("no top-plate fall with a bottom-plate or strobe event near it")
+    return min(margins), len(margins)
+
+
+def amplify_glitches(table, vdd, frame_start, half, amplify_phases=9, guard=0.2,
+                     drives=("dacp", "dacz", "dacn")):
+    """Count DAC drive edges inside amplify phases.
+
+    A DAC drive may switch only near the ends of an amplify phase (half phase
+    2k + 5). Any mid-rail crossing between guard half phases after its start
+    and its end is a change of the DAC level while the amplifier settles.
+    """
+    time = table["time"]
+    count = 0
+    for name in drives:
+        for column in (name, name + "_b"):
+            if column not in table:
+                raise ValueError(f"no waveform for {column}")
+            rising, falling = crossings(time, table[column], vdd / 2)
+            for k in range(1, amplify_phases + 1):
+                begin = frame_start + (2 * k + 5 + guard) * half
+                end = frame_start + (2 * k + 6) * half
+                if not time[0] <= begin < end <= time[-1]:
+                    raise ValueError(f"amplify phase A{k} lies outside the record")
+                count += sum(begin < t < end for t in rising + falling)
+    return count
