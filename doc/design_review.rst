@@ -5,7 +5,8 @@ The plan was reviewed before design work by readers who had no part in it.
 They worked concrete cases through it and reported only faults that they
 could show. The table keeps each fault, its severity, the fix or the reason
 for none, and the test or run that covers it. The cases R11 and R12 came
-from a second reading of the plan.
+from a second reading of the plan, and R13 to R20 from a review of the first
+converter, its netlists, its notes and a clean-clone CI run.
 
 .. list-table::
    :header-rows: 1
@@ -76,3 +77,43 @@ from a second reading of the plan.
      - medium
      - Until the routed sequencer is simulated as transistors, the power bench adds the logic budget of 30 uA to the measured power and prints both parts.
      - power prints analog_mw, logic_budget_mw and total_mw. Simulating the routed cells is listed in signoff/pending.
+   * - R13
+     - The differential voltage across Cf moved by 0.32 to 0.72 mV at each amplify-to-hold edge with D = +1 or -1 and stayed. The review suspected the DAC switches' unequal charge.
+     - high
+     - Both ctop devices were already off when the DAC opened, so the step is ctop's own channel charge, split by the unequal DAC paths behind Cs (287 Ohm at vrefn, 874 Ohm at vrefp). The vrefn NMOS is now 1.3 um (both paths about 870 Ohm), ctop opens slowly and 2 ns ahead of any DAC or strobe edge, and the summing-side ctop has a half-width dummy. About -0.34 mV per volt of residue remains.
+     - hold_charge prints cf_step_max_mv at every corner (row hold_charge, 0.05 mV, pending); clockgen_timing prints isolation_min_ns (row clock_isolation). See doc/notes/hold_charge_split.md.
+   * - R14
+     - The residue missed 0.05% in 150 ns at ss_hot (0.145%) and ss_cold (0.084%).
+     - high
+     - The error against time at ss_hot showed a dead time of about 24 ns from the clock edge and then a single time constant, so bandwidth set it. The Miller capacitor is now 2.05 pF for amplify and hold, and a second one joins it only in reset (doc/notes/reset_compensation.md), which more than doubles the amplify bandwidth at ss_hot. An output common-mode kick at the start of RST-b also delayed A1, and the reset capacitor is now precharged in RST-a.
+     - settling at every corner (row residue_settling). On the schematic 0.014% at ss_hot and 0.001% at tt; the ss_cold figure and the extracted figures are in the README.
+   * - R15
+     - The OTA gain came from a cross-coupled load at 0.97 of its diode. Over 30 samples at tt it spread from 70.5 to 76.9 dB, and ff_hot gave 70.7 dB.
+     - medium
+     - The first stage has current-source loads with a resistive common-mode sense (doc/notes/first_stage_ratio_gain.md), so its gain is gm1 times 800 kOhm with no device ratio in it. The drivers are L = 2 um.
+     - ota_gain at every corner (ota_dc_gain) and over 30 samples at tt and ff_hot (row ota_gain_mismatch, at least 72 dB): 80.6 to 80.8 dB at tt and 76.9 to 77.2 dB at ff_hot on the schematic.
+   * - R16
+     - The stored offset came from S1, whose PMOS carried about 4.7 times the NMOS gate area at the summing node: 0.528 mV sigma on the first residue.
+     - high
+     - S1, ctop and chold are NMOS only at vcm, with half-width dummies on the summing or Cs side. S1 is 4 um wide.
+     - offset over 30 samples at tt (row residue_offset): 0.200 mV sigma on the schematic, 0.103 mV after H0, OTA offset 1.11 mV sigma.
+   * - R17
+     - 5 LSB at ss_cold on -391.41 mV.
+     - high
+     - A latched DAC select changed while ctop, driven by a gate with three PMOS in series, was still closed at ss_cold, so 0.4 V on Cs reached Cf. ctop now opens at least 2 ns before any DAC edge at every corner, and no DAC drive changes inside an amplify phase. The comparator decides in 10.3 ns at 0.1 mV at ss_cold.
+     - adc_dc at every corner (conversion_corners); clockgen_timing rows clock_isolation and clock_dac_steady; comparator row comparator_decision. See doc/notes/ss_cold_code_error.md.
+   * - R18
+     - The start-up figure was the bench's first sample instant (3.333 us at every corner).
+     - low
+     - Reset is released at the end of the 1 us supply ramp and the first three frames are judged.
+     - startup at every corner (row startup). See doc/notes/startup_first_sample.md.
+   * - R19
+     - The trim rows had 2.5% (step) and 0.35% (range) of room against the MIM mismatch.
+     - medium
+     - Over 30 samples at tt every sample met both rows, with 0.00012% sigma of step and 0.0010% of range, far less than estimated. The gain shunt is 60 units instead of 61, which moves the bridged unit by 1.1% and trades step margin for range margin.
+     - trim_sweep over 30 samples at tt, one run (doc/notes/trim_step_window.md); trim_sweep at every corner.
+   * - R20
+     - CI cost 513 CPU minutes and would not land on a 2-core machine.
+     - high
+     - Command benches run their decks one after another. The trim sweep is an AC analysis of the amplify configuration (35 s a corner instead of about 50 minutes), and the tester procedure runs its six conversions as one chain after one start-up. The tester procedure at four corners and the new block benches still keep the whole run above 200 CPU minutes.
+     - The README gives the CPU time of the last whole run; the budget is listed in signoff/pending. See doc/notes/trim_run_cost.md.

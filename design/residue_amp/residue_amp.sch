@@ -399,10 +399,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -500 0 0 {name=CGBP model=cap_mim_m3_1 W=
 C {lab_pin.sym} 3200 -530 0 0 {name=l225 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 3200 -470 0 0 {name=l226 sig_type=std_logic lab=gbp}
 T {gain bridge: 1 unit} 3240 -460 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3450 -500 0 0 {name=CGSP[60:0] model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3450 -500 0 0 {name=CGSP[59:0] model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3450 -530 0 0 {name=l227 sig_type=std_logic lab=gbp}
 C {lab_pin.sym} 3450 -470 0 0 {name=l228 sig_type=std_logic lab=vss}
-T {gain shunt: 61 units, 93 on the bridge node} 3490 -460 0 0 0.16 0.16 {}
+T {gain shunt: 60 units, 92 on the bridge node, which centres the step and range rows over mismatch} 3490 -460 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 -800 0 0 {name=COTP0 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4600 -830 0 0 {name=l229 sig_type=std_logic lab=obp}
 C {lab_pin.sym} 4600 -770 0 0 {name=l230 sig_type=std_logic lab=otp0}
@@ -459,10 +459,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 300 0 0 {name=CGBN model=cap_mim_m3_1 W=2
 C {lab_pin.sym} 3200 270 0 0 {name=l255 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 3200 330 0 0 {name=l256 sig_type=std_logic lab=gbn}
 T {gain bridge: 1 unit} 3240 340 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3450 300 0 0 {name=CGSN[60:0] model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3450 300 0 0 {name=CGSN[59:0] model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3450 270 0 0 {name=l257 sig_type=std_logic lab=gbn}
 C {lab_pin.sym} 3450 330 0 0 {name=l258 sig_type=std_logic lab=vss}
-T {gain shunt: 61 units, 93 on the bridge node} 3490 340 0 0 0.16 0.16 {}
+T {gain shunt: 60 units, 92 on the bridge node, which centres the step and range rows over mismatch} 3490 340 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 0 0 0 {name=COTN0 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4600 -30 0 0 {name=l259 sig_type=std_logic lab=obn}
 C {lab_pin.sym} 4600 30 0 0 {name=l260 sig_type=std_logic lab=otn0}

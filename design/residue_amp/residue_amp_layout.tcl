@@ -124,7 +124,7 @@ set array_rows {
 
 # Trim groups: binary units, then the shunt to vss (units)
 set gain_groups {1 2 4 8 16}
-set gain_shunt 61
+set gain_shunt 60
 set offset_groups {1 2 4 8}
 set offset_shunt 21
 set cs_units 28
