@@ -529,14 +529,20 @@ foreach row {switch ota far top} {
 set links {}
 
 # Corridor trunks in the middle of the array, on the switch row's link grid
-set corridor_nets {gbn obn ctn sumn outn vdd vcm vss vcmfb rsta rsta_b outp sump ctp obp gbp}
+# A shield is a vss trunk. Shields flank each summing-node pair, so that no output, bridge
+# or clock trunk runs beside a summing-node trunk and adds to Cf or Cs.
+set corridor_slots {gbn obn shield sumn ctn shield outn rsta vdd vcmfb vss vcm rsta_b outp shield
+    ctp sump shield obp gbp}
+set corridor_nets [lsearch -all -inline -not -exact $corridor_slots shield]
 set top_nets {gbp obp vss vdd vcm rsta rsta_b}
 set main_nets {gbn obn ctn sumn outn vdd vcm vss vcmfb rsta rsta_b outp sump ctp}
 set right_nets {bsp bsn bfp bfn gtp0 gtp1 gtp2 gtp3 gtp4 gtn0 gtn1 gtn2 gtn3 gtn4
     otp0 otp1 otp2 otp3 otn0 otn1 otn2 otn3}
 set k 0
-foreach net $corridor_nets {
-    set trunk_x($net) [expr {($k - [llength $corridor_nets] / 2) * $corridor_pitch}]
+set shield_xs {}
+foreach net $corridor_slots {
+    set x [expr {($k - [llength $corridor_slots] / 2) * $corridor_pitch}]
+    if {$net eq "shield"} {lappend shield_xs $x} else {set trunk_x($net) $x}
     incr k
 }
 set corridor_low [expr {$trunk_x([lindex $corridor_nets 0]) - 1.2}]
@@ -818,6 +824,13 @@ foreach net $corridor_nets {
     set low [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
     set high [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
     rect m3 [expr {$trunk_x($net) - 0.2}] $low [expr {$trunk_x($net) + 0.2}] $high
+}
+
+# Shield trunks on m3 from the vss track of the main channel to the top of the array
+foreach x $shield_xs {
+    rect m3 [expr {$x - 0.2}] [expr {$track_y(main,vss) - 0.2}] [expr {$x + 0.2}] $array_top
+    square via2 $x $track_y(main,vss) 0.4
+    lappend track_x(main,vss) $x
 }
 
 # Port trunks on m3 up to their pins over the array
