@@ -93,10 +93,11 @@ set risers {
 set main_tracks {
     {ibias 0.3 0.4} {vclamp 0.3 0.4} {nb 0.3 0.4} {vbc 0.3 0.4} {vb1 0.3 0.4} {c1n 0.3 0.4}
     {c1p 0.3 0.4} {tail 0.6 1.0} {xc 0.3 1.0} {fn 0.3 1.0} {fp 0.3 1.0} {ota_outn 0.4 1.0}
-    {ota_outp 0.4 1.0} {vdd 2.0 0.4} {vss 2.0 0.4} {vcm 0.6 0.4} {rsta 0.3 0.4}
+    {ota_outp 0.4 1.0} {vdd 2.0 0.4} {rsta 0.3 0.4}
     {rsta_b 0.3 0.4} {rstb 0.3 0.4} {rstb_b 0.3 0.4} {chold 0.3 0.4} {chold_b 0.3 0.4}
     {ctop 0.3 0.4} {ctop_b 0.3 1.0} {outn 0.3 1.0} {outp 0.3 1.0} {vcmfb 0.3 1.0}
-    {ctn 0.3 1.0} {ctp 0.3 1.0} {sumn 0.3 1.0} {sump 0.3 1.0} {gbn 0.3 1.0} {obn 0.3 1.0}
+    {vss 2.0 1.0} {ctn 0.3 1.0} {ctp 0.3 1.0} {sumn 0.3 1.0} {sump 0.3 1.0} {vcm 0.6 1.0}
+    {gbn 0.3 1.0} {obn 0.3 1.0}
 }
 set top_tracks {
     {vss 0.6 0.4} {vdd 0.6 0.4} {vcm 0.3 0.4} {rsta 0.3 0.4} {rsta_b 0.3 1.0} {gbp 0.3 1.0}
