@@ -530,20 +530,31 @@ foreach row {switch ota far top} {
 set links {}
 
 # Corridor trunks in the middle of the array, on the switch row's link grid
-# A shield is a vss trunk. Shields flank each summing-node pair, so that no output, bridge
-# or clock trunk runs beside a summing-node trunk and adds to Cf or Cs.
-set corridor_slots {gbn obn shield sumn ctn shield outn rsta vdd vcmfb vss vcm rsta_b outp shield
+# A shield is a vss trunk. Shields flank each summing-node pair, so that no bridge or clock
+# trunk runs beside a summing-node trunk. The output trunks cross sides, and the inner shields
+# stop short of the output trunks' tops. The unshielded length couples each output to the far
+# side's Cs top plate, which cancels the coupling that the S1 switch adds between its own output
+# and summing node (the kit's device model does not include it).
+set corridor_slots {gbn obn shield sumn ctn inner outp rsta vdd vcmfb vss vcm rsta_b outn inner
     ctp sump shield obp gbp}
-set corridor_nets [lsearch -all -inline -not -exact $corridor_slots shield]
+set cross_length 44.0
+set corridor_nets [lsearch -all -inline -not -regexp $corridor_slots {^(shield|inner)$}]
 set top_nets {gbp obp vss vdd vcm rsta rsta_b}
 set main_nets {gbn obn ctn sumn outn vdd vcm vss vcmfb rsta rsta_b outp sump ctp}
 set right_nets {bsp bsn bfp bfn gtp0 gtp1 gtp2 gtp3 gtp4 gtn0 gtn1 gtn2 gtn3 gtn4
     otp0 otp1 otp2 otp3 otn0 otn1 otn2 otn3}
 set k 0
 set shield_xs {}
+set inner_xs {}
 foreach net $corridor_slots {
     set x [expr {($k - [llength $corridor_slots] / 2) * $corridor_pitch}]
-    if {$net eq "shield"} {lappend shield_xs $x} else {set trunk_x($net) $x}
+    if {$net eq "shield"} {
+        lappend shield_xs $x
+    } elseif {$net eq "inner"} {
+        lappend inner_xs $x
+    } else {
+        set trunk_x($net) $x
+    }
     incr k
 }
 set corridor_low [expr {$trunk_x([lindex $corridor_nets 0]) - 1.2}]
@@ -828,8 +839,11 @@ foreach net $corridor_nets {
 }
 
 # Shield trunks on m3 from the vss track of the main channel to the top of the array
-foreach x $shield_xs {
-    rect m3 [expr {$x - 0.2}] [expr {$track_y(main,vss) - 0.2}] [expr {$x + 0.2}] $array_top
+set output_top [tcl::mathfunc::max {*}[lmap point [concat $points(outp) $points(outn)] {lindex $point 1}]]
+foreach x [concat $shield_xs $inner_xs] {
+    set top $array_top
+    if {$x in $inner_xs} {set top [expr {$output_top - $cross_length}]}
+    rect m3 [expr {$x - 0.2}] [expr {$track_y(main,vss) - 0.2}] [expr {$x + 0.2}] $top
     square via2 $x $track_y(main,vss) 0.4
     lappend track_x(main,vss) $x
 }
