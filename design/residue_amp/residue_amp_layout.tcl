@@ -537,7 +537,7 @@ set links {}
 # and summing node (the kit's device model does not include it).
 set corridor_slots {gbn obn shield sumn ctn inner outp rsta vdd vcmfb vss vcm rsta_b outn inner
     ctp sump shield obp gbp}
-set cross_length 44.0
+set cross_length 46.0
 set corridor_nets [lsearch -all -inline -not -regexp $corridor_slots {^(shield|inner)$}]
 set top_nets {gbp obp vss vdd vcm rsta rsta_b}
 set main_nets {gbn obn ctn sumn outn vdd vcm vss vcmfb rsta rsta_b outp sump ctp}
@@ -788,6 +788,12 @@ for {set r 0} {$r < $row_count} {incr r} {
     # Centre the tracks on the row so that they stay clear of the top-plate lines, and
     # spread the tracks of a row with few nets to halve their coupling.
     set step [expr {[llength $bottoms] <= 4 ? 2 : 1}]
+
+    # The vss track of a trim row lies nearest the row's top line and shields the bit tracks
+    # from it, so that a bit's track adds no more to its bridge node than another bit's.
+    if {[lindex $array_rows $r 0] eq "trim" && "vss" in $bottoms} {
+        set bottoms [concat [lsearch -all -inline -not -exact $bottoms vss] vss]
+    }
     set k 0
     foreach net $bottoms {
         set y_track [expr {$yc + ($k - ([llength $bottoms] - 1) / 2.0) * 0.45 * $step}]
