@@ -22,7 +22,19 @@ The far row is mirror-symmetric about the same axis. The two 800 um resistors RC
 
 ## Capacitor array
 
-The array holds every capacitor of the cell except the six large MIM capacitors of the far row, all as the same 2 um by 2 um MIM unit, with a ring of dummy units whose plates are tied to vss. Each array row has two m4 lines for the top plates, one over and one under the row, and up to nine m2 tracks for the bottom plates, centred on the row to keep them clear of the m4 lines. The top-plate lines run across the row to their trunks in the central corridor, and the bottom-plate tracks run to the port trunks at the right side of the array, whose pins lie along its top edge. The corridor also carries the outp, outn and vss trunks, and the vdd, vcm, rsta and rsta_b trunks that feed the top channel. The gbp and obp trunks run up the corridor to the top channel, so the p-side bridge nodes stay short, and the gbn and obn trunks run down to the main channel.
+The array holds every capacitor of the cell except the six large MIM capacitors of the far row, all as the same 2 um by 2 um MIM unit, with a ring of dummy units whose plates are tied to vss. Each array row has two m4 lines for the top plates, one over and one under the row, and up to nine m2 tracks for the bottom plates, centred on the row to keep them clear of the m4 lines. The top-plate lines run across the row to their trunks in the central corridor, and the bottom-plate tracks run to the port trunks at the right side of the array, whose pins lie along its top edge. The corridor also carries the outp, outn and vss trunks, and the vdd, vcm, rsta and rsta_b trunks that feed the top channel. The gbp and obp trunks run up the corridor to the top channel, so the p-side bridge nodes stay short, and the gbn and obn trunks run down to the main channel. In a trim row the vss track lies nearest the row's top line, so that it shields the bit tracks from their bridge node.
+
+The corridor keeps any output, bridge-node or clock trunk away from the summing-node trunks, because such a coupling adds to Cf or Cs and moves the residue gain. Grounded shield trunks flank each summing-node pair, from the main channel's vss track to the top of the array. The output trunks cross sides, outp beside the n-side pair and outn beside the p-side pair, and the shields between them stop `cross_length` (46 um) short of the output trunks' tops. Over that length each output couples to the other side's Cs top plate. This cancels the coupling that the S1 switch's own wiring adds between its output and its summing node. In the main channel the vss track separates the output tracks from the summing-node tracks, and the vcm track separates the summing-node tracks from the bridge-node tracks. The note `doc/notes/residue_amp_gain_coupling.md` gives the couplings before and after.
+
+| Corridor, left to right | Role |
+|---|---|
+| gbn, obn | n-side bridge nodes, down to the main channel |
+| shield, sumn, ctn | n-side summing-node pair with its outer shield |
+| shortened shield, outp | outp, coupled to ctn above the shield's end |
+| rsta, vdd, vcmfb, vss, vcm, rsta_b | supplies, clamp node and clocks |
+| outn, shortened shield | outn, coupled to ctp above the shield's end |
+| ctp, sump, shield | p-side summing-node pair with its outer shield |
+| obp, gbp | p-side bridge nodes, up to the top channel |
 
 | Array rows, from the bottom | Top plate | Bottom plates |
 |---|---|---|
@@ -38,7 +50,7 @@ Cs and Cf alternate unit by unit within a row and swap order from row to row, an
 
 ## Editing the cell
 
-The device table at the top of the script gives every transistor's model, total width, length, finger count, nets and place. The MIM capacitors and the resistors have tables of their own beside it, and the risers have a list of their places. A place is a row and a slot, and a device with two places splits its fingers between them. To resize a device, you edit its line in the table and run `make layout`. The script stops with an error when a device's fingers are not all placed, when two devices share a place, or when the array's unit counts differ from the schematic's.
+The device table at the top of the script gives every transistor's model, total width, length, finger count, nets and place. The MIM capacitors and the resistors have tables of their own beside it, and the risers have a list of their places. A place is a row and a slot, and a device with two places splits its fingers between them. To resize a device, you edit its line in the table and run `make layout`. After a change to the switch row, the corridor or the main channel, you rerun the extracted trim sweep and set `cross_length` again, because it is trimmed to cancel the S1 coupling. Each 4 um moves about 0.09 fF and 0.0003 of gain. The script stops with an error when a device's fingers are not all placed, when two devices share a place, or when the array's unit counts differ from the schematic's.
 
 ## Checks
 
@@ -56,19 +68,20 @@ While you edit the script, `signoff extract signoff/residue_amp.toml residue_amp
 | LVS | match | `signoff run signoff/residue_amp.toml` |
 | OTA open-loop gain, extracted | 80.9 dB at tt, 81.4 dB at ss_cold, 77.4 dB at ff_hot (at least 70 dB) | `signoff run signoff/residue_amp.toml` |
 | Layout fault | caught by LVS | `signoff run signoff/residue_amp.toml` |
-| Cell area | 78,733 um2 (bounding box) | `signoff run signoff/residue_amp.toml` |
+| Cell area | 77,945 um2 (bounding box) | `signoff run signoff/residue_amp.toml` |
+| Trim sweep at tt, extracted | gain_mid 1.9998, gain_step_max_pct 0.03956, gain_range_pct 0.6043 (schematic 1.9998, 0.03925, 0.6063) | `signoff sim signoff/cyclic_adc.toml trim_sweep --corner tt --samples 0` |
 
 The loop bench on the extracted cell meets every stability row at ff_hot and ss_cold.
 
 | Figure | ff_hot, extracted | ff_hot, schematic | ss_cold, extracted | Limit |
 |---|---|---|---|---|
-| pm_amp_deg | 73.6 | 78.6 | 81.8 | at least 60 |
-| pm_hold_deg | 62.8 | 69.5 | 70.9 | at least 60 |
-| pm_reset_deg | 75.7 | 81.7 | 78.8 | at least 60 |
-| pm_cm_deg | 116.6 | 117.5 | 130.5 | at least 45 |
-| cm_reset_margin_db | 21.9 | 16.7 | 20.7 | at least 6 |
-| beta_amp | 0.275 | 0.308 | 0.315 | |
+| pm_amp_deg | 73.8 | 78.6 | 81.5 | at least 60 |
+| pm_hold_deg | 63.0 | 69.5 | 70.8 | at least 60 |
+| pm_reset_deg | 74.9 | 81.7 | 79.7 | at least 60 |
+| pm_cm_deg | 117.7 | 117.5 | 131.6 | at least 45 |
+| cm_reset_margin_db | 21.9 | 16.7 | 20.8 | at least 6 |
+| beta_amp | 0.266 | 0.308 | 0.307 | |
 
-The extracted columns come from `signoff sim signoff/cyclic_adc.toml loop --corner CORNER` and the schematic column from the same command with `--schematic`. The schematic run at ss_cold gives no figure. Its operating point fails, ngspice falls back to a transient operating point, and the amplify loop read from it shows -17 dB with positive feedback at 10 kHz, so the post script finds no unity crossing.
+The extracted columns come from `signoff sim signoff/cyclic_adc.toml loop --corner CORNER` on the layout with the corridor shields, and the schematic column from the same command with `--schematic`. The shields add grounded capacitance to the summing nodes, which lowers beta_amp at ff_hot from 0.275 to 0.266. The schematic run at ss_cold gives no figure. Its operating point fails, ngspice falls back to a transient operating point, and the amplify loop read from it shows -17 dB with positive feedback at 10 kHz, so the post script finds no unity crossing.
 
 The wiring loads on the inner nets are lower than in the first layout but still above the targets, and the note `doc/notes/residue_amp_extracted_loads.md` gives the figures.
