@@ -22,3 +22,5 @@ The first drawn residue_amp spread over about 92,000 um2 and ran every net throu
 Most of what remains lies in the array itself. Every array row carries its top-plate nets on m4 lines that run the full row width, about 100 um with the 34 um corridor between the inner columns, and each line puts about 0.076 fF/um on the substrate and couples to the plates and bottom-plate tracks of its own row. The summing nodes have four such lines each and the gain-trim bridge nodes six. The n-side bridge nodes add a main-channel track of 90 to 110 um to their reset switches at the outer end of the switch row, which is why gbn and obn carry more than gbp and obp. Two trials on this layout moved little. Columns 4.8 um apart instead of 5.6 um lowered sump by 2.6 fF. Adding a 5.6 um row pitch with the lines 2.2 um off the unit centre lowered it by 4.1 fF more, but that layout failed capm.11 and grew to 90,978 um2, so both trials were dropped.
 
 To reach the targets, the array must be drawn again so that units connect to their neighbours without full-width lines. Units of one net can abut with their top plates joined by short m4 straps. Cs and Cf can each take whole rows in a common-centroid row order, which halves the line length per net but gives up the unit-by-unit interleaving that now keeps the extracted extras of Cs and Cf within 0.1 fF of each other. The n-side bridge-node switches can move under their trim blocks at the array's edge. With these loads the loop bench still meets every stability row at ff_hot and ss_cold on the extracted cell, and the tightest figure is pm_hold_deg at 62.8 degrees at ff_hot against 69.5 degrees on the schematic.
+
+The shield trunks that later came into the corridor to keep the residue gain, described in `doc/notes/residue_amp_gain_coupling.md`, add grounded capacitance to the inner nets. The same command then gives 139.9 fF on sump, 129.1 fF on sumn, 146.5 fF on gbp, 154.3 fF on gbn, 70.6 fF on obp, 92.0 fF on obn, and 98.9 fF on each of outp and outn. The other nets in the table do not change.
