@@ -89,7 +89,9 @@ set risers {
 
 # Channel tracks: net, width and space above (um). The main channel lies between the switch
 # row and the OTA row, the second channel between the OTA row and the far row. Sensitive nets
-# get wider spaces. The top channel above the array serves the p-side bridge-node resets.
+# get wider spaces. The vss track keeps the output tracks away from the summing-node tracks, and
+# the vcm track keeps the bridge-node tracks away from them. The top channel above the array
+# serves the p-side bridge-node resets.
 set main_tracks {
     {ibias 0.3 0.4} {vclamp 0.3 0.4} {nb 0.3 0.4} {vbc 0.3 0.4} {vb1 0.3 0.4} {c1n 0.3 0.4}
     {c1p 0.3 0.4} {tail 0.6 1.0} {xc 0.3 1.0} {fn 0.3 1.0} {fp 0.3 1.0} {ota_outn 0.4 1.0}
@@ -537,6 +539,9 @@ set links {}
 # and summing node (the kit's device model does not include it).
 set corridor_slots {gbn obn shield sumn ctn inner outp rsta vdd vcmfb vss vcm rsta_b outn inner
     ctp sump shield obp gbp}
+
+# Unshielded length of the inner shields (um). It is trimmed on the extracted trim sweep at tt,
+# so rerun that sweep after a change to the switch row, the corridor or the main channel.
 set cross_length 46.0
 set corridor_nets [lsearch -all -inline -not -regexp $corridor_slots {^(shield|inner)$}]
 set top_nets {gbp obp vss vdd vcm rsta rsta_b}
