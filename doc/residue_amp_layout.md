@@ -69,7 +69,9 @@ While you edit the script, `signoff extract signoff/residue_amp.toml residue_amp
 | OTA open-loop gain, extracted | 80.9 dB at tt, 81.4 dB at ss_cold, 77.4 dB at ff_hot (at least 70 dB) | `signoff run signoff/residue_amp.toml` |
 | Layout fault | caught by LVS | `signoff run signoff/residue_amp.toml` |
 | Cell area | 77,945 um2 (bounding box) | `signoff run signoff/residue_amp.toml` |
-| Trim sweep at tt, extracted | gain_mid 1.9998, gain_step_max_pct 0.03956, gain_range_pct 0.6043 (schematic 1.9998, 0.03925, 0.6063) | `signoff sim signoff/cyclic_adc.toml trim_sweep --corner tt --samples 0` |
+| Trim sweep at tt, extracted | gain_mid 1.9998, gain_step_max_pct 0.03956, gain_range_pct 0.6043 (schematic 1.9998, 0.03925, 0.6063), and at ss_cold 1.9998, 0.03952, 0.6049 | `signoff sim signoff/cyclic_adc.toml trim_sweep --corner CORNER --samples 0` |
+
+At ff_hot the extracted sweep gives 1.9407, 0.03838 and 0.5113, but its AC reading is not flat over frequency at that corner on the extracted cell, as `doc/notes/residue_amp_gain_coupling.md` explains.
 
 The loop bench on the extracted cell meets every stability row at ff_hot and ss_cold.
 
