@@ -29,4 +29,4 @@ The net excess is the coupling from nets that move with the own output (Cf's bot
 | gain_step_max_pct | 0.03925 | 0.04322 | 0.03956 | at most 0.04 (0.0397 for this task) |
 | gain_range_pct | 0.6063 | 0.5886 | 0.6043 | at least 0.6 |
 
-The couplings come from `signoff extract signoff/residue_amp.toml residue_amp`, summed from the C lines of `build/extracted/residue_amp.spice`. The sweep figures come from `signoff sim signoff/cyclic_adc.toml trim_sweep --corner tt --samples 0`. The extracted columns use the extracted residue_amp, and the schematic column is the figure given with `--schematic`, which was not rerun here. The same sweep on the extracted cell at ss_cold gives 1.9998, 0.03952% and 0.6049%. At ff_hot it gives 1.9407, 0.03838% and 0.5113%, against 1.9997, 0.03924% and 0.6061% with `--schematic`, and the layout before this change gives 1.9221, 0.04315% and 0.5082% there. At ff_hot on either extracted layout the gain read at 10 kHz and 40 kHz differs from the 20 kHz figure by about +0.02 and -0.08 (+0.025 and -0.084 at code 0 on this layout), where tt differs by about 1e-5, so the AC reading is not flat at that corner. This points at the bench's DC paths on the summing nodes at 85 C rather than at a coupling, and it is not resolved here. The offset bridge node obn still couples 5.9 fF to sump and ctp against 2.8 fF from obp, through its array track across the corridor. That coupling does not move the gain, but it may move the offset step.
+The couplings come from `signoff extract signoff/residue_amp.toml residue_amp`, summed from the C lines of `build/extracted/residue_amp.spice`. The sweep figures come from `signoff sim signoff/cyclic_adc.toml trim_sweep --corner tt --samples 0`. The extracted columns use the extracted residue_amp, and the schematic column is the figure given with `--schematic`, which was not rerun here. The same sweep on the extracted cell at ss_cold gives 1.9998, 0.03952% and 0.6049%. At ff_hot it gives 1.9407, 0.03838% and 0.5113%, against 1.9997, 0.03924% and 0.6061% with `--schematic`, and the layout before this change gives 1.9221, 0.04315% and 0.5082% there. At ff_hot on either extracted layout the gain read at 10 kHz and 40 kHz differs from the 20 kHz figure by about +0.02 and -0.08 (+0.025 and -0.084 at code 0 on this layout), where tt differs by about 1e-5, so the AC reading is not flat at that corner. The operating point is the cause. A copy of the bench's ff_hot deck, cut to its first case with the node voltages printed after its `op`, puts outp and outn at 0.441 V and sump and sumn at 0.215 V on this extracted cell, against 0.834 V and 0.657 V on the schematic. The bench holds the summing nodes through 10 GOhm paths, and at 85 C the extracted cell's leakage moves them that far. This is a matter of the bench's DC paths rather than of a coupling, and it is not resolved here. The offset bridge node obn still couples 5.9 fF to sump and ctp against 2.8 fF from obp, through its array track across the corridor. That coupling does not move the gain, but it may move the offset step.
