@@ -535,8 +535,8 @@ set links {}
 # A shield is a vss trunk. Shields flank each summing-node pair, so that no bridge or clock
 # trunk runs beside a summing-node trunk. The output trunks cross sides, and the inner shields
 # stop short of the output trunks' tops. The unshielded length couples each output to the far
-# side's Cs top plate, which cancels the coupling that the S1 switch adds between its own output
-# and summing node (the kit's device model does not include it).
+# side's Cs top plate, which cancels the coupling that the switch row, mostly the S1 switch's
+# wiring, adds between each output and its own summing node.
 set corridor_slots {gbn obn shield sumn ctn inner outp rsta vdd vcmfb vss vcm rsta_b outn inner
     ctp sump shield obp gbp}
 

@@ -24,7 +24,7 @@ The far row is mirror-symmetric about the same axis. The two 800 um resistors RC
 
 The array holds every capacitor of the cell except the six large MIM capacitors of the far row, all as the same 2 um by 2 um MIM unit, with a ring of dummy units whose plates are tied to vss. Each array row has two m4 lines for the top plates, one over and one under the row, and up to nine m2 tracks for the bottom plates, centred on the row to keep them clear of the m4 lines. The top-plate lines run across the row to their trunks in the central corridor, and the bottom-plate tracks run to the port trunks at the right side of the array, whose pins lie along its top edge. The corridor also carries the outp, outn and vss trunks, and the vdd, vcm, rsta and rsta_b trunks that feed the top channel. The gbp and obp trunks run up the corridor to the top channel, so the p-side bridge nodes stay short, and the gbn and obn trunks run down to the main channel. In a trim row the vss track lies nearest the row's top line, so that it shields the bit tracks from their bridge node.
 
-The corridor keeps any output, bridge-node or clock trunk away from the summing-node trunks, because such a coupling adds to Cf or Cs and moves the residue gain. Grounded shield trunks flank each summing-node pair, from the main channel's vss track to the top of the array. The output trunks cross sides, outp beside the n-side pair and outn beside the p-side pair, and the shields between them stop `cross_length` (46 um) short of the output trunks' tops. Over that length each output couples to the other side's Cs top plate. This cancels the coupling that the S1 switch's own wiring adds between its output and its summing node. In the main channel the vss track separates the output tracks from the summing-node tracks, and the vcm track separates the summing-node tracks from the bridge-node tracks. The note `doc/notes/residue_amp_gain_coupling.md` gives the couplings before and after.
+The corridor keeps any output, bridge-node or clock trunk away from the summing-node trunks, because such a coupling adds to Cf or Cs and moves the residue gain. Grounded shield trunks flank each summing-node pair, from the main channel's vss track to the top of the array. The output trunks cross sides, outp beside the n-side pair and outn beside the p-side pair, and the shields between them stop `cross_length` (46 um) short of the output trunks' tops. Over that length each output couples to the other side's Cs top plate. This cancels the coupling that the switch row, mostly the S1 switch's own wiring, adds between each output and its summing node. In the main channel the vss track separates the output tracks from the summing-node tracks, and the vcm track separates the summing-node tracks from the bridge-node tracks. The note `doc/notes/residue_amp_gain_coupling.md` gives the couplings before and after.
 
 | Corridor, left to right | Role |
 |---|---|
@@ -50,7 +50,7 @@ Cs and Cf alternate unit by unit within a row and swap order from row to row, an
 
 ## Editing the cell
 
-The device table at the top of the script gives every transistor's model, total width, length, finger count, nets and place. The MIM capacitors and the resistors have tables of their own beside it, and the risers have a list of their places. A place is a row and a slot, and a device with two places splits its fingers between them. To resize a device, you edit its line in the table and run `make layout`. After a change to the switch row, the corridor or the main channel, you rerun the extracted trim sweep and set `cross_length` again, because it is trimmed to cancel the S1 coupling. Each 4 um moves about 0.09 fF and 0.0003 of gain. The script stops with an error when a device's fingers are not all placed, when two devices share a place, or when the array's unit counts differ from the schematic's.
+The device table at the top of the script gives every transistor's model, total width, length, finger count, nets and place. The MIM capacitors and the resistors have tables of their own beside it, and the risers have a list of their places. A place is a row and a slot, and a device with two places splits its fingers between them. To resize a device, you edit its line in the table and run `make layout`. After a change to the switch row, the corridor or the main channel, you rerun the extracted trim sweep and set `cross_length` again, because it is trimmed to cancel the switch row's coupling. Each 4 um moves about 0.09 fF and 0.0003 of gain. The script stops with an error when a device's fingers are not all placed, when two devices share a place, or when the array's unit counts differ from the schematic's.
 
 ## Checks
 

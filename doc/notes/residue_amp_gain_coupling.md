@@ -1,8 +1,8 @@
 # Residue gain moved by coupling in the residue_amp layout
 
-On the extracted residue_amp the AC trim sweep at tt gave a gain of 1.9802 at the middle trim code against 1.9998 on the schematic, a largest gain step of 0.04322% against 0.03925%, and a trim range of 0.5886% against 0.6063%. The output trunks ran down the corridor beside the summing-node trunks, outp at 1.2 um from sump and outn at 1.2 um from ctn. In amplify the output carries Cf's bottom plate, so each such coupling adds to Cf, and the outputs coupled about 6 fF more to their own summing node and Cs top plate than the Cs bottom plates did. With the output trunks shielded, about 1 fF of excess remained in the switch row and the main channel. A split extraction traced it to the S1 switch, whose own source and drain wiring couples its output to its summing node. The kit's device model does not include that wiring. The step grew because the bit tracks of the trim rows were stacked in order of first use, so the tracks of the central, low-order bits lay nearest the bridge node's top line. A 4-unit bit then carried 1.23 fF per unit to its bridge node against 1.02 fF for the 16-unit bit. The n-side gain bridge node gbn also coupled 3.7 fF to sumn, against 1.15 fF for gbp to sump, through the main-channel tracks beside it.
+On the extracted residue_amp the AC trim sweep at tt gave a gain of 1.9802 at the middle trim code against 1.9998 on the schematic, a largest gain step of 0.04322% against 0.03925%, and a trim range of 0.5886% against 0.6063%. The output trunks ran down the corridor beside the summing-node trunks, outp at 1.2 um from sump and outn at 1.2 um from ctn. In amplify the output carries Cf's bottom plate, so each such coupling adds to Cf, and the outputs coupled about 6 fF more to their own summing node and Cs top plate than the Cs bottom plates did. With the output trunks shielded, about 1 fF of excess remained in the switch row and the main channel. A split extraction, with the corridor trunks cut from their main-channel tracks, placed it in the switch row and the main channel. There the S1 switch is the one device whose source and drain wiring joins an output to its summing node, and the kit's device model does not include that wiring. The step grew because the bit tracks of the trim rows were stacked in order of first use, so the tracks of the central, low-order bits lay nearest the bridge node's top line. A 4-unit bit then carried 1.23 fF per unit to its bridge node against 1.02 fF for the 16-unit bit. The n-side gain bridge node gbn also coupled 3.7 fF to sumn, against 1.15 fF for gbp to sump, partly through the main-channel tracks beside it, and that coupling widens the n-side bridge.
 
-The corridor now has grounded shield trunks on both sides of each summing-node pair, and the output trunks cross sides, so that outp runs beside ctn and outn beside ctp. The shields between them stop 46 um short of the output trunks' tops. That unshielded length couples each output to the other side's Cs top plate, which cancels the S1 coupling. In the main channel the vss track lies between the output tracks and the summing-node tracks, and the vcm track between the summing-node tracks and the bridge-node tracks. In each trim row the vss track lies nearest the row's top line and shields the bit tracks from it. Both sides stay mirror-symmetric. The Cs and Cf bottom plates still couple within 0.1 fF of each other to their summing node and Cs top plate. The cross-coupled length is a trimmed value. If you change the switch row, the corridor or the main channel, rerun the extracted trim sweep and set `cross_length` again. About 0.09 fF and 0.0003 of gain come from each 4 um.
+The corridor now has grounded shield trunks on both sides of each summing-node pair, and the output trunks cross sides, so that outp runs beside ctn and outn beside ctp. The shields between them stop 46 um short of the output trunks' tops. That unshielded length couples each output to the other side's Cs top plate, which cancels the coupling from the switch row. In the main channel the vss track lies between the output tracks and the summing-node tracks, and the vcm track between the summing-node tracks and the bridge-node tracks. In each trim row the vss track lies nearest the row's top line and shields the bit tracks from it. Both sides stay mirror-symmetric. The Cs and Cf bottom plates still couple within 0.1 fF of each other to their summing node and Cs top plate. The cross-coupled length is a trimmed value. If you change the switch row, the corridor or the main channel, rerun the extracted trim sweep and set `cross_length` again. About 0.09 fF and 0.0003 of gain come from each 4 um.
 
 | Coupling (fF), extracted | Before | After |
 |---|---|---|
