@@ -89,14 +89,17 @@ set risers {
 
 # Channel tracks: net, width and space above (um). The main channel lies between the switch
 # row and the OTA row, the second channel between the OTA row and the far row. Sensitive nets
-# get wider spaces. The top channel above the array serves the p-side bridge-node resets.
+# get wider spaces. The vss track keeps the output tracks away from the summing-node tracks, and
+# the vcm track keeps the bridge-node tracks away from them. The top channel above the array
+# serves the p-side bridge-node resets.
 set main_tracks {
     {ibias 0.3 0.4} {vclamp 0.3 0.4} {nb 0.3 0.4} {vbc 0.3 0.4} {vb1 0.3 0.4} {c1n 0.3 0.4}
     {c1p 0.3 0.4} {tail 0.6 1.0} {xc 0.3 1.0} {fn 0.3 1.0} {fp 0.3 1.0} {ota_outn 0.4 1.0}
-    {ota_outp 0.4 1.0} {vdd 2.0 0.4} {vss 2.0 0.4} {vcm 0.6 0.4} {rsta 0.3 0.4}
+    {ota_outp 0.4 1.0} {vdd 2.0 0.4} {rsta 0.3 0.4}
     {rsta_b 0.3 0.4} {rstb 0.3 0.4} {rstb_b 0.3 0.4} {chold 0.3 0.4} {chold_b 0.3 0.4}
     {ctop 0.3 0.4} {ctop_b 0.3 1.0} {outn 0.3 1.0} {outp 0.3 1.0} {vcmfb 0.3 1.0}
-    {ctn 0.3 1.0} {ctp 0.3 1.0} {sumn 0.3 1.0} {sump 0.3 1.0} {gbn 0.3 1.0} {obn 0.3 1.0}
+    {vss 2.0 1.0} {ctn 0.3 1.0} {ctp 0.3 1.0} {sumn 0.3 1.0} {sump 0.3 1.0} {vcm 0.6 1.0}
+    {gbn 0.3 1.0} {obn 0.3 1.0}
 }
 set top_tracks {
     {vss 0.6 0.4} {vdd 0.6 0.4} {vcm 0.3 0.4} {rsta 0.3 0.4} {rsta_b 0.3 1.0} {gbp 0.3 1.0}
@@ -529,14 +532,34 @@ foreach row {switch ota far top} {
 set links {}
 
 # Corridor trunks in the middle of the array, on the switch row's link grid
-set corridor_nets {gbn obn ctn sumn outn vdd vcm vss vcmfb rsta rsta_b outp sump ctp obp gbp}
+# A shield is a vss trunk. Shields flank each summing-node pair, so that no bridge or clock
+# trunk runs beside a summing-node trunk. The output trunks cross sides, and the inner shields
+# stop short of the output trunks' tops. The unshielded length couples each output to the far
+# side's Cs top plate, which cancels the coupling that the switch row, mostly the S1 switch's
+# wiring, adds between each output and its own summing node.
+set corridor_slots {gbn obn shield sumn ctn inner outp rsta vdd vcmfb vss vcm rsta_b outn inner
+    ctp sump shield obp gbp}
+
+# Unshielded length of the inner shields (um). It is trimmed on the extracted trim sweep at tt,
+# so rerun that sweep after a change to the switch row, the corridor or the main channel.
+set cross_length 46.0
+set corridor_nets [lsearch -all -inline -not -regexp $corridor_slots {^(shield|inner)$}]
 set top_nets {gbp obp vss vdd vcm rsta rsta_b}
 set main_nets {gbn obn ctn sumn outn vdd vcm vss vcmfb rsta rsta_b outp sump ctp}
 set right_nets {bsp bsn bfp bfn gtp0 gtp1 gtp2 gtp3 gtp4 gtn0 gtn1 gtn2 gtn3 gtn4
     otp0 otp1 otp2 otp3 otn0 otn1 otn2 otn3}
 set k 0
-foreach net $corridor_nets {
-    set trunk_x($net) [expr {($k - [llength $corridor_nets] / 2) * $corridor_pitch}]
+set shield_xs {}
+set inner_xs {}
+foreach net $corridor_slots {
+    set x [expr {($k - [llength $corridor_slots] / 2) * $corridor_pitch}]
+    if {$net eq "shield"} {
+        lappend shield_xs $x
+    } elseif {$net eq "inner"} {
+        lappend inner_xs $x
+    } else {
+        set trunk_x($net) $x
+    }
     incr k
 }
 set corridor_low [expr {$trunk_x([lindex $corridor_nets 0]) - 1.2}]
@@ -770,6 +793,12 @@ for {set r 0} {$r < $row_count} {incr r} {
     # Centre the tracks on the row so that they stay clear of the top-plate lines, and
     # spread the tracks of a row with few nets to halve their coupling.
     set step [expr {[llength $bottoms] <= 4 ? 2 : 1}]
+
+    # The vss track of a trim row lies nearest the row's top line and shields the bit tracks
+    # from it, so that a bit's track adds no more to its bridge node than another bit's.
+    if {[lindex $array_rows $r 0] eq "trim" && "vss" in $bottoms} {
+        set bottoms [concat [lsearch -all -inline -not -exact $bottoms vss] vss]
+    }
     set k 0
     foreach net $bottoms {
         set y_track [expr {$yc + ($k - ([llength $bottoms] - 1) / 2.0) * 0.45 * $step}]
@@ -818,6 +847,16 @@ foreach net $corridor_nets {
     set low [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
     set high [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
     rect m3 [expr {$trunk_x($net) - 0.2}] $low [expr {$trunk_x($net) + 0.2}] $high
+}
+
+# Shield trunks on m3 from the vss track of the main channel to the top of the array
+set output_top [tcl::mathfunc::max {*}[lmap point [concat $points(outp) $points(outn)] {lindex $point 1}]]
+foreach x [concat $shield_xs $inner_xs] {
+    set top $array_top
+    if {$x in $inner_xs} {set top [expr {$output_top - $cross_length}]}
+    rect m3 [expr {$x - 0.2}] [expr {$track_y(main,vss) - 0.2}] [expr {$x + 0.2}] $top
+    square via2 $x $track_y(main,vss) 0.4
+    lappend track_x(main,vss) $x
 }
 
 # Port trunks on m3 up to their pins over the array
