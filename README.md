@@ -2,7 +2,7 @@
 
 This is a 10-bit cyclic (algorithmic) ADC hard macro on SKY130 for a wearable ECG and PPG hub. It converts a 1.6 Vpp differential input at 250 kS/s from a 3 MHz clock, on 1.7 to 1.9 V, from -20 to 85 C. One residue amplifier and one capacitor pair per side serve every bit, at 1.5 bits per cycle. The references and a 10 uA bias current come from the bench, and the residue gain and offset are trimmed through pins by a tester procedure that ships with the macro.
 
-The residue amplifier is a fully differential two-stage Miller OTA with a two-capacitor switched common-mode feedback. During reset the OTA is closed in unity feedback with its CMFB working, so its offset is stored on the input capacitors while the CMFB capacitors recharge to vcm and the bias.
+The residue amplifier is a fully differential two-stage Miller OTA with a two-capacitor switched common-mode feedback. During reset the OTA is closed in unity feedback with its CMFB working, so its offset is stored on the input capacitors while the CMFB capacitors recharge to vcm and the bias. Its first stage takes its gain from current-source loads whose common gate is the midpoint of two 800 kOhm poly resistors, so the gain rests on no device ratio, and a second Miller capacitor joins the first only during reset, where the loop has unity feedback.
 
 ## Block diagram
 
@@ -30,46 +30,78 @@ The residue amplifier is a fully differential two-stage Miller OTA with a two-ca
 
 ## Results
 
-Every figure below is from the schematic (the xschem netlists of the leaf cells, with estimated wire loads), simulated in ngspice with the kit's models. None comes from an extracted layout or from the model yet, because neither exists. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C). The last column names the run that made each figure.
+The figures below come from the clean-clone CI run of commit bda0e40 on this 8-core machine (run CI), unless the table names another run. The converter's rows simulate the schematics of every leaf cell, residue_amp's included, with junction areas and, between blocks, estimated wire loads. residue_amp is drawn and passes DRC and LVS, but its extracted netlist does not stand in for the schematic in these rows yet (see Layout). No figure comes from the model, which is not built yet. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C).
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| OTA DC gain over the residue swing | at least 70 dB | 70.7 dB | ff_hot (73.0 dB at tt) | A | met |
-| Residue settling 150 ns into A1 and H1 | at most 0.05% | 0.145% | ss_hot (0.024% at tt, 0.084% at ss_cold) | A | pending |
-| First residue offset, 30 samples | at most 0.5 mV sigma | 0.528 mV | tt | A | pending |
-| Gain after trim, codes chosen at tt | at most 0.08% | 0.048% | ss_hot (0.016% at tt, 0.029% at ss_cold, 0.024% at ff_hot) | B | met |
-| Gain trim range | at least 0.6% | 0.6021% | ff_hot (0.603% at tt, 0.605% at ss_cold, 0.606% at ss_hot) | B | met |
-| Largest gain trim step | at most 0.04% | 0.0390% | tt (0.0390% at ff_hot, 0.0388% at ss_cold, 0.0384% at ss_hot) | B | met |
-| Phase margin, amplify | at least 60 deg | 84.5 deg | ff_hot | C | met |
-| Phase margin, hold | at least 60 deg | 77 deg | ff_hot | C | met |
-| Phase margin, reset | at least 60 deg | 61.8 deg | ff_hot | C | met |
-| Common-mode phase margin | at least 45 deg | 126 deg | ff_hot | C | met |
-| Common-mode gain margin in reset | at least 6 dB | 15.7 dB | ss_cold | C | met |
-| Start-up from the supply ramp | at most 8 us | 3.33 us | every corner | B | met |
-| Conversion, nine inputs, tt | at most 1 LSB | 1 LSB | tt | B | met |
-| Conversion, nine inputs, corners | at most 2 LSB | 5 LSB | ss_cold, one input of nine (1 LSB at tt, ss_hot and ff_hot) | B | pending |
-| Supply power at tt | at most 0.8 mW | 0.471 mW | tt | B | met |
-| Sequencer outputs unknown after reset | 0 | 0 | Icarus | B | met |
+| OTA DC gain over the residue swing | at least 70 dB | 76.3 dB | ss_hot (80.7 tt, 81.6 ss_cold, 77.1 ff_hot) | CI | met |
+| Residue settling 150 ns into A1 and H1 | at most 0.05% | 0.0202% | ss_hot (0.0021% tt, 0.0106% ss_cold, 0.0002% ff_hot) | CI | met |
+| First residue offset, 30 samples | at most 0.5 mV sigma | 0.252 mV | tt (0.103 mV after H0 in an earlier 30-sample run) | CI | met |
+| Gain after trim, codes chosen at tt | at most 0.08% | 0.0094% | tt (0.0087% ss_cold, 0.0052% ss_hot, 0.0044% ff_hot), gtrim 15, otrim 8 | CI | met |
+| Gain trim range | at least 0.6% | 0.6126% | ff_hot (0.6128% tt, 0.6129% ss_cold) | CI | met |
+| Largest gain trim step | at most 0.04% | 0.03969% | tt, ss_cold, ss_hot (0.03967% ff_hot) | CI | met |
+| Phase margin, amplify | at least 60 deg | 78.4 deg | ff_hot | CI | met |
+| Phase margin, hold | at least 60 deg | 69.2 deg | ff_hot | CI | met |
+| Phase margin, reset | at least 60 deg | 81.3 deg | ff_hot | CI | met |
+| Common-mode phase margin | at least 45 deg | 118.6 deg | ff_hot | CI | met |
+| Common-mode gain margin in reset | at least 6 dB | 15.5 dB | ss_cold | CI | met |
+| Start-up from the supply ramp | at most 8 us | 6.41 us | ss_cold (2.41 us at the other corners) | CI | met |
+| Conversion, nine inputs, tt | at most 1 LSB | 0 LSB | tt | CI | met |
+| Conversion, nine inputs, corners | at most 2 LSB | 0 LSB | every corner | CI | met |
+| Supply power at tt | at most 0.8 mW | 0.728 mW | tt (0.674 mW measured plus the 0.054 mW logic budget) | CI | met |
+| Gain after trim with Cs or Cf 0.4% larger | at most 0.08% | 0.0128% | tt, Cf case at gtrim 13 (0.0071% for Cs at gtrim 18) | CI | met |
+| Tester conversions (stretch) | at most 64 | 6 | tt | CI | met, printed only |
+| Model against transistors, DNL, missing codes, SNDR, INL | | not built | | | pending |
+| Sequencer outputs unknown after reset | 0 | 0 | Icarus | CI | met |
+| Sequencer bench, slack, routing | | not built | | | pending |
+
+Rows of the project's own:
+
+| Row | Limit | Worst figure | Where | Run | Status |
+|---|---|---|---|---|---|
+| OTA gain over 30 mismatch samples | at least 72 dB | 76.9 dB | ff_hot (80.6 dB at tt) | CI | met |
+| Output common mode at the end of RST-b and A1, 30 samples | within 25 mV of vcm | 40.1 mV | tt, 6 samples of 30 over 25 mV | CI | pending |
+| Shortest switch drive | at least 150 ns | 156.0 ns | ss_hot | CI | met |
+| Top plates open before bottom plates | at least 1 ns | 2.39 ns | ff_hot | CI | met |
+| ctop off before any DAC or strobe edge | at least 1 ns | 2.02 ns | ff_hot | CI | met |
+| Phase overlap, non-overlap gap | 0, 2 to 8 ns | 0, 3.21 to 6.61 ns | every corner | CI | met |
+| DAC select errors and glitches | 0 | 0 | every corner | CI | met |
+| Comparator thresholds | within 60 mV of 200 mV | 193.2 mV | ss_cold | CI | met |
+| Comparator decision at 1 mV | at most 20 ns | 7.29 ns | ss_cold (10.3 ns at 0.1 mV) | CI | met |
+| Input gate resistance at mid-rail | at most 3 kOhm | 1325 Ohm | ss_cold | CI | met |
+| Charge across Cf at each amplify-to-hold edge | at most 0.05 mV | 0.086 mV | tt (0.066 mV ss_cold, 0.059 mV ss_hot, 0.061 mV ff_hot) | CI | pending |
 
 The runs are:
 
 | Run | What was run |
 |---|---|
-| A | The benches ota_gain, settling and offset of one `signoff run signoff/cyclic_adc.toml` in a clean clone, which was stopped after them because of its length. |
-| B | `signoff sim signoff/cyclic_adc.toml BENCH --corner CORNER`, one bench at one corner, for the corners named. |
-| C | The loop bench under `signoff sim` at each of the four corners, while residue_amp was designed. The reset gain margin is read where the phase comes nearest to -180 degrees, because it never reaches it below 10 GHz, so the true margin is larger. |
-
-The residue amplifier draws 187 uA and the bias cell 29 uA at tt. The OTA gain falls short of its 76 dB budget (73.0 dB at tt), its unity-gain bandwidth at ss_hot is about 31 MHz against a 40 MHz budget, and the feedback factor in amplify is 0.32 rather than about 0.36. The settling miss at ss_hot follows from the bandwidth. The 0.47 mW includes the 30 uA logic budget (0.054 mW), because the sequencer runs in Icarus and draws nothing in ngspice.
-
-At tt the tester procedure chose gtrim 15 and otrim 8 from six extended conversions, and the converter gives every one of the nine codes exactly except code 13 for the centre of code 12, at -780.47 mV (see doc/notes/hold_boundary_shift.md).
+| CI | `bash .ci/run` in a fresh clone of commit bda0e40 with an empty HOME, which ran `signoff run` on both configurations |
+| L | `signoff run signoff/residue_amp.toml` on the drawn cell, after the layout's shields were added |
+| X | `signoff sim signoff/cyclic_adc.toml trim_sweep --corner tt` with residue_amp's layout key in place, so on the extracted cell |
 
 Rows that are not met, or whose part is not built yet, are listed in `signoff/pending` with the reason.
 
+## Layout
+
+residue_amp is drawn in Magic by `design/residue_amp/residue_amp_layout.tcl`, which places the kit's device generators and draws every wire by coordinates. Cs, Cf, the CMFB capacitors and both trim arrays share one array of 2 um MIM units in common centroid with a dummy ring, the input pair is split around the tail, and both halves are mirror-symmetric. `doc/residue_amp_layout.md` describes the floorplan.
+
+![residue_amp layout](doc/img/residue_amp_layout.png)
+
+| Figure | Value | Run |
+|---|---|---|
+| Area | 77,945 um2 | L |
+| DRC (KLayout and Magic), LVS | clean, match | L |
+| Planted layout fault (one CMFB unit on the wrong output) | caught by LVS | L |
+| OTA open-loop gain, extracted, tt / ss_cold / ff_hot | 80.9 / 81.5 / 77.5 dB | L |
+| Gain at mid trim code, largest step, range at tt, extracted | 1.9998, 0.03956%, 0.6043% | X |
+
+The first drawn cell coupled its output wiring into the summing nodes and gave a gain of 1.9802 at mid code. Grounded shields now run beside the summing-node trunks, and the extracted trim sweep agrees with the schematic at tt and ss_cold. At ff_hot the sweep's operating point still fails on the extracted cell, so the converter's configuration keeps residue_amp's schematic until that bench is mended (doc/notes/extracted_gain_coupling.md).
+
 ## Set-up and use
 
-The project needs these tools on the machine: ngspice with its Icarus co-simulation library, xschem, Icarus Verilog, Python 3 with numpy and pytest, the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
+The project needs these tools on the machine: ngspice with its Icarus co-simulation library, xschem, Icarus Verilog, Magic, Netgen and KLayout, Python 3 with numpy and pytest, the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
 
-Run the converter at typical on the nine DC inputs. This netlists the schematics, compiles the sequencer and prints each code against the ideal one:
+Run the converter at typical on the nine DC inputs. This netlists the schematics, draws residue_amp, compiles the sequencer and prints each code against the ideal one:
 
     make sim
 
@@ -81,9 +113,9 @@ Run every test and the whole sign-off, as CI does:
 
 ## Run time
 
-One whole-converter frame (4 us, 12 clock periods) takes about 48 s of one core at tt in the adc_dc deck, which runs at a relative tolerance of 1e-3 with the KLU solver and a 5 ns step ceiling. The nine frames of `make sim` took 7.5 minutes of wall time for a single-threaded ngspice beside other runs. At the tolerance of 1e-4 that the settling, offset and gain figures need, a frame takes about twice as long, and the trim sweep runs at 1e-5.
+The clean-clone CI run of commit bda0e40 on this 8-core machine took 1 h 52 min of wall time and 543 CPU minutes (541 user and 2.5 system, from `/usr/bin/time`). It ended with SIGNOFF FAIL for two reasons that were mended afterwards without a change to any circuit: two pending rows had become stale (trim_recovery and conversion_corners now pass), and the planted CMFB fault's patch no longer applied to the redesigned schematic. No run under `taskset -c 0,1` was made.
 
-A whole `.ci/run` in a clean clone with an empty HOME was started on this 8-core machine and stopped after 27 minutes, when the trim_gain and trim_sweep benches of all four corners were still running. The wall time of a whole CI run has therefore not been measured yet. It is over the 30 minutes that the plan assumed, because the tester procedure's six extended conversions at 1e-4 and the 35 trim prefixes at 1e-5 cost about 15 to 30 CPU minutes each per corner.
+Most of the wall time is the unbalanced trim bench, which runs two tester procedures of about 25 CPU minutes each one after another and started only after 50 minutes. It is now listed first in the configuration. The whole run is still far above the 200 CPU minutes that a 2-core machine allows. The largest parts are the tester procedure at every corner (about 25 CPU minutes a corner), the 30-sample offset run (about 2 CPU minutes a sample), the start-up bench (about 12 CPU minutes a corner) and hold_charge (7 to 10 CPU minutes a corner). The trim sweep now takes 35 CPU seconds a corner instead of about 50 minutes (doc/notes/trim_run_cost.md). The budget is listed in `signoff/pending`.
 
 ## Pins
 
