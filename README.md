@@ -113,7 +113,7 @@ Run every test and the whole sign-off, as CI does:
 
 ## Run time
 
-The clean-clone CI run of commit bda0e40 on this 8-core machine took 1 h 52 min of wall time and 543 CPU minutes (541 user and 2.5 system, from `/usr/bin/time`). It ended with SIGNOFF FAIL for two reasons that were mended afterwards without a change to any circuit: two pending rows had become stale (trim_recovery and conversion_corners now pass), and the planted CMFB fault's patch no longer applied to the redesigned schematic. No run under `taskset -c 0,1` was made.
+The clean-clone CI run of commit bda0e40 on this 8-core machine took 1 h 52 min of wall time and 543 CPU minutes (541 user and 2.5 system, from `/usr/bin/time`). It ended with SIGNOFF FAIL for two reasons that were mended afterwards without a change to any circuit: two pending rows had become stale (trim_recovery and conversion_corners now pass), and the planted CMFB fault's patch no longer applied to the redesigned schematic. No run under `taskset -c 0,1` was made, and the final commit, which carries those mends, was not run through a whole `.ci/run` again, because one run takes nearly two hours.
 
 Most of the wall time is the unbalanced trim bench, which runs two tester procedures of about 25 CPU minutes each one after another and started only after 50 minutes. It is now listed first in the configuration. The whole run is still far above the 200 CPU minutes that a 2-core machine allows. The largest parts are the tester procedure at every corner (about 25 CPU minutes a corner), the 30-sample offset run (about 2 CPU minutes a sample), the start-up bench (about 12 CPU minutes a corner) and hold_charge (7 to 10 CPU minutes a corner). The trim sweep now takes 35 CPU seconds a corner instead of about 50 minutes (doc/notes/trim_run_cost.md). The budget is listed in `signoff/pending`.
 
