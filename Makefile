@@ -12,13 +12,16 @@ all: netlist layout rtl
 
 netlist: $(NETLISTS)
 
-# Netlist one leaf cell
+# Netlist one leaf cell with the cells drawn in its folder
 # xschem exits 1 without a netlist where HOME has no .xschem folder, so make it first.
+# xschem finds a cell's own symbols only through the library path. On a symbol it cannot
+# find it exits with an error but leaves a netlist, so remove that netlist.
 .SECONDEXPANSION:
-build/netlist/%.spice: design/$$*/$$*.sch
+build/netlist/%.spice: design/$$*/$$*.sch $$(wildcard design/$$*/*.sch design/$$*/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	@echo "netlist $*"
-	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< >$(@D)/$*.log 2>&1
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/design/$*' -o $(@D) $< >$(@D)/$*.log 2>&1 \
+	  || { cat $(@D)/$*.log; grep -s 'IS MISSING' $@; rm -f $@; echo "xschem failed on $*"; exit 1; }
 	@test -s $@ || { cat $(@D)/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
 
 # Draw residue_amp in Magic from its layout script

@@ -138,6 +138,7 @@ Most of the wall time is the unbalanced trim bench, which runs two tester proced
 | Path | Contents |
 |---|---|
 | design/CELL/CELL.sch | leaf cells as xschem schematics |
+| design/clockgen/ | clockgen and the cells it is drawn from (enable latch, phase generator, drivers, gates), each a schematic with its symbol |
 | design/top/ | SPICE above the leaves: the analog core and the macro |
 | rtl/ | the sequencer in SystemVerilog |
 | benches/ | ngspice decks and their measurement scripts |
