@@ -6,22 +6,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from adctools import runs, trimsweep, waves  # noqa: E402
+from adctools import core, runs, trimsweep, waves  # noqa: E402
 
 HALF = runs.HALF
-EDGE = 1e-9
-
-# Enables change 2 ns after their clock edge starts, as the sequencer's registers do
-ENABLE_DELAY = 2e-9
-
-# Inputs and trim codes change 20 ns into RST-a, once the ties and resets are on
-CODE_DELAY = 20e-9
-
-# The residue is read 3 ns before the clock edge that ends A1
-READ_BEFORE = 3e-9
-
-# Two periods of RST-a first, so that the enable latches leave their operating point
-STARTUP = (0, 1, 0, 1)
 
 # Each prefix: RST-a shortened to its last half phase, RST-b, H0 and A1
 PREFIX = (2, 3, 4, 5, 6, 7)
@@ -30,67 +17,11 @@ GAIN_INPUT = 0.4
 OFFSET_ZERO = 8
 MID_GAIN = 16
 
-PHI1 = ["en1_rsta", "en1_rstb", "en1_track", "en1_sum", "en1_flip", "en1_hold"]
-PHI2 = ["en2_rsta", "en2_rstb", "en2_track", "en2_sum", "en2_orst", "en2_flip", "en2_cso",
-        "en2_amp", "en2_cmp", "en2_forcep", "en2_forcen"]
 SAVES = ["v(xcore.outp)", "v(xcore.outn)", "v(vrefp)", "v(vrefn)", "v(hi)", "v(lo)"]
 
-DECK = """* trim sweep: {count} conversion prefixes ending with A1
-{header}
-
-* One gain step moves r1 by 0.3 mV, and at reltol 1e-4 the solver scatters r1
-* by about 20 uV from run to run. Tighten it here so the steps can be read.
-.option reltol=1e-5
-
-.include {netlist}
-.include {root}/design/top/adc_core.sp
-.include {root}/benches/fixture/macro_supply.sp
-.include {root}/benches/fixture/macro_bench.sp
-
-* 3 MHz clock with 1 ns edges through the driver's resistance
-vclock clock_source 0 PULSE(0 {{vdd}} 0 1n 1n 165.667n 333.333n)
-rclock clock_source clk 100
-
-* Differential input through 50 Ohm, stepped in RST-a
-{inputs}
-
-* Trim codes through 100 Ohm, stepped in RST-a
-{trims}
-
-* Enables as rtl/sequencer.sv sets them, through 100 Ohm
-{enables}
-
-* Analog core, with the sequencer's input pins as the decisions' load
-xcore vdd vss vinp vinn vrefp vrefn vcm ibias clk
-+ gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 otrim3 otrim2 otrim1 otrim0
-+ {phi1}
-+ {phi2}
-+ hi lo adc_core
-chi hi vss 5f
-clo lo vss 5f
-
-.save {saves}
-.control
-tran 1n {stop} 0 5n
-set wr_singlescale
-set wr_vecnames
-wrdata run.txt {saves}
-.endc
-.end
-"""
-
-
-def phi1_set(half):
-    """Phi1 enables of an even half phase, as phi1_set in rtl/sequencer.sv."""
-    return dict(en1_rsta=half in (0, 2), en1_rstb=half == 4, en1_track=half <= 4,
-                en1_sum=half <= 6, en1_flip=half >= 6, en1_hold=half >= 8)
-
-
-def phi2_set(half):
-    """Phi2 enables of an odd half phase, unforced, as phi2_set in rtl/sequencer.sv."""
-    return dict(en2_rsta=half == 1, en2_rstb=half == 3, en2_track=half <= 3, en2_sum=True,
-                en2_orst=half <= 5, en2_flip=half >= 5, en2_cso=half == 5, en2_amp=half >= 7,
-                en2_cmp=half >= 7, en2_forcep=False, en2_forcen=False)
+# One gain step moves r1 by 0.3 mV, and at reltol 1e-4 the solver scatters r1
+# by about 20 uV from run to run, so the transient prefixes run tighter.
+TRANSIENT_OPTIONS = ".option reltol=1e-5"
 
 
 def plan():
@@ -112,106 +43,20 @@ def plan():
 
 def schedule(count):
     """Return the logical half phase and conversion of each half phase of the run."""
-    halves = [(half, 0) for half in STARTUP]
+    halves = [(half, 0) for half in core.STARTUP]
     for index in range(count):
         halves += [(half, index) for half in PREFIX]
-    for number, (half, _) in enumerate(halves):
-        if half % 2 != number % 2:
-            raise ValueError(f"half phase {half} falls on the wrong clock level")
+    core.check_schedule(halves)
     return halves
-
-
-def pwl(initial, changes):
-    """Return a PWL source text from an initial level and (time, level) changes with 1 ns edges."""
-    points = [f"0 {initial}"]
-    level = initial
-    for time, new in changes:
-        if new == level:
-            continue
-        points.append(f"{time * 1e9:.4f}n {level} {(time + EDGE) * 1e9:.4f}n {new}")
-        level = new
-    lines = ["PWL(" + points[0]]
-    lines += [f"+ {point}" for point in points[1:]]
-    return "\n".join(lines) + ")"
-
-
-def source(name, wave, resistance):
-    """Return a PWL source and its series resistor for one bench signal."""
-    initial, changes = wave
-    return (f"v{name} {name}_source 0 {pwl(initial, changes)}\n"
-            f"r{name} {name}_source {name} {resistance}")
-
-
-def logic(value):
-    """Return the PWL level of a logic value."""
-    return "{vdd}" if value else "0"
-
-
-def enable_waves(halves):
-    """Return each enable's initial level and changes.
-
-    The phi1 set of an even half phase is applied at the falling edge that
-    starts the phi2 before it, and the phi2 set of an odd half phase at the
-    rising edge before it, as the sequencer does.
-    """
-    waves_by_name = {}
-    for names, function, parity in ((PHI1, phi1_set, 0), (PHI2, phi2_set, 1)):
-        first = function(halves[parity][0])
-        changes = {name: [] for name in names}
-        for number in range(parity + 2, len(halves), 2):
-            values = function(halves[number][0])
-            edge = (number - 1) * HALF + ENABLE_DELAY
-            for name in names:
-                changes[name].append((edge, logic(values[name])))
-        for name in names:
-            waves_by_name[name] = (logic(first[name]), changes[name])
-    return waves_by_name
-
-
-def code_waves(halves, conversions):
-    """Return the input and trim code levels, changed 20 ns into each RST-a."""
-    starts = {}
-    for number, (half, index) in enumerate(halves):
-        if half == PREFIX[0] and index not in starts:
-            starts[index] = number * HALF + CODE_DELAY
-
-    def levels(value_of):
-        initial = value_of(conversions[0])
-        changes = [(starts[index], value_of(conversion))
-                   for index, conversion in enumerate(conversions) if index > 0]
-        return initial, changes
-
-    result = dict(
-        vinp=levels(lambda c: f"{0.85 + c['vin'] / 2:.4f}"),
-        vinn=levels(lambda c: f"{0.85 - c['vin'] / 2:.4f}"))
-    for bit in range(5):
-        result[f"gtrim{bit}"] = levels(lambda c, bit=bit: logic(c["gtrim"] >> bit & 1))
-    for bit in range(4):
-        result[f"otrim{bit}"] = levels(lambda c, bit=bit: logic(c["otrim"] >> bit & 1))
-    return result
 
 
 def write_deck(folder, header, netlist, conversions):
     """Write the sweep deck and its .spiceinit into folder and return the deck's path and schedule."""
     halves = schedule(len(conversions))
-    codes = code_waves(halves, conversions)
-    enables = enable_waves(halves)
-    stop = len(halves) * HALF
-    deck = DECK.format(
-        count=len(conversions), header=header, netlist=netlist, root=runs.ROOT,
-        inputs="\n".join(source(name, codes[name], 50) for name in ("vinp", "vinn")),
-        trims="\n".join(source(name, codes[name], 100)
-                        for name in [f"gtrim{bit}" for bit in range(5)]
-                        + [f"otrim{bit}" for bit in range(4)]),
-        enables="\n".join(source(name, enables[name], 100) for name in PHI1 + PHI2),
-        phi1=" ".join(PHI1), phi2=" ".join(PHI2),
-        saves=" ".join(SAVES), stop=f"{stop * 1e6:.4f}u")
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "deck.sp"
-    path.write_text(deck)
-    (folder / ".spiceinit").write_text(runs.SPICEINIT.format(root=runs.ROOT))
+    path = core.write_deck(folder, header, netlist, conversions, halves, TRANSIENT_OPTIONS, SAVES,
+                           f"trim sweep: {len(conversions)} conversion prefixes ending with A1",
+                           first_half=PREFIX[0])
     return path, halves
-
 
 def read_prefixes(folder, halves, conversions, vdd):
     """Return the first residue and reference of each conversion, checking its D1."""
@@ -223,8 +68,8 @@ def read_prefixes(folder, halves, conversions, vdd):
 
     ends = {}
     for number, (half, index) in enumerate(halves):
-        if number >= len(STARTUP):
-            ends[(index, half)] = (number + 1) * HALF - READ_BEFORE
+        if number >= len(core.STARTUP):
+            ends[(index, half)] = (number + 1) * HALF - core.READ_BEFORE
 
     results = []
     for index, conversion in enumerate(conversions):
@@ -255,8 +100,8 @@ def report(name, conversions, results):
 AC_DRIVES = dict(rsta=0, rstb=0, ctop=1, chold=0, trk=0, flip=1, cso=0, ostep=1, orst=0)
 
 # The transfer is read at 20 kHz, where the OTA's gain error is still its DC
-# value and the bench's 10 GOhm DC paths are 600 times the feedback capacitors'
-# impedance, so each moves the gain by less than 2e-6. The octaves on either
+# value and the bench's DC paths at the summing nodes are far above the
+# feedback capacitors' impedance. The octaves on either
 # side show how flat it is.
 AC_FREQUENCIES = (10e3, 20e3, 40e3)
 AC_READ = 1
@@ -310,16 +155,21 @@ cwire_bfp bfp vss 5f
 cwire_bfn bfn vss 5f
 
 * Operating point. The summing nodes and the CMFB node only hold charge in the
-* amplify phase, so 10 GOhm paths stand for the charge that reset leaves there.
-* Each output feeds its summing node, as S1 does in RST-b. The outputs feed the
-* CMFB node through a divider to ground set to vclamp / vcm, because the CMFB
-* capacitors hold it at the output common mode less vcm - vclamp, and a path to
-* vclamp alone leaves the common mode without feedback and the outputs at a rail.
-rhold_p outp xamp.sump 10g
-rhold_n outn xamp.sumn 10g
-rcmfb_p outp xamp.vcmfb 10g
-rcmfb_n outn xamp.vcmfb 10g
-rcmfb_ground xamp.vcmfb vss 37.7g
+* amplify phase, so the bench gives them DC paths that the AC transfer does not
+* see. Each output feeds its summing node, as S1 does in RST-b, through 1 GH,
+* a short at DC. A 10 GOhm resistor there let junction leakage pull the summing
+* nodes 0.3 V below vcm at ff_hot on the extracted cell. The inductor's current
+* is in phase with the feedback capacitor's, so it must be far above Cf's
+* 31 MOhm at 20 kHz: at 1e14 Ohm it moves the gain by less than 3e-7.
+* The outputs feed the CMFB node through a divider to ground set to
+* vclamp / vcm, because the CMFB capacitors hold it at the output common mode
+* less vcm - vclamp, and a path to vclamp alone leaves the common mode without
+* feedback and the outputs at a rail.
+lhold_p outp xamp.sump 1g
+lhold_n outn xamp.sumn 1g
+rcmfb_p outp xamp.vcmfb 100meg
+rcmfb_n outn xamp.vcmfb 100meg
+rcmfb_ground xamp.vcmfb vss 377meg
 
 .control
 set wr_singlescale
@@ -328,7 +178,7 @@ set wr_vecnames
 * Divider of the CMFB path from this corner's clamp level
 op
 let ratio = v(vclamp) / v(vcm)
-let ground_resistance = 5e9 * ratio / (1 - ratio)
+let ground_resistance = 5e7 * ratio / (1 - ratio)
 alter rcmfb_ground = $&ground_resistance
 echo "CMFB divider ratio $&ratio"
 

@@ -1,0 +1,325 @@
+"""Analog core runs with the sequencer's enables from sources"""
+
+from adctools import codes, runs, trim, waves
+
+HALF = runs.HALF
+EDGE = 1e-9
+
+# Enables change 2 ns after their clock edge starts, as the sequencer's registers do
+ENABLE_DELAY = 2e-9
+
+# Inputs and trim codes change 20 ns into RST-a, once the ties and resets are on
+CODE_DELAY = 20e-9
+
+# Decisions and residues are read 3 ns before the clock edge that ends their half phase
+READ_BEFORE = 3e-9
+
+# Two periods of RST-a first, so that the enable latches leave their operating point
+STARTUP = (0, 1, 0, 1)
+
+NORMAL_HALVES = 2 * runs.NORMAL_PERIODS
+EXTENDED_HALVES = 2 * runs.EXTENDED_PERIODS
+
+PHI1 = ["en1_rsta", "en1_rstb", "en1_track", "en1_sum", "en1_flip", "en1_hold"]
+PHI2 = ["en2_rsta", "en2_rstb", "en2_track", "en2_sum", "en2_orst", "en2_flip", "en2_cso",
+        "en2_amp", "en2_cmp", "en2_forcep", "en2_forcen"]
+TRIMS = [f"gtrim{bit}" for bit in range(5)] + [f"otrim{bit}" for bit in range(4)]
+DECISION_SAVES = ["v(hi)", "v(lo)"]
+RESIDUE_SAVES = ["v(xcore.outp)", "v(xcore.outn)", "v(vrefp)", "v(vrefn)"]
+
+DECK = """* {title}
+{header}
+{options}
+
+.include {netlist}
+.include {root}/design/top/adc_core.sp
+.include {root}/benches/fixture/macro_supply.sp
+.include {root}/benches/fixture/macro_bench.sp
+
+* 3 MHz clock with 1 ns edges through the driver's resistance
+vclock clock_source 0 PULSE(0 {{vdd}} 0 1n 1n 165.667n 333.333n)
+rclock clock_source clk 100
+
+* Differential input through 50 Ohm, stepped in RST-a
+{inputs}
+
+* Trim codes through 100 Ohm, stepped in RST-a
+{trims}
+
+* Enables as rtl/sequencer.sv sets them, through 100 Ohm
+{enables}
+
+* Analog core, with the sequencer's input pins as the decisions' load
+xcore vdd vss vinp vinn vrefp vrefn vcm ibias clk
++ gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 otrim3 otrim2 otrim1 otrim0
++ {phi1}
++ {phi2}
++ hi lo adc_core
+chi hi vss 5f
+clo lo vss 5f
+
+.save {saves}
+.control
+tran 1n {stop} 0 5n
+set wr_singlescale
+set wr_vecnames
+wrdata run.txt {saves}
+.endc
+.end
+"""
+
+
+def phi1_set(half):
+    """Phi1 enables of an even half phase, as phi1_set in rtl/sequencer.sv."""
+    return dict(en1_rsta=half in (0, 2), en1_rstb=half == 4, en1_track=half <= 4,
+                en1_sum=half <= 6, en1_flip=half >= 6, en1_hold=half >= 8)
+
+
+def phi2_set(half, forced=None):
+    """Phi2 enables of an odd half phase, as phi2_set in rtl/sequencer.sv.
+
+    A forced D1 drives the DAC of A1 from the force enables instead of
+    the comparators.
+    """
+    first = half == 7 and forced is not None
+    return dict(en2_rsta=half == 1, en2_rstb=half == 3, en2_track=half <= 3, en2_sum=True,
+                en2_orst=half <= 5, en2_flip=half >= 5, en2_cso=half == 5, en2_amp=half >= 7,
+                en2_cmp=half >= 7 and not first, en2_forcep=first and forced == 1,
+                en2_forcen=first and forced == -1)
+
+
+def pwl(initial, changes):
+    """Return a PWL source text from an initial level and (time, level) changes with 1 ns edges."""
+    points = [f"0 {initial}"]
+    level = initial
+    for time, new in changes:
+        if new == level:
+            continue
+        points.append(f"{time * 1e9:.4f}n {level} {(time + EDGE) * 1e9:.4f}n {new}")
+        level = new
+    lines = ["PWL(" + points[0]]
+    lines += [f"+ {point}" for point in points[1:]]
+    return "\n".join(lines) + ")"
+
+
+def source(name, wave, resistance):
+    """Return a PWL source and its series resistor for one bench signal."""
+    initial, changes = wave
+    return (f"v{name} {name}_source 0 {pwl(initial, changes)}\n"
+            f"r{name} {name}_source {name} {resistance}")
+
+
+def logic(value):
+    """Return the PWL level of a logic value."""
+    return "{vdd}" if value else "0"
+
+
+def enable_waves(halves, conversions):
+    """Return each enable's initial level and changes.
+
+    halves lists the logical half phase and conversion index of each half
+    phase of the run. The phi1 set of an even half phase is applied at the
+    falling edge that starts the phi2 before it, and the phi2 set of an odd
+    half phase at the rising edge before it, as the sequencer does.
+    """
+    def phi2(half, index):
+        return phi2_set(half, conversions[index].get("forced"))
+
+    def phi1(half, index):
+        return phi1_set(half)
+
+    waves_by_name = {}
+    for names, function, parity in ((PHI1, phi1, 0), (PHI2, phi2, 1)):
+        first = function(*halves[parity])
+        changes = {name: [] for name in names}
+        for number in range(parity + 2, len(halves), 2):
+            values = function(*halves[number])
+            edge = (number - 1) * HALF + ENABLE_DELAY
+            for name in names:
+                changes[name].append((edge, logic(values[name])))
+        for name in names:
+            waves_by_name[name] = (logic(first[name]), changes[name])
+    return waves_by_name
+
+
+def code_waves(halves, conversions, first_half):
+    """Return the input and trim code levels, changed 20 ns into each conversion's first half phase."""
+    starts = {}
+    for number, (half, index) in enumerate(halves):
+        if half == first_half and index not in starts:
+            starts[index] = number * HALF + CODE_DELAY
+
+    def levels(value_of):
+        initial = value_of(conversions[0])
+        changes = [(starts[index], value_of(conversion))
+                   for index, conversion in enumerate(conversions) if index > 0]
+        return initial, changes
+
+    result = dict(
+        vinp=levels(lambda c: f"{0.85 + c['vin'] / 2:.6f}"),
+        vinn=levels(lambda c: f"{0.85 - c['vin'] / 2:.6f}"))
+    for bit in range(5):
+        result[f"gtrim{bit}"] = levels(lambda c, bit=bit: logic(c["gtrim"] >> bit & 1))
+    for bit in range(4):
+        result[f"otrim{bit}"] = levels(lambda c, bit=bit: logic(c["otrim"] >> bit & 1))
+    return result
+
+
+def check_schedule(halves):
+    """Raise if a half phase falls on the wrong clock level."""
+    for number, (half, _) in enumerate(halves):
+        if half % 2 != number % 2:
+            raise ValueError(f"half phase {half} falls on the wrong clock level")
+
+
+def write_deck(folder, header, netlist, conversions, halves, options, saves, title, first_half=0):
+    """Write one core deck for a schedule of half phases into folder and return its path."""
+    check_schedule(halves)
+    levels = code_waves(halves, conversions, first_half)
+    enables = enable_waves(halves, conversions)
+    stop = len(halves) * HALF
+    deck = DECK.format(
+        title=title, header=header, options=options, netlist=netlist, root=runs.ROOT,
+        inputs="\n".join(source(name, levels[name], 50) for name in ("vinp", "vinn")),
+        trims="\n".join(source(name, levels[name], 100) for name in TRIMS),
+        enables="\n".join(source(name, enables[name], 100) for name in PHI1 + PHI2),
+        phi1=" ".join(PHI1), phi2=" ".join(PHI2),
+        saves=" ".join(saves), stop=f"{stop * 1e6:.4f}u")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "deck.sp"
+    path.write_text(deck)
+    (folder / ".spiceinit").write_text(runs.SPICEINIT.format(root=runs.ROOT))
+    return path
+
+
+def frame_halves(conversion):
+    """Return the count of half phases of one conversion's frame."""
+    return EXTENDED_HALVES if conversion["ext"] else NORMAL_HALVES
+
+
+def conversion_schedule(conversions):
+    """Return the half phases of a chain of whole conversions after the start-up.
+
+    Two half phases of RST-a follow the last frame, so that its last
+    decision can be read at the end of the first of them.
+    """
+    halves = [(half, 0) for half in STARTUP]
+    for index, conversion in enumerate(conversions):
+        halves += [(half, index) for half in range(frame_halves(conversion))]
+    halves += [(0, len(conversions) - 1), (1, len(conversions) - 1)]
+    return halves
+
+
+def decision_instants(halves, conversions):
+    """Return, for each conversion, the read instants of its decisions D1 to DN.
+
+    Decision k is strobed at the end of half phase 2k + 3 and read before
+    the falling edge that ends the next one, as the sequencer registers it.
+    """
+    instants = [[] for _ in conversions]
+    frame = -1
+    for number, (half, index) in enumerate(halves[len(STARTUP):], start=len(STARTUP)):
+        if half == 0:
+            frame += 1
+        if half % 2 or frame < 0:
+            continue
+        end = (number + 1) * HALF - READ_BEFORE
+        if half >= 6:
+            instants[index].append(end)
+        elif half == 0 and frame > 0:
+            instants[frame - 1].append(end)
+    for conversion, found in zip(conversions, instants):
+        expected = codes.EXT_BITS if conversion["ext"] else codes.BITS
+        if len(found) != expected:
+            raise RuntimeError(f"{len(found)} decision instants for {expected} decisions")
+    return instants
+
+
+def decisions_at(table, instants, vdd):
+    """Return the decisions that the comparator latches hold at each instant."""
+    time = table["time"]
+    found = []
+    for instant in instants:
+        high = waves.value_at(time, table["v(hi)"], instant) > vdd / 2
+        low = waves.value_at(time, table["v(lo)"], instant) > vdd / 2
+        found.append(1 if high and not low else -1 if low and not high else 0)
+    return found
+
+
+def convert_chain(header, netlist, folder, conversions, vdd, reltol, title):
+    """Run a chain of whole conversions on the core and return their codes.
+
+    The code of each conversion is assembled from its comparator decisions
+    as the sequencer does, with a forced D1 in place of the first decision.
+    """
+    for conversion in conversions:
+        if conversion.get("forced") not in runs.FORCE_BITS:
+            raise ValueError(f"forced D1 {conversion['forced']!r} is not None, -1, 0 or +1")
+        if not 0 <= conversion["gtrim"] < 32 or not 0 <= conversion["otrim"] < 16:
+            raise ValueError(f"trim codes {conversion['gtrim']}, {conversion['otrim']} out of range")
+    halves = conversion_schedule(conversions)
+    deck = write_deck(folder, header, netlist, conversions, halves,
+                      f".option reltol={reltol:g}", DECISION_SAVES, title)
+    runs.run_decks([deck])
+    table = waves.read_table(deck.parent / "run.txt", DECISION_SAVES)
+    results = []
+    for conversion, instants in zip(conversions, decision_instants(halves, conversions)):
+        decisions = decisions_at(table, instants, vdd)
+        if conversion.get("forced") is not None:
+            decisions[0] = conversion["forced"]
+        bits = codes.EXT_BITS if conversion["ext"] else codes.BITS
+        results.append(codes.assemble(decisions, bits))
+    return results
+
+
+def tester_procedure(header, netlist, folder, vdd, reltol, label):
+    """Run the procedure's extended conversions in one chain on the core and choose both codes.
+
+    Returns the chosen codes and the number of conversions that the
+    procedure used.
+    """
+    plan = trim.plan()
+    conversions = [dict(conversion, ext=True) for conversion in plan]
+    print(f"{label}: running {len(conversions)} extended conversions on the core in one chain "
+          f"(reltol {reltol:g})")
+    found = convert_chain(header, netlist, folder / "tester", conversions, vdd, reltol,
+                          "tester procedure on the analog core")
+    for index, (code, conversion) in enumerate(zip(found, plan)):
+        print(f"{label}: conversion {index} (vin {conversion['vin'] * 1e3:.3f} mV, gtrim "
+              f"{conversion['gtrim']}, otrim {conversion['otrim']}, D1 forced "
+              f"{conversion['forced']}) gives extended code {code}")
+    chosen = trim.choose(plan, found)
+    print(f"{label}: procedure chose gtrim {chosen['gtrim']} (root {chosen['gain_root']:.2f}) "
+          f"and otrim {chosen['otrim']} (root {chosen['offset_root']:.2f})")
+    return chosen, len(conversions)
+
+
+def first_residue(header, netlist, folder, conversion, reltol, title):
+    """Run one conversion on the core up to the end of A1 and return r1 and the reference there."""
+    halves = [(half, 0) for half in STARTUP] + [(half, 0) for half in range(8)]
+    deck = write_deck(folder, header, netlist, [conversion], halves,
+                      f".option reltol={reltol:g}", RESIDUE_SAVES, title)
+    runs.run_decks([deck])
+    table = waves.read_table(deck.parent / "run.txt", RESIDUE_SAVES)
+    time = table["time"]
+    end = len(halves) * HALF - READ_BEFORE
+
+    def at(name):
+        return waves.value_at(time, table[name], end)
+
+    return at("v(xcore.outp)") - at("v(xcore.outn)"), at("v(vrefp)") - at("v(vrefn)")
+
+
+def forced_gain(header, netlist, folder, gtrim, otrim, reltol, label):
+    """Return the residue gain from the first residues of D1 forced to 0 and to +1, one short run each."""
+    residues, references = [], []
+    for forced in (0, 1):
+        conversion = dict(vin=trim.GAIN_INPUT, gtrim=gtrim, otrim=otrim, forced=forced, ext=False)
+        residue, reference = first_residue(header, netlist, folder / f"gain_{forced}", conversion,
+                                           reltol, f"gain with D1 forced to {forced}")
+        residues.append(residue)
+        references.append(reference)
+    vref = sum(references) / 2
+    print(f"{label}: first residues {residues[0] * 1e3:+.4f} mV (D1 0) and "
+          f"{residues[1] * 1e3:+.4f} mV (D1 +1), reference {vref * 1e3:.3f} mV, reltol {reltol:g}")
+    return trim.residue_gain(residues[0], residues[1], vref)
