@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlist layout layout-plot layout-loads rtl sim test pytest signoff clean
+.PHONY: all netlist layout layout-plot layout-loads rtl sim test pytest signoff clean model-records
 
 all: netlist layout rtl
 
@@ -45,6 +45,7 @@ layout-loads: build/layout/residue_amp.gds
 	$(PYTHON) design/residue_amp/residue_amp_loads.py build/extracted/residue_amp.spice
 
 include mk/rtl.mk
+include mk/model.mk
 
 # Main job: the converter at typical, codes against the ideal ones
 sim: all

@@ -105,6 +105,10 @@ Run the converter at typical on the nine DC inputs. This netlists the schematics
 
     make sim
 
+Run the long records on the real-number model, a histogram of 64 hits a code and a spectrum of 65,536 samples, into build/model:
+
+    make model-records
+
 Run every test and the whole sign-off, as CI does:
 
     make test
@@ -140,6 +144,7 @@ Most of the wall time is the unbalanced trim bench, which runs two tester proced
 | design/CELL/CELL.sch | leaf cells as xschem schematics |
 | design/top/ | SPICE above the leaves: the analog core and the macro |
 | rtl/ | the sequencer in SystemVerilog |
+| model/ | the real-number model of the analog core around the sequencer, its conversion bench and its record script (model/README.md) |
 | benches/ | ngspice decks and their measurement scripts |
 | adctools/ | measurement code and the tester procedure |
 | tests/ | unit tests, test inputs and planted faults |
