@@ -53,7 +53,7 @@ include mk/model.mk
 # Main job: the converter at typical, codes against the ideal ones
 sim: all
 	signoff sim signoff/cyclic_adc.toml adc_dc --corner tt
-	@cat build/signoff/cyclic_adc.sim.adc_dc/spec/adc_dc/tt/post.log
+	@cat build/signoff/cyclic_adc.sim.adc_dc/spec/adc_dc/tt/command.log
 
 # Unit tests of the measurement code, the procedure and the RTL
 pytest: all

@@ -76,3 +76,12 @@ def worst_error(errors):
     if not errors:
         raise ValueError("no code errors to judge")
     return max(abs(error) for error in errors)
+
+
+def worst_difference(first, second):
+    """Return the largest difference between two lists of codes for the same inputs."""
+    if len(first) != len(second):
+        raise ValueError(f"{len(first)} codes against {len(second)}")
+    if not first:
+        raise ValueError("no codes to compare")
+    return max(abs(one - other) for one, other in zip(first, second))

@@ -37,7 +37,7 @@ DECK = """* {title}
 .include {root}/benches/fixture/macro_bench.sp
 
 * 3 MHz clock with 1 ns edges through the driver's resistance
-vclock clock_source 0 PULSE(0 {{vdd}} 0 1n 1n 165.667n 333.333n)
+{clock}
 rclock clock_source clk 100
 
 * Differential input through 50 Ohm, stepped in RST-a
@@ -75,17 +75,24 @@ def phi1_set(half):
                 en1_sum=half <= 6, en1_flip=half >= 6, en1_hold=half >= 8)
 
 
-def phi2_set(half, forced=None):
+def phi2_set(half, forced=None, decisions=None):
     """Phi2 enables of an odd half phase, as phi2_set in rtl/sequencer.sv.
 
     A forced D1 drives the DAC of A1 from the force enables instead of
-    the comparators.
+    the comparators. decisions, which the sequencer cannot do, forces
+    D1, D2 and so on in turn, so that a block bench can set the DAC
+    level of several amplify phases; it takes the place of forced.
     """
-    first = half == 7 and forced is not None
+    if decisions is not None:
+        cycle = (half - 5) // 2
+        value = decisions[cycle - 1] if half >= 7 and cycle <= len(decisions) else None
+    else:
+        value = forced if half == 7 else None
+    chosen = value is not None
     return dict(en2_rsta=half == 1, en2_rstb=half == 3, en2_track=half <= 3, en2_sum=True,
                 en2_orst=half <= 5, en2_flip=half >= 5, en2_cso=half == 5, en2_amp=half >= 7,
-                en2_cmp=half >= 7 and not first, en2_forcep=first and forced == 1,
-                en2_forcen=first and forced == -1)
+                en2_cmp=half >= 7 and not chosen, en2_forcep=chosen and value == 1,
+                en2_forcen=chosen and value == -1)
 
 
 def pwl(initial, changes):
@@ -114,7 +121,38 @@ def logic(value):
     return "{vdd}" if value else "0"
 
 
-def enable_waves(halves, conversions):
+def half_starts(count, lengths=None):
+    """Return the start of each half phase and the end of the last.
+
+    lengths gives each half phase's duration in half periods, all 1
+    unless a bench stretches some.
+    """
+    lengths = [1] * count if lengths is None else list(lengths)
+    if len(lengths) != count:
+        raise ValueError(f"{len(lengths)} lengths for {count} half phases")
+    starts = [0.0]
+    for length in lengths:
+        if length < 1:
+            raise ValueError(f"half phase of {length} half periods is shorter than one")
+        starts.append(starts[-1] + length * HALF)
+    return starts
+
+
+def clock_source(starts):
+    """Return the clock source, high in every even half phase, with 1 ns edges.
+
+    The ordinary 3 MHz pulse is kept where no half phase is stretched.
+    """
+    if all(abs(start - number * HALF) < 1e-12 for number, start in enumerate(starts)):
+        return "vclock clock_source 0 PULSE(0 {vdd} 0 1n 1n 165.667n 333.333n)"
+    lines = [f"vclock clock_source 0 PWL(0 0 {EDGE * 1e9:.4f}n {{vdd}}"]
+    for number, start in enumerate(starts[1:-1], start=1):
+        before, after = logic(number % 2 == 1), logic(number % 2 == 0)
+        lines.append(f"+ {start * 1e9:.4f}n {before} {(start + EDGE) * 1e9:.4f}n {after}")
+    return "\n".join(lines) + ")"
+
+
+def enable_waves(halves, conversions, lengths=None):
     """Return each enable's initial level and changes.
 
     halves lists the logical half phase and conversion index of each half
@@ -122,8 +160,10 @@ def enable_waves(halves, conversions):
     falling edge that starts the phi2 before it, and the phi2 set of an odd
     half phase at the rising edge before it, as the sequencer does.
     """
+    starts = half_starts(len(halves), lengths)
+
     def phi2(half, index):
-        return phi2_set(half, conversions[index].get("forced"))
+        return phi2_set(half, conversions[index].get("forced"), conversions[index].get("decisions"))
 
     def phi1(half, index):
         return phi1_set(half)
@@ -134,7 +174,7 @@ def enable_waves(halves, conversions):
         changes = {name: [] for name in names}
         for number in range(parity + 2, len(halves), 2):
             values = function(*halves[number])
-            edge = (number - 1) * HALF + ENABLE_DELAY
+            edge = starts[number - 1] + ENABLE_DELAY
             for name in names:
                 changes[name].append((edge, logic(values[name])))
         for name in names:
@@ -142,12 +182,13 @@ def enable_waves(halves, conversions):
     return waves_by_name
 
 
-def code_waves(halves, conversions, first_half):
+def code_waves(halves, conversions, first_half, lengths=None):
     """Return the input and trim code levels, changed 20 ns into each conversion's first half phase."""
+    times = half_starts(len(halves), lengths)
     starts = {}
     for number, (half, index) in enumerate(halves):
         if half == first_half and index not in starts:
-            starts[index] = number * HALF + CODE_DELAY
+            starts[index] = times[number] + CODE_DELAY
 
     def levels(value_of):
         initial = value_of(conversions[0])
@@ -172,14 +213,17 @@ def check_schedule(halves):
             raise ValueError(f"half phase {half} falls on the wrong clock level")
 
 
-def write_deck(folder, header, netlist, conversions, halves, options, saves, title, first_half=0):
+def write_deck(folder, header, netlist, conversions, halves, options, saves, title, first_half=0,
+               lengths=None):
     """Write one core deck for a schedule of half phases into folder and return its path."""
     check_schedule(halves)
-    levels = code_waves(halves, conversions, first_half)
-    enables = enable_waves(halves, conversions)
-    stop = len(halves) * HALF
+    levels = code_waves(halves, conversions, first_half, lengths)
+    enables = enable_waves(halves, conversions, lengths)
+    starts = half_starts(len(halves), lengths)
+    stop = starts[-1]
     deck = DECK.format(
         title=title, header=header, options=options, netlist=netlist, root=runs.ROOT,
+        clock=clock_source(starts),
         inputs="\n".join(source(name, levels[name], 50) for name in ("vinp", "vinn")),
         trims="\n".join(source(name, levels[name], 100) for name in TRIMS),
         enables="\n".join(source(name, enables[name], 100) for name in PHI1 + PHI2),

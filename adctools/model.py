@@ -181,8 +181,12 @@ def _parse_codes(path, count):
     return pairs
 
 
-def run(params, conversions, folder, seed):
-    """Run conversions in one Icarus run and return (dout, dout_ext) pairs."""
+def run(params, conversions, folder, seed, image=None):
+    """Run conversions in one Icarus run and return (dout, dout_ext) pairs.
+
+    image is a bench that compile_bench has already made, which saves the
+    compile when many short runs share one.
+    """
     folder = Path(folder)
     if isinstance(seed, bool) or not isinstance(seed, int) or not 0 < seed < 2**31:
         raise ValueError(f"seed {seed!r} is not a positive 32-bit integer")
@@ -190,7 +194,9 @@ def run(params, conversions, folder, seed):
         raise ValueError("no conversions to run")
     lines = [_conversion_line(index, conversion) for index, conversion in enumerate(conversions)]
 
-    image = compile_bench(folder)
+    if image is None:
+        image = compile_bench(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     parameter_path = folder / "model_parameters.txt"
     list_path = folder / "conversions.txt"
     codes_path = folder / "codes.txt"
@@ -209,9 +215,9 @@ def run(params, conversions, folder, seed):
     return _parse_codes(codes_path, len(lines))
 
 
-def convert(params, conversions, folder, seed):
+def convert(params, conversions, folder, seed, image=None):
     """Return the code of each conversion: dout, or dout_ext for an extended one."""
-    pairs = run(params, conversions, folder, seed)
+    pairs = run(params, conversions, folder, seed, image)
     return [extended if conversion["ext"] else code
             for conversion, (code, extended) in zip(conversions, pairs)]
 

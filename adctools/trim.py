@@ -25,34 +25,40 @@ LEAST_GAIN_SWING = 20
 LEAST_OFFSET_SWING = 30
 
 
-def plan():
-    """Return the fixed list of extended conversions that the procedure needs."""
-    conversions = []
+def plan(repeats=1):
+    """Return the fixed list of extended conversions that the procedure needs.
+
+    Each of the six settings is converted repeats times in a row.
+    """
+    if isinstance(repeats, bool) or not isinstance(repeats, int) or repeats < 1:
+        raise ValueError(f"repeats {repeats!r} is not a positive count")
+    settings = []
     for gain_code in GAIN_ENDS:
         for forced in (0, 1):
-            conversions.append(dict(vin=GAIN_INPUT, gtrim=gain_code, otrim=OFFSET_ZERO, forced=forced))
+            settings.append(dict(vin=GAIN_INPUT, gtrim=gain_code, otrim=OFFSET_ZERO, forced=forced))
     for offset_code in OFFSET_ENDS:
-        conversions.append(dict(vin=OFFSET_INPUT, gtrim=MID_GAIN, otrim=offset_code, forced=None))
-    return conversions
+        settings.append(dict(vin=OFFSET_INPUT, gtrim=MID_GAIN, otrim=offset_code, forced=None))
+    return [dict(setting) for setting in settings for _ in range(repeats)]
 
 
 def _root(x0, y0, x1, y1, least_swing, what):
     swing = y1 - y0
     if abs(swing) < least_swing:
-        raise ValueError(f"{what} code moves the result by only {swing} LSB from code {x0} to {x1}")
+        raise ValueError(f"{what} code moves the result by only {swing:g} LSB from code {x0} to {x1}")
     return x0 - y0 * (x1 - x0) / swing
 
 
-def choose(conversions, codes):
-    """Choose the gain and offset codes from the extended codes of plan().
+def choose(conversions, codes, repeats=1):
+    """Choose the gain and offset codes from the extended codes of plan(repeats).
 
     The difference between a forced D1 of 0 and of +1 is zero when the
     residue gain is exactly 2, and grows in proportion to the gain error,
     so the gain code is the root of a line through the two ends. The
     offset code is the root of the line that the offset ends give against
-    the ideal code of the probe input.
+    the ideal code of the probe input. The repeats of a setting are
+    averaged first.
     """
-    expected = plan()
+    expected = plan(repeats)
     if conversions != expected:
         raise ValueError("conversions differ from the procedure's plan")
     if len(codes) != len(expected):
@@ -60,6 +66,7 @@ def choose(conversions, codes):
     for code in codes:
         if not isinstance(code, int) or not 0 <= code < 2**EXT_BITS:
             raise ValueError(f"{code!r} is not an extended code")
+    codes = [sum(codes[start:start + repeats]) / repeats for start in range(0, len(codes), repeats)]
 
     gain_low_zero, gain_low_plus, gain_high_zero, gain_high_plus = codes[:4]
     difference_low = gain_low_zero - gain_low_plus

@@ -65,6 +65,27 @@ def test_offset_code_cancels_offset(offset):
     assert expected != 8 or offset == 0.0
 
 
+def test_repeats_are_averaged():
+    single = trim.plan()
+    repeated = trim.plan(3)
+    assert len(repeated) == 18
+    assert repeated[0] == repeated[2] == single[0] and repeated[3] == single[1]
+    codes_once = [19453, 19403, 19453, 19514, 16444, 16326]
+    # Spread each setting's repeats unequally about the single code, in both orders
+    spread = []
+    for index, code in enumerate(codes_once):
+        group = [code - 3, code + 1, code + 2] if index % 2 else [code + 2, code + 1, code - 3]
+        spread += group
+    once = trim.choose(single, codes_once)
+    averaged = trim.choose(repeated, spread, repeats=3)
+    assert averaged["gain_root"] == pytest.approx(once["gain_root"])
+    assert averaged["offset_root"] == pytest.approx(once["offset_root"])
+    with pytest.raises(ValueError):
+        trim.choose(repeated, spread)
+    with pytest.raises(ValueError):
+        trim.plan(0)
+
+
 def test_dead_codes_raise():
     plan = trim.plan()
     with pytest.raises(ValueError):

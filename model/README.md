@@ -67,6 +67,44 @@ Run the long records, a histogram of 64 hits a code (66,560 conversions) and a s
 
 Give other figures with `make model-records MODEL_PARAMETERS=FILE`.
 
+## Parameters from block benches
+
+The model bench, `benches/model.py`, takes every parameter from decks that it runs through the run's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, one after another, in `adctools/modelparams.py`. adc_dc runs the same decks at tt for its comparison with transistors.
+
+| Key | Deck | How |
+|---|---|---|
+| gain | small-signal deck: residue_amp, bias and sampler held in A1, AC at 20 kHz | 1 + the transfer from the differential reference at gtrim 0, 1, 2, 4, 8 and 16; every other code from the sum of its bits, as 1/(G - 1) is linear in them, with code 31 as the check |
+| first_offset_mv | small-signal deck and core transient | r1 of the transient at otrim 8, plus each code's charge step from an AC case that drives both references with their steps from vcm (otrim 0, 1, 2, 4, 8, check at 15) |
+| cycle_offset_mv | core transient | mean of the offsets that A2 (D 0) and A3 (D -1) show against G r' - D (G - 1) Vref |
+| hold_step_mv | core transient | end of hold less end of amplify, after A3 (D -1), A2 (D 0) and A1 (D +1) |
+| settling_linear | core transient | share of the A1 step not settled one half period in, against its end two half periods in; settling_quadratic is zero |
+| sample_gain, vref | core transient | held input at the end of H0 over the +0.3 V input, and vrefp - vrefn in A1 |
+| threshold_hi_mv, threshold_lo_mv | comparator deck | binary search of 9 steps on both comparators at once, strobe every 50 ns, first strobe against the decision |
+| decision_tau_ns, decision_offset_ns | comparator deck | slower comparator at 10 mV and 2 mV of overdrive |
+| noise_sample_mv | small-signal deck, .noise | RST-b configuration, mean of the voltages across Cs and Cf, 250 kHz to 100 GHz |
+| noise_residue_mv | small-signal deck, .noise | output in the amplify configuration and the voltage across Cs in hold, root sum of squares |
+| noise_comparator_mv | none | 1 mV, assumed; no .noise analysis applies to a regenerating latch |
+| decision_window_ns | none | the half period less the largest non-overlap gap of 8 ns |
+
+The core transient is one conversion of +0.3 V on the analog core with the sequencer's enables from sources, D forced to +1, 0 and -1 in A1 to A3 and A1 held for two half periods, at a relative tolerance of 1e-4 (doc/notes/model_transient_tolerance.md). The noise figures are estimates from .noise, because ngspice has no periodic noise analysis, and the bench says so where it prints them.
+
+## Model bench
+
+The model bench runs the block decks at the run's corner, and again through a typical header made from the corner's by swapping its models, temperature and supply, unless the run is at tt. It runs the tester procedure, one extended conversion of each setting, on the model with the typical parameters and their noise, and applies the chosen codes to the model at the corner. It then prints these figures, all from the model:
+
+| Figure | Record |
+|---|---|
+| dnl_max_lsb, missing_codes, inl_max_lsb | code-density histogram of 64 hits a code (66,560 conversions), end-point INL |
+| sndr_db | coherent tone of 4096 samples, 17 cycles (1037.6 Hz), 0.1 dB under full scale |
+| gtrim, otrim | codes that the procedure chose on the typical model |
+| noise_input_mv | input-referred thermal noise of the corner's parameters, an estimate from .noise |
+
+Each run writes its parameters to parameters_corner.json and parameters_typical.json in its run folder. The files in `model/records/` are copies from the runs listed in the project README.
+
+## Trim repeats
+
+`make model-trim-repeats` runs the tester procedure on the typical model with noise over 200 seeds, with each DC setting converted 1, 2, 4, 8 and 16 times and averaged, and judges the chosen gain code by the gain at every recorded corner. It writes `model/records/trim_repeats.txt` with the spread of the chosen codes and the share of parts within 0.08% for each count (design review R11).
+
 ## Logic bench
 
 `benches/logic.py` runs two Icarus benches and prints `failures` and `unknown_outputs`. The first, `tests/cases/sequencer_tb.sv`, drives the sequencer's comparator pins directly and holds the reset test. The second, `tests/cases/adc_model_logic_tb.sv`, converts 54 planned frames on the model with the ideal figures and checks each code against a reference of the ideal algorithm inside the bench.
