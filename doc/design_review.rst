@@ -71,7 +71,7 @@ converter, its netlists, its notes and a clean-clone CI run.
      - On a real part the trim measurement carries the input noise (0.30 mV rms budget). The most sensitive pair differs by 0.16 mV for half a gain step, and a few conversions leave 0.027% sigma of gain error, so many parts would miss 0.08%. Noiseless transients hide this.
      - high
      - Each DC setting of the procedure is to be repeated and averaged, with a count derived from the .noise estimate and checked on the model with noise over many seeds.
-     - Not built yet: the model and the noise estimate come later. Listed in signoff/pending.
+     - make model-trim-repeats runs the procedure on the model with its .noise estimate over 200 seeds (model/records/trim_repeats.txt). No count up to 64 repeats keeps 99% of parts within 0.08% (96% at 64), because the procedure's gain root lies 1.3 codes low on the model, which depends on the comparator thresholds (doc/notes/procedure_noise_and_threshold.md). Listed in signoff/pending.
    * - R12
      - The sequencer runs in Icarus and draws no current in ngspice, so the power bench leaves out its share of the 0.8 mW.
      - medium

@@ -10,7 +10,7 @@ model-records:
 
 # Repeats of the tester procedure's settings on the noisy model, from recorded parameters
 MODEL_RECORD_DIR := model/records
-REPEAT_CORNERS ?= tt ss_cold
+REPEAT_CORNERS ?= tt ss_cold ss_hot ff_hot
 
 model-trim-repeats:
 	$(PYTHON) model/trim_repeats.py --typical $(MODEL_RECORD_DIR)/parameters_tt.json \

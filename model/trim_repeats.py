@@ -26,7 +26,7 @@ def main():
     parser.add_argument("--corner", action="append", required=True,
                         help="parameters of a corner at which the chosen gain code is judged")
     parser.add_argument("--seeds", type=int, default=200)
-    parser.add_argument("--repeats", type=int, nargs="+", default=[1, 2, 4, 8, 16])
+    parser.add_argument("--repeats", type=int, nargs="+", default=[1, 2, 4, 8, 16, 32, 64])
     parser.add_argument("--output", default=str(ROOT / "build" / "model" / "trim_repeats"))
     parser.add_argument("--record", default=str(ROOT / "model" / "records" / "trim_repeats.txt"))
     arguments = parser.parse_args()
@@ -47,8 +47,8 @@ def main():
         + ", ".join(Path(path).name for path in arguments.corner) + " (judged).",
         f"# Each seed is one part's noise. A part passes when |gain/2 - 1| <= {LIMIT_PCT}% at every "
         "judged corner with the chosen gain code.",
-        f"# noise at the input (typical model): sample {typical['noise_sample_mv']:.4f} mV, "
-        f"residue {typical['noise_residue_mv']:.4f} mV rms, estimates from .noise",
+        f"# noise of the typical model, estimates from .noise: {typical['noise_sample_mv']:.4f} mV rms "
+        f"at the sample, {typical['noise_residue_mv']:.4f} mV rms on each residue",
         "repeats conversions seeds gtrim_min gtrim_max gtrim_mode otrim_min otrim_max "
         "worst_error_pct_99 pass_fraction",
     ]

@@ -30,7 +30,7 @@ The residue amplifier is a fully differential two-stage Miller OTA with a two-ca
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit bda0e40 on this 8-core machine (run CI), unless the table names another run. The converter's rows simulate the schematics of every leaf cell, residue_amp's included, with junction areas and, between blocks, estimated wire loads. residue_amp is drawn and passes DRC and LVS, but its extracted netlist does not stand in for the schematic in these rows yet (see Layout). No figure comes from the model, which is not built yet. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C).
+The figures below come from the clean-clone CI run of commit bda0e40 on this 8-core machine (run CI), unless the table names another run. The converter's rows simulate the schematics of every leaf cell, residue_amp's included, with junction areas and, between blocks, estimated wire loads. residue_amp is drawn and passes DRC and LVS, but its extracted netlist does not stand in for the schematic in these rows yet (see Layout). The model's rows come from runs of the model bench on this branch (run M), whose parameters come from block decks on the same schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C).
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
@@ -51,7 +51,11 @@ The figures below come from the clean-clone CI run of commit bda0e40 on this 8-c
 | Supply power at tt | at most 0.8 mW | 0.728 mW | tt (0.674 mW measured plus the 0.054 mW logic budget) | CI | met |
 | Gain after trim with Cs or Cf 0.4% larger | at most 0.08% | 0.0128% | tt, Cf case at gtrim 13 (0.0071% for Cs at gtrim 18) | CI | met |
 | Tester conversions (stretch) | at most 64 | 6 | tt | CI | met, printed only |
-| Model against transistors, DNL, missing codes, SNDR, INL | | not built | | | pending |
+| Model against transistors, nine inputs, tt | at most 1 LSB | 0 LSB | tt | A | met |
+| DNL after trim, model | at most 0.8 LSB | 0.375 LSB | ss_cold (0.297 tt, 0.281 ss_hot, 0.281 ff_hot), gtrim 11, otrim 8 | M | met |
+| Missing codes after trim, model | 0 | 0 | every corner | M | met |
+| SNDR of a 1 kHz tone after trim, model, thermal part estimated from .noise | at least 56 dB | 57.85 dB | ff_hot (58.32 tt, 58.99 ss_cold, 58.53 ss_hot) | M | met |
+| INL after trim, model (stretch) | at most 0.5 LSB | 0.674 LSB | ss_hot (0.606 tt, 0.615 ss_cold, 0.640 ff_hot) | M | missed, printed only |
 | Sequencer outputs unknown after reset | 0 | 0 | Icarus | CI | met |
 | Sequencer bench, slack, routing | | not built | | | pending |
 
@@ -78,6 +82,8 @@ The runs are:
 | CI | `bash .ci/run` in a fresh clone of commit bda0e40 with an empty HOME, which ran `signoff run` on both configurations |
 | L | `signoff run signoff/residue_amp.toml` on the drawn cell, after the layout's shields were added |
 | X | `signoff sim signoff/cyclic_adc.toml trim_sweep --corner tt` with residue_amp's layout key in place, so on the extracted cell |
+| M | `signoff sim signoff/cyclic_adc.toml model --corner C` for each corner C, one run at a time, on the schematics, at commit 6ae037d (tt, ss_cold) and 6189941 (ss_hot, ff_hot), whose bench code is the same |
+| A | `signoff sim signoff/cyclic_adc.toml adc_dc --corner tt` at commit 6ae037d, on the schematics |
 
 Rows that are not met, or whose part is not built yet, are listed in `signoff/pending` with the reason.
 
@@ -109,6 +115,10 @@ Run the long records on the real-number model, a histogram of 64 hits a code and
 
     make model-records
 
+Count the repeats that the tester procedure needs on the model with noise, over 200 seeds, from the parameters in `model/records/` (design review R11):
+
+    make model-trim-repeats
+
 Run every test and the whole sign-off, as CI does:
 
     make test
@@ -120,6 +130,8 @@ Run every test and the whole sign-off, as CI does:
 The clean-clone CI run of commit bda0e40 on this 8-core machine took 1 h 52 min of wall time and 543 CPU minutes (541 user and 2.5 system, from `/usr/bin/time`). It ended with SIGNOFF FAIL for two reasons that were mended afterwards without a change to any circuit: two pending rows had become stale (trim_recovery and conversion_corners now pass), and the planted CMFB fault's patch no longer applied to the redesigned schematic. No run under `taskset -c 0,1` was made, and the final commit, which carries those mends, was not run through a whole `.ci/run` again, because one run takes nearly two hours.
 
 Most of the wall time is the unbalanced trim bench, which runs two tester procedures of about 25 CPU minutes each one after another and started only after 50 minutes. It is now listed first in the configuration. The whole run is still far above the 200 CPU minutes that a 2-core machine allows. The largest parts are the tester procedure at every corner (about 25 CPU minutes a corner), the 30-sample offset run (about 2 CPU minutes a sample), the start-up bench (about 12 CPU minutes a corner) and hold_charge (7 to 10 CPU minutes a corner). The trim sweep now takes 35 CPU seconds a corner instead of about 50 minutes (doc/notes/trim_run_cost.md). The budget is listed in `signoff/pending`.
+
+The model bench took 168 CPU seconds at tt and 285, 284 and 305 at ss_cold, ss_hot and ff_hot (run M, user plus system from `/usr/bin/time`, on a machine that other simulations shared). Away from tt it runs its block decks twice, at the corner and at typical, and each set costs 110 to 135 seconds, of which the core transient takes 85 to 110. The histogram of 66,560 conversions takes 40 to 50 seconds. The planted Cs fault reruns the bench at every corner, which costs as much again. adc_dc took 1867 CPU seconds at tt, 1716 of them in the transistor deck and 144 in the model's block decks, which it runs at tt only.
 
 ## Pins
 
@@ -145,7 +157,7 @@ Most of the wall time is the unbalanced trim bench, which runs two tester proced
 | design/clockgen/ | clockgen and the cells it is drawn from (enable latch, phase generator, drivers, gates), each a schematic with its symbol |
 | design/top/ | SPICE above the leaves: the analog core and the macro |
 | rtl/ | the sequencer in SystemVerilog |
-| model/ | the real-number model of the analog core around the sequencer, its conversion bench and its record script (model/README.md) |
+| model/ | the real-number model of the analog core around the sequencer, its conversion bench, its record scripts and the parameters recorded from model bench runs (model/README.md) |
 | benches/ | ngspice decks and their measurement scripts |
 | adctools/ | measurement code and the tester procedure |
 | tests/ | unit tests, test inputs and planted faults |
