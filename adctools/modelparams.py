@@ -56,7 +56,6 @@ TRANSIENT_DECISIONS = (1, 0, -1)
 TRANSIENT_HALVES = tuple(range(13))
 STRETCHED_HALF = 7
 TRANSIENT_RELTOL = 1e-4
-TRANSIENT_EXTRA = ""
 TRANSIENT_SAVES = ["v(xcore.outp)", "v(xcore.outn)", "v(vrefp)", "v(vrefn)"]
 
 # Comparator searches: both comparators in one deck, a strobe every 50 ns
@@ -64,10 +63,12 @@ THRESHOLD_SPAN = (0.12, 0.28)
 THRESHOLD_STEPS = 9
 DECISION_OVERDRIVES = (10e-3, 2e-3)
 
-# Figures that no block bench gives
+# Decision window from the clock budget
 # The DAC select latches close at the end of the phi1 after the strobe, which the
-# clock budget shortens by its largest non-overlap gap of 8 ns.
+# budget shortens by its largest non-overlap gap of 8 ns.
 DECISION_WINDOW_NS = HALF_PERIOD_NS - 8.0
+
+# Assumed comparator noise
 # No .noise analysis applies to a regenerating latch, so the comparator noise is an
 # assumed figure. The +-200 mV redundancy absorbs any decision that it turns.
 COMPARATOR_NOISE_MV = 1.0
@@ -512,7 +513,7 @@ def transient(header, netlist, folder, label):
     """Run the core transient and return its residues in volts."""
     halves, lengths, conversion = transient_schedule()
     path = core.write_deck(folder, header, netlist, [conversion], halves,
-                           f".option reltol={TRANSIENT_RELTOL:g}{TRANSIENT_EXTRA}", TRANSIENT_SAVES,
+                           f".option reltol={TRANSIENT_RELTOL:g}", TRANSIENT_SAVES,
                            "model bench: one conversion with D forced in A1 to A3, A1 stretched",
                            lengths=lengths)
     print(f"{label}: core transient, vin {TRANSIENT_INPUT * 1e3:+.0f} mV, D forced "

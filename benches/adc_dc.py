@@ -1,4 +1,4 @@
-"""Converter on nine DC inputs, then the model on the same inputs"""
+"""Converter and model on nine DC inputs"""
 
 import os
 import sys

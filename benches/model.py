@@ -1,4 +1,4 @@
-"""Model bench: block parameters, tester procedure and long records on the model"""
+"""Model bench"""
 
 import json
 import os
@@ -80,8 +80,7 @@ def main():
     print(f"model: tone of {tone['frequency']:.1f} Hz ({tone['cycles']} cycles), "
           f"{tone['amplitude'] * 1e3:.1f} mV peak; the model's thermal noise, "
           f"{figures['noise_input'] * 1e3:.3f} mV rms at the input, is an estimate from .noise")
-    print(f"model: all block figures are this run's own; CPU time of the whole bench "
-          f"{modelparams.cpu_seconds():.1f} seconds")
+    print(f"model: the simulators took {modelparams.cpu_seconds():.1f} CPU seconds in all")
 
     print(f"gtrim = {chosen['gtrim']}")
     print(f"otrim = {chosen['otrim']}")

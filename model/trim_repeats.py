@@ -1,4 +1,4 @@
-"""Repeats of the tester procedure's DC settings on the noisy model"""
+"""Tester procedure repeats on the noisy model"""
 
 import argparse
 import sys
