@@ -83,7 +83,7 @@ The runs are:
 | L | `signoff run signoff/residue_amp.toml` on the drawn cell, after the layout's shields were added |
 | X | `signoff sim signoff/cyclic_adc.toml trim_sweep --corner tt` with residue_amp's layout key in place, so on the extracted cell |
 | M | `signoff sim signoff/cyclic_adc.toml model --corner C` for each corner C, one run at a time, on the schematics, at commit 6ae037d (tt, ss_cold) and 6189941 (ss_hot, ff_hot), whose bench code is the same |
-| A | `signoff sim signoff/cyclic_adc.toml adc_dc --corner tt` at commit 6ae037d, on the schematics |
+| A | `signoff sim signoff/cyclic_adc.toml adc_dc --corner tt` at commit 6ae037d and `--corner ss_cold` at commit ecc35dd, whose adc_dc is the same, on the schematics |
 
 Rows that are not met, or whose part is not built yet, are listed in `signoff/pending` with the reason.
 
@@ -131,7 +131,7 @@ The clean-clone CI run of commit bda0e40 on this 8-core machine took 1 h 52 min 
 
 Most of the wall time is the unbalanced trim bench, which runs two tester procedures of about 25 CPU minutes each one after another and started only after 50 minutes. It is now listed first in the configuration. The whole run is still far above the 200 CPU minutes that a 2-core machine allows. The largest parts are the tester procedure at every corner (about 25 CPU minutes a corner), the 30-sample offset run (about 2 CPU minutes a sample), the start-up bench (about 12 CPU minutes a corner) and hold_charge (7 to 10 CPU minutes a corner). The trim sweep now takes 35 CPU seconds a corner instead of about 50 minutes (doc/notes/trim_run_cost.md). The budget is listed in `signoff/pending`.
 
-The model bench took 168 CPU seconds at tt and 285, 284 and 305 at ss_cold, ss_hot and ff_hot (run M, user plus system from `/usr/bin/time`, on a machine that other simulations shared). Away from tt it runs its block decks twice, at the corner and at typical, and each set costs 110 to 135 seconds, of which the core transient takes 85 to 110. The histogram of 66,560 conversions takes 40 to 50 seconds. The planted Cs fault reruns the bench at every corner, which costs as much again. adc_dc took 1867 CPU seconds at tt, 1716 of them in the transistor deck and 144 in the model's block decks, which it runs at tt only.
+The model bench took 168 CPU seconds at tt and 285, 284 and 305 at ss_cold, ss_hot and ff_hot (run M, user plus system from `/usr/bin/time`, on a machine that other simulations shared). Away from tt it runs its block decks twice, at the corner and at typical, and each set costs 110 to 135 seconds, of which the core transient takes 85 to 110. The histogram of 66,560 conversions takes 40 to 50 seconds. The planted Cs fault reruns the bench at every corner, which costs as much again. adc_dc took 1867 CPU seconds at tt, 1716 of them in the transistor deck and 144 in the model's block decks, and 1696 at ss_cold, where it runs no model (run A).
 
 ## Pins
 
