@@ -49,6 +49,7 @@ layout-loads: build/layout/residue_amp.gds
 
 include mk/rtl.mk
 include mk/model.mk
+include mk/flow.mk
 
 # Main job: the converter at typical, codes against the ideal ones
 sim: all
