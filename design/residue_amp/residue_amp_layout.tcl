@@ -133,6 +133,9 @@ set offset_shunt 21
 set cs_units 28
 set cf_units 28
 
+# Array columns of the gain-trim bit units, right of the corridor and clear of its trunks
+set gain_bit_columns {10 16}
+
 # Pitches and spacings (um)
 set unit_pitch_x 5.6
 set unit_pitch_y 4.8
@@ -638,8 +641,9 @@ for {set r 0} {$r < $row_count} {incr r} {
     }
 }
 
-# Trim blocks: slots sorted by distance from the block centre
+# Trim blocks
 set blocks {}
+set bars {}
 set r 0
 foreach row $array_rows {
     if {[lindex $row 0] eq "trim"} {
@@ -649,37 +653,78 @@ foreach row $array_rows {
     }
     incr r
 }
-foreach key $blocks {
-    lassign $key top prefix
-    set rows $block_rows($key)
+
+# Slots of some rows and columns, nearest the centre of the rows and of a column first
+proc by_distance {rows columns col_mid} {
     set row_mid [expr {([lindex $rows 0] + [lindex $rows end]) / 2.0}]
-    set col_mid [expr {($array_columns + 1) / 2.0}]
     set candidates {}
     foreach r $rows {
-        for {set c 1} {$c <= $array_columns} {incr c} {
-            set dx [expr {($c - $col_mid) * $unit_pitch_x}]
-            set dy [expr {($r - $row_mid) * $unit_pitch_y}]
+        foreach c $columns {
+            set dx [expr {($c - $col_mid) * $::unit_pitch_x}]
+            set dy [expr {($r - $row_mid) * $::unit_pitch_y}]
             lappend candidates [list [expr {hypot($dx, $dy) + 1e-6 * $c + 1e-7 * $r}] $r $c]
         }
     }
-    set candidates [lsort -real -index 0 $candidates]
+    return [lmap entry [lsort -real -index 0 $candidates] {lrange $entry 1 2}]
+}
+
+# Fill each block with its bit units around the centre of their columns, the single unit first,
+# then with the shunt around the same centre, so that the dummies lie far from the bits.
+# The gain bits keep to the columns right of the corridor, the side of the port trunks, so that no
+# bit track crosses the corridor and no bit unit stands beside a bridge-node trunk. Either adds
+# about 0.12 fF, 1% of a unit, between one track and its bridge node, which made the single-unit
+# bit 1% heavy. A dummy beside a bit unit takes about 0.4% of a unit from it.
+foreach key $blocks {
+    lassign $key top prefix
+    set rows $block_rows($key)
+    set all_columns {}
+    for {set c 1} {$c <= $array_columns} {incr c} {lappend all_columns $c}
     if {[string match g* $top]} {
         set groups $gain_groups
         set shunt $gain_shunt
+        lassign $gain_bit_columns first last
+        set bit_columns [lrange $all_columns [expr {$first - 1}] [expr {$last - 1}]]
     } else {
         set groups $offset_groups
         set shunt $offset_shunt
+        set bit_columns $all_columns
     }
-    set index 0
+    set centre [expr {([lindex $bit_columns 0] + [lindex $bit_columns end]) / 2.0}]
+    set bit_slots [by_distance $rows $bit_columns $centre]
     set bit 0
-    foreach count [concat $groups [list $shunt]] {
-        if {$bit < [llength $groups]} {set bottom $prefix$bit} else {set bottom vss}
+    foreach count $groups {
         for {set i 0} {$i < $count} {incr i} {
-            lassign [lindex $candidates $index] distance r c
-            set slot($r,$c) [list $top $bottom above]
-            incr index
+            set bit_slots [lassign $bit_slots place]
+            lassign $place r c
+            set slot($r,$c) [list $top $prefix$bit above]
         }
         incr bit
+    }
+    set count 0
+    foreach place [by_distance $rows $all_columns $centre] {
+        if {$count == $shunt} break
+        lassign $place r c
+        if {$slot($r,$c) ne "dummy"} continue
+        set slot($r,$c) [list $top vss above]
+        incr count
+    }
+
+    # Gain blocks: only the row nearest the core takes its top line across the corridor. The
+    # other rows' lines on the far side join a bar over the straps of the shunt column beside the
+    # corridor, which keeps five lines off the corridor's trunks and the bridge node lighter.
+    if {[string match g* $top]} {
+        set far [expr {$trunk_x($top) < 0 ? "right" : "left"}]
+        set bar_column [expr {$far eq "right" ? $array_columns / 2 + 1 : $array_columns / 2}]
+        foreach r $rows {
+            if {$slot($r,$bar_column) ne [list $top vss above]} {
+                error "$top: the bar column $bar_column holds no shunt unit in array row $r"
+            }
+        }
+        set crossing [expr {[string index $top end] eq "n" ? [lindex $rows end] : [lindex $rows 0]}]
+        foreach r $rows {
+            if {$r != $crossing} {set far_half($r) $far}
+        }
+        lappend bars [list $bar_column $rows]
     }
 }
 
@@ -782,8 +827,19 @@ for {set r 0} {$r < $row_count} {incr r} {
         set net [lindex $nets 0]
         set y_line [expr {$yc + $sign * 1.65}]
         set xs [lmap point $line($where) {lindex $point 1}]
+
+        # A gain row's line runs past its last tab, so that every bit unit's tab lies under it
+        set reach [expr {[string match gb* $net] ? 2.6 : -0.4}]
+
+        # Far half of a gain row, joined by the bar
+        if {[info exists far_half($r)]} {
+            set far [lmap x $xs {if {($x > 0) != ($far_half($r) eq "right")} continue; set x}]
+            set xs [lmap x $xs {if {($x > 0) == ($far_half($r) eq "right")} continue; set x}]
+            rect m4 [expr {[tcl::mathfunc::min {*}$far] - 1.0}] [expr {$y_line - 0.15}] \
+                [expr {[tcl::mathfunc::max {*}$far] + $reach}] [expr {$y_line + 0.15}]
+        }
         set low [expr {min([tcl::mathfunc::min {*}$xs] - 1.0, $trunk_x($net) - 0.2)}]
-        set high [expr {max([tcl::mathfunc::max {*}$xs] - 0.4, $trunk_x($net) + 0.2)}]
+        set high [expr {max([tcl::mathfunc::max {*}$xs] + $reach, $trunk_x($net) + 0.2)}]
         rect m4 $low [expr {$y_line - 0.15}] $high [expr {$y_line + 0.15}]
         square via3 $trunk_x($net) $y_line 0.4
         connect $net $trunk_x($net) $y_line
@@ -799,6 +855,15 @@ for {set r 0} {$r < $row_count} {incr r} {
     if {[lindex $array_rows $r 0] eq "trim" && "vss" in $bottoms} {
         set bottoms [concat [lsearch -all -inline -not -exact $bottoms vss] vss]
     }
+
+    # The gain bridge's track in its core row lies at the edge of the stack beside the vss track.
+    # Beside a Cs or Cf bottom-plate track it added 5 to 7 fF to the bridge node, which made the
+    # trim unit 0.5% smaller.
+    set bridge [lsearch -inline -glob $bottoms gb*]
+    if {[lindex $array_rows $r 0] eq "core" && $bridge ne ""} {
+        set others [lsearch -all -inline -not -exact [lsearch -all -inline -not -exact $bottoms vss] $bridge]
+        set bottoms [concat $bridge vss $others]
+    }
     set k 0
     foreach net $bottoms {
         set y_track [expr {$yc + ($k - ([llength $bottoms] - 1) / 2.0) * 0.45 * $step}]
@@ -813,6 +878,16 @@ for {set r 0} {$r < $row_count} {incr r} {
         incr k
     }
 }
+
+# Bars of the gain blocks on m4 over a shunt column's straps
+foreach bar $bars {
+    lassign $bar column rows
+    set x_bar [expr {$column_x($column) - 0.7}]
+    set y_low [expr {$y_unit0 + [lindex $rows 0] * $unit_pitch_y + 0.5}]
+    set y_high [expr {$y_unit0 + [lindex $rows end] * $unit_pitch_y + 1.8}]
+    rect m4 [expr {$x_bar - 0.3}] $y_low [expr {$x_bar + 0.3}] $y_high
+}
+
 set array_top [expr {$y_unit0 + ($row_count - 1) * $unit_pitch_y + 2.4}]
 set array_bottom [expr {$y_unit0 - 2.4}]
 
