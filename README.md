@@ -77,7 +77,7 @@ The runs are:
 |---|---|
 | CI | `bash .ci/run` in a fresh clone of commit bda0e40 with an empty HOME, which ran `signoff run` on both configurations |
 | L | `signoff run signoff/residue_amp.toml` on the drawn cell, after the layout's shields were added |
-| X | `signoff sim signoff/cyclic_adc.toml trim_sweep --corner tt` with residue_amp's layout key in place, so on the extracted cell |
+| X | `signoff sim signoff/cyclic_adc.toml trim_sweep --corner CORNER` with residue_amp's layout key in place, so on the extracted cell |
 
 Rows that are not met, or whose part is not built yet, are listed in `signoff/pending` with the reason.
 
@@ -93,9 +93,9 @@ residue_amp is drawn in Magic by `design/residue_amp/residue_amp_layout.tcl`, wh
 | DRC (KLayout and Magic), LVS | clean, match | L |
 | Planted layout fault (one CMFB unit on the wrong output) | caught by LVS | L |
 | OTA open-loop gain, extracted, tt / ss_cold / ff_hot | 80.9 / 81.5 / 77.5 dB | L |
-| Gain at mid trim code, largest step, range at tt, extracted | 1.9998, 0.03956%, 0.6043% | X |
+| Gain at mid trim code, largest step, range, extracted | 1.9999, 0.03941%, 0.6085% at tt; 1.9998, 0.03930%, 0.6069% at ff_hot | X |
 
-The first drawn cell coupled its output wiring into the summing nodes and gave a gain of 1.9802 at mid code. Grounded shields now run beside the summing-node trunks, and the extracted trim sweep agrees with the schematic at tt and ss_cold. At ff_hot the sweep's operating point still fails on the extracted cell, so the converter's configuration keeps residue_amp's schematic until that bench is mended (doc/notes/extracted_gain_coupling.md).
+The first drawn cell coupled its output wiring into the summing nodes and gave a gain of 1.9802 at mid code. Grounded shields now run beside the summing-node trunks (doc/notes/extracted_gain_coupling.md). The gain-trim bits now sit right of the corridor, so that each bit's wiring scales with its weight and the extracted steps fall smoothly from code to code at every corner (doc/notes/gain_trim_bit_wiring.md). The converter's configuration does not name the layout yet, so its rows still simulate residue_amp's schematic.
 
 ## Set-up and use
 

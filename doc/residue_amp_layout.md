@@ -22,7 +22,7 @@ The far row is mirror-symmetric about the same axis. The two 800 um resistors RC
 
 ## Capacitor array
 
-The array holds every capacitor of the cell except the six large MIM capacitors of the far row, all as the same 2 um by 2 um MIM unit, with a ring of dummy units whose plates are tied to vss. Each array row has two m4 lines for the top plates, one over and one under the row, and up to nine m2 tracks for the bottom plates, centred on the row to keep them clear of the m4 lines. The top-plate lines run across the row to their trunks in the central corridor, and the bottom-plate tracks run to the port trunks at the right side of the array, whose pins lie along its top edge. The corridor also carries the outp, outn and vss trunks, and the vdd, vcm, rsta and rsta_b trunks that feed the top channel. The gbp and obp trunks run up the corridor to the top channel, so the p-side bridge nodes stay short, and the gbn and obn trunks run down to the main channel. In a trim row the vss track lies nearest the row's top line, so that it shields the bit tracks from their bridge node.
+The array holds every capacitor of the cell except the six large MIM capacitors of the far row, all as the same 2 um by 2 um MIM unit, with a ring of dummy units whose plates are tied to vss. Each array row has two m4 lines for the top plates, one over and one under the row, and up to nine m2 tracks for the bottom plates, centred on the row to keep them clear of the m4 lines. The top-plate lines run across the row to their trunks in the central corridor, and the bottom-plate tracks run to the port trunks at the right side of the array, whose pins lie along its top edge. The corridor also carries the outp, outn and vss trunks, and the vdd, vcm, rsta and rsta_b trunks that feed the top channel. The gbp and obp trunks run up the corridor to the top channel, so the p-side bridge nodes stay short, and the gbn and obn trunks run down to the main channel. In a trim row the vss track lies nearest the row's top line, so that it shields the bit tracks from their bridge node. In the two core rows that hold the bridges, the gain bridge's track lies at the edge of the row's stack beside the vss track, away from the Cs and Cf tracks.
 
 The corridor keeps any output, bridge-node or clock trunk away from the summing-node trunks, because such a coupling adds to Cf or Cs and moves the residue gain. Grounded shield trunks flank each summing-node pair, from the main channel's vss track to the top of the array. The output trunks cross sides, outp beside the n-side pair and outn beside the p-side pair, and the shields between them stop `cross_length` (46 um) short of the output trunks' tops. Over that length each output couples to the other side's Cs top plate. This cancels the coupling that the switch row, mostly the S1 switch's own wiring, adds between each output and its summing node. In the main channel the vss track separates the output tracks from the summing-node tracks, and the vcm track separates the summing-node tracks from the bridge-node tracks. The note `doc/notes/residue_amp_gain_coupling.md` gives the couplings before and after.
 
@@ -38,19 +38,21 @@ The corridor keeps any output, bridge-node or clock trunk away from the summing-
 
 | Array rows, from the bottom | Top plate | Bottom plates |
 |---|---|---|
-| 1 to 6 | gbn | gtn0 to gtn4 in binary groups, vss (shunt) |
+| 1 to 6 | gbn | gtn0 to gtn4 in binary groups right of the corridor, vss (shunt) |
 | 7 to 9 | obn | otn0 to otn3 in binary groups, vss (shunt) |
 | 10 to 13 | ctp and sump, ctn and sumn | bsp, bfp, bsn, bfn, and the n-side bridges |
 | 14, 15 | vcmfb | outp and outn, alternating |
 | 16 to 19 | ctp and sump, ctn and sumn | bsp, bfp, bsn, bfn, and the p-side bridges |
 | 20 to 22 | obp | otp0 to otp3 in binary groups, vss (shunt) |
-| 23 to 28 | gbp | gtp0 to gtp4 in binary groups, vss (shunt) |
+| 23 to 28 | gbp | gtp0 to gtp4 in binary groups right of the corridor, vss (shunt) |
 
-Cs and Cf alternate unit by unit within a row and swap order from row to row, and the p and n rows of the core are ordered p n n p, so both sides share one centroid. The extracted capacitance from each bottom plate to the summing node and its Cs top-plate net is 31.8 fF for Cs and for Cf on the p side, and 32.2 fF and 32.1 fF on the n side, so the wiring keeps the Cs to Cf ratio. The trim groups are filled from the centre of their block outward, the single unit first, so every binary group is centred on its block.
+Cs and Cf alternate unit by unit within a row and swap order from row to row, and the p and n rows of the core are ordered p n n p, so both sides share one centroid. The extracted capacitance from each bottom plate to the summing node and its Cs top-plate net is 31.8 fF for Cs and for Cf on the p side, and 32.2 fF and 32.1 fF on the n side, so the wiring keeps the Cs to Cf ratio.
+
+The gain-trim bits lie in columns 10 to 16 of their block, right of the corridor on the side of the port trunks. They are filled from the centre of those columns outward, the single unit first, so every binary group has the same centroid. No bit track crosses the corridor, and no bit unit stands beside a bridge-node trunk, because either adds about 1% of a unit to one track and made the single-unit bit heavy (`doc/notes/gain_trim_bit_wiring.md`). The shunt fills outward from the same centre, so the dummies lie at the far left of the block and every bit unit has gain units on all sides. Only the gain row nearest the core takes its top line across the corridor to the bridge-node trunk. The other rows' lines on the far side of the corridor join a bar over the straps of the shunt column beside the corridor, which keeps the bridge node's own wiring low. The offset-trim groups are still filled from the centre of their block outward, on both sides of the corridor.
 
 ## Editing the cell
 
-The device table at the top of the script gives every transistor's model, total width, length, finger count, nets and place. The MIM capacitors and the resistors have tables of their own beside it, and the risers have a list of their places. A place is a row and a slot, and a device with two places splits its fingers between them. To resize a device, you edit its line in the table and run `make layout`. After a change to the switch row, the corridor or the main channel, you rerun the extracted trim sweep and set `cross_length` again, because it is trimmed to cancel the switch row's coupling. Each 4 um moves about 0.09 fF and 0.0003 of gain. The script stops with an error when a device's fingers are not all placed, when two devices share a place, or when the array's unit counts differ from the schematic's.
+The device table at the top of the script gives every transistor's model, total width, length, finger count, nets and place. The MIM capacitors and the resistors have tables of their own beside it, and the risers have a list of their places. A place is a row and a slot, and a device with two places splits its fingers between them. To resize a device, you edit its line in the table and run `make layout`. After a change to the switch row, the corridor or the main channel, you rerun the extracted trim sweep and set `cross_length` again, because it is trimmed to cancel the switch row's coupling. Each 4 um moves about 0.09 fF and 0.0003 of gain. `gain_bit_columns` sets the columns of the gain-trim bits. After a change to the gain rows or to the bridge rows, you rerun the extracted trim sweep at every corner and check that its steps fall smoothly from code 0 to code 31. The script stops with an error when a device's fingers are not all placed, when two devices share a place, when the array's unit counts differ from the schematic's, or when a gain block's bar column holds a unit other than a shunt unit.
 
 ## Checks
 
@@ -69,21 +71,21 @@ While you edit the script, `signoff extract signoff/residue_amp.toml residue_amp
 | OTA open-loop gain, extracted | 80.9 dB at tt, 81.4 dB at ss_cold, 77.4 dB at ff_hot (at least 70 dB) | `signoff run signoff/residue_amp.toml` |
 | Layout fault | caught by LVS | `signoff run signoff/residue_amp.toml` |
 | Cell area | 77,945 um2 (bounding box) | `signoff run signoff/residue_amp.toml` |
-| Trim sweep at tt, extracted | gain_mid 1.9998, gain_step_max_pct 0.03956, gain_range_pct 0.6043 (schematic 1.9998, 0.03925, 0.6063), and at ss_cold 1.9998, 0.03952, 0.6049 | `signoff sim signoff/cyclic_adc.toml trim_sweep --corner CORNER --samples 0` |
+| Trim sweep, extracted | largest step 0.03941% at tt, 0.03948% at ss_cold and ss_hot, 0.03930% at ff_hot (at most 0.040%); range 0.6085%, 0.6096%, 0.6096% and 0.6069% (at least 0.6%); gain at mid code 1.9998 to 1.9999 | `signoff sim signoff/cyclic_adc.toml trim_sweep --corner CORNER` with residue_amp's `layout` key |
 
-At ff_hot the extracted sweep gives 1.9407, 0.03838 and 0.5113, but its AC reading is not flat over frequency at that corner on the extracted cell, as `doc/notes/residue_amp_gain_coupling.md` explains.
+The schematic gives a largest step of 0.03969% and a range of 0.6128% at tt. The note `doc/notes/gain_trim_bit_wiring.md` gives the steps code by code and the figures before the gain bits moved right of the corridor.
 
 The loop bench on the extracted cell meets every stability row at ff_hot and ss_cold.
 
 | Figure | ff_hot, extracted | ff_hot, schematic | ss_cold, extracted | Limit |
 |---|---|---|---|---|
-| pm_amp_deg | 73.8 | 78.6 | 81.5 | at least 60 |
-| pm_hold_deg | 63.0 | 69.5 | 70.8 | at least 60 |
-| pm_reset_deg | 74.9 | 81.7 | 79.7 | at least 60 |
-| pm_cm_deg | 117.7 | 117.5 | 131.6 | at least 45 |
-| cm_reset_margin_db | 21.9 | 16.7 | 20.8 | at least 6 |
-| beta_amp | 0.266 | 0.308 | 0.307 | |
+| pm_amp_deg | 75.2 | 78.6 | 83.4 | at least 60 |
+| pm_hold_deg | 64.7 | 69.5 | 72.9 | at least 60 |
+| pm_reset_deg | 75.0 | 81.7 | 79.7 | at least 60 |
+| pm_cm_deg | 117.8 | 117.5 | 131.8 | at least 45 |
+| cm_reset_margin_db | 21.9 | 16.7 | 20.7 | at least 6 |
+| beta_amp | 0.266 | 0.308 | 0.308 | |
 
-The extracted columns come from `signoff sim signoff/cyclic_adc.toml loop --corner CORNER` on the layout with the corridor shields, and the schematic column from the same command with `--schematic`. The shields add grounded capacitance to the summing nodes, which lowers beta_amp at ff_hot from 0.275 to 0.266. The schematic run at ss_cold gives no figure. Its operating point fails, ngspice falls back to a transient operating point, and the amplify loop read from it shows -17 dB with positive feedback at 10 kHz, so the post script finds no unity crossing.
+The extracted columns come from `signoff sim signoff/cyclic_adc.toml loop --corner CORNER` with residue_amp's `layout` key, on the layout with the gain bits right of the corridor, and the schematic column from an earlier run of the same command with `--schematic`. The shields add grounded capacitance to the summing nodes, which lowers beta_amp at ff_hot from 0.275 to 0.266. The schematic run at ss_cold gives no figure. Its operating point fails, ngspice falls back to a transient operating point, and the amplify loop read from it shows -17 dB with positive feedback at 10 kHz, so the post script finds no unity crossing.
 
 The wiring loads on the inner nets are lower than in the first layout but still above the targets, and the note `doc/notes/residue_amp_extracted_loads.md` gives the figures.
