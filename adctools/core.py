@@ -48,7 +48,7 @@ rclock clock_source clk 100
 
 * Enables as rtl/sequencer.sv sets them, through 100 Ohm
 {enables}
-
+{marks}
 * Analog core, with the sequencer's input pins as the decisions' load
 xcore vdd vss vinp vinn vrefp vrefn vcm ibias clk
 + gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 otrim3 otrim2 otrim1 otrim0
@@ -90,13 +90,15 @@ def phi2_set(half, forced=None):
 
 def pwl(initial, changes):
     """Return a PWL source text from an initial level and (time, level) changes with 1 ns edges."""
-    points = [f"0 {initial}"]
+    points = []
     level = initial
     for time, new in changes:
         if new == level:
             continue
         points.append(f"{time * 1e9:.4f}n {level} {(time + EDGE) * 1e9:.4f}n {new}")
         level = new
+    if not changes or changes[0][0] > 0:
+        points.insert(0, f"0 {initial}")
     lines = ["PWL(" + points[0]]
     lines += [f"+ {point}" for point in points[1:]]
     return "\n".join(lines) + ")"
@@ -114,14 +116,38 @@ def logic(value):
     return "{vdd}" if value else "0"
 
 
-def enable_waves(halves, conversions):
+def half_starts(halves, stretch=None):
+    """Return the start of every half phase, each HALF long unless stretch lengthens it.
+
+    stretch maps the number of a half phase in the run to the time added
+    to it, for benches that hold a phase until its output has settled.
+    """
+    stretch = stretch or {}
+    starts, time = [], 0.0
+    for number in range(len(halves)):
+        starts.append(time)
+        time += HALF + stretch.get(number, 0.0)
+    starts.append(time)
+    return starts
+
+
+def clock_wave(starts):
+    """Return the clock's initial level and changes, rising at zero and high in even half phases."""
+    return logic(False), [(start, logic(number % 2 == 0))
+                          for number, start in enumerate(starts[:-1])]
+
+
+def enable_waves(halves, conversions, starts=None):
     """Return each enable's initial level and changes.
 
     halves lists the logical half phase and conversion index of each half
-    phase of the run. The phi1 set of an even half phase is applied at the
-    falling edge that starts the phi2 before it, and the phi2 set of an odd
-    half phase at the rising edge before it, as the sequencer does.
+    phase of the run, and starts their start times (HALF apart unless
+    given). The phi1 set of an even half phase is applied at the falling
+    edge that starts the phi2 before it, and the phi2 set of an odd half
+    phase at the rising edge before it, as the sequencer does.
     """
+    if starts is None:
+        starts = half_starts(halves)
     def phi2(half, index):
         return phi2_set(half, conversions[index].get("forced"))
 
@@ -134,7 +160,7 @@ def enable_waves(halves, conversions):
         changes = {name: [] for name in names}
         for number in range(parity + 2, len(halves), 2):
             values = function(*halves[number])
-            edge = (number - 1) * HALF + ENABLE_DELAY
+            edge = starts[number - 1] + ENABLE_DELAY
             for name in names:
                 changes[name].append((edge, logic(values[name])))
         for name in names:
@@ -165,6 +191,34 @@ def code_waves(halves, conversions, first_half):
     return result
 
 
+# Strobe windows after each rising edge, stepped by breakpoints
+MARK_WINDOW = (5e-9, 40e-9)
+MARK_STEP = 0.5e-9
+
+
+def strobe_marks(halves):
+    """Return a source whose corners put a time point every 0.5 ns in each strobe window.
+
+    At reltol 1e-3 the step control of a core run lets the comparators'
+    latches regenerate in steps so long that they decide wrongly (an input
+    of 150 mV read as above the 200 mV threshold). The macro runs do not
+    show it, because their event bridges shorten the steps at every clock
+    edge. The marker source drives only its own resistor.
+    """
+    points = []
+    steps = round((MARK_WINDOW[1] - MARK_WINDOW[0]) / MARK_STEP)
+    for number in range(0, len(halves), 2):
+        edge = number * HALF
+        for step in range(steps + 1):
+            points.append(edge + MARK_WINDOW[0] + step * MARK_STEP)
+    corners = [f"{time * 1e9:.4f}n {step % 2}m" for step, time in enumerate(points)]
+    lines = ["* Breakpoints in every strobe window", "vmarks marks 0 PWL(0 0"]
+    lines += [f"+ {' '.join(corners[start:start + 6])}" for start in range(0, len(corners), 6)]
+    lines[-1] += ")"
+    lines.append("rmarks marks 0 1k")
+    return "\n".join(lines) + "\n"
+
+
 def check_schedule(halves):
     """Raise if a half phase falls on the wrong clock level."""
     for number, (half, _) in enumerate(halves):
@@ -172,8 +226,12 @@ def check_schedule(halves):
             raise ValueError(f"half phase {half} falls on the wrong clock level")
 
 
-def write_deck(folder, header, netlist, conversions, halves, options, saves, title, first_half=0):
-    """Write one core deck for a schedule of half phases into folder and return its path."""
+def write_deck(folder, header, netlist, conversions, halves, options, saves, title, first_half=0,
+               marks=False):
+    """Write one core deck for a schedule of half phases into folder and return its path.
+
+    Give marks where the run's decisions are read.
+    """
     check_schedule(halves)
     levels = code_waves(halves, conversions, first_half)
     enables = enable_waves(halves, conversions)
@@ -183,6 +241,7 @@ def write_deck(folder, header, netlist, conversions, halves, options, saves, tit
         inputs="\n".join(source(name, levels[name], 50) for name in ("vinp", "vinn")),
         trims="\n".join(source(name, levels[name], 100) for name in TRIMS),
         enables="\n".join(source(name, enables[name], 100) for name in PHI1 + PHI2),
+        marks=strobe_marks(halves) if marks else "",
         phi1=" ".join(PHI1), phi2=" ".join(PHI2),
         saves=" ".join(saves), stop=f"{stop * 1e6:.4f}u")
     folder.mkdir(parents=True, exist_ok=True)
@@ -259,7 +318,7 @@ def convert_chain(header, netlist, folder, conversions, vdd, reltol, title):
             raise ValueError(f"trim codes {conversion['gtrim']}, {conversion['otrim']} out of range")
     halves = conversion_schedule(conversions)
     deck = write_deck(folder, header, netlist, conversions, halves,
-                      f".option reltol={reltol:g}", DECISION_SAVES, title)
+                      f".option reltol={reltol:g}", DECISION_SAVES, title, marks=True)
     runs.run_decks([deck])
     table = waves.read_table(deck.parent / "run.txt", DECISION_SAVES)
     results = []

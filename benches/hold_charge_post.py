@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from adctools import codes, holdcharge, waves  # noqa: E402
 
 HALF = 1 / 3e6 / 2
-FRAME_START = 2 / 3e6
+FRAME_START = 2 * HALF
 VIN = -391.40625e-3
 
 # Read just before ctop starts to open, so that the settling of the amplify
@@ -20,16 +20,16 @@ AFTER = 150e-9
 
 COLUMNS = {
     "clk": "v(clk)",
-    "sump": "v(xadc.xcore.xamp.sump)",
-    "sumn": "v(xadc.xcore.xamp.sumn)",
-    "outp": "v(xadc.xcore.outp)",
-    "outn": "v(xadc.xcore.outn)",
-    "ctop": "v(xadc.xcore.ctop)",
-    "hi": "v(xadc.hi)",
-    "lo": "v(xadc.lo)",
-    "dacp": "v(xadc.xcore.dacp)",
-    "dacz": "v(xadc.xcore.dacz)",
-    "dacn": "v(xadc.xcore.dacn)",
+    "sump": "v(xcore.xamp.sump)",
+    "sumn": "v(xcore.xamp.sumn)",
+    "outp": "v(xcore.outp)",
+    "outn": "v(xcore.outn)",
+    "ctop": "v(xcore.ctop)",
+    "hi": "v(hi)",
+    "lo": "v(lo)",
+    "dacp": "v(xcore.dacp)",
+    "dacz": "v(xcore.dacz)",
+    "dacn": "v(xcore.dacn)",
 }
 
 

@@ -33,10 +33,10 @@ xadc vdd vss vinp vinn vrefp vrefn vcm ibias clk rst_n
 .control
 * This figure needs no tighter tolerance, and it halves the run time
 option reltol=1e-3
-tran 1n 13u 0 5n
+tran 1n 9u 0 5n
 
-* Frames 1 and 2, after the start-up frame
-meas tran supply_current avg i(vsupply) from=5u to=13u
+* Frame 1, the first whole frame after the start-up frame
+meas tran supply_current avg i(vsupply) from=5u to=9u
 let analog_mw = -supply_current * supply * 1000
 
 * The sequencer runs in Icarus and draws nothing here, so its budget of

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from adctools import runs, trim, waves  # noqa: E402
+from adctools import core, runs, trim, waves  # noqa: E402
 from adctools.corner import TYPICAL_VDD, typical_header  # noqa: E402
 
 # Relative tolerances, the same as trim_gain's
@@ -85,9 +85,9 @@ def main():
         copy.write_text(trim.unbalanced_netlist(Path(netlist).read_text(), case, side))
 
         # Procedure, then the gain with its codes
-        chosen, counts[case] = runs.tester_procedure(typical, copy, folder / case, TYPICAL_VDD,
+        chosen, counts[case] = core.tester_procedure(typical, copy, folder / case, TYPICAL_VDD,
                                                      PROCEDURE_RELTOL, label)
-        gain = runs.forced_gain(typical, copy, folder / case, chosen["gtrim"], chosen["otrim"],
+        gain = core.forced_gain(typical, copy, folder / case, chosen["gtrim"], chosen["otrim"],
                                 GAIN_RELTOL, label)
         errors[case] = trim.gain_error_pct(gain)
         print(f"{label}: gain {gain:.6f} at gtrim {chosen['gtrim']}, otrim {chosen['otrim']}")

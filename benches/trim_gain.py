@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from adctools import runs, trim  # noqa: E402
+from adctools import core, runs, trim  # noqa: E402
 from adctools.corner import TYPICAL_VDD, typical_header  # noqa: E402
 
 # Relative tolerances, each shown sufficient in doc/notes/trim_run_cost.md
@@ -19,12 +19,12 @@ def main():
 
     # Tester procedure on the typical corner
     print("trim_gain: typical header made from this corner's by swapping models, temperature and supply")
-    chosen, count = runs.tester_procedure(typical_header(header), netlist, folder, TYPICAL_VDD,
+    chosen, count = core.tester_procedure(typical_header(header), netlist, folder, TYPICAL_VDD,
                                           PROCEDURE_RELTOL, "trim_gain")
     print(f"conversions = {count}")
 
     # Gain at the run's corner with the chosen codes
-    gain = runs.forced_gain(header, netlist, folder, chosen["gtrim"], chosen["otrim"],
+    gain = core.forced_gain(header, netlist, folder, chosen["gtrim"], chosen["otrim"],
                             GAIN_RELTOL, "trim_gain")
     print(f"gtrim = {chosen['gtrim']}")
     print(f"otrim = {chosen['otrim']}")

@@ -1,0 +1,20 @@
+# Wrong decisions in core runs at reltol 1e-3
+
+The first run of the tester procedure on the analog core alone, with the enables from PWL sources at reltol 1e-3, chose gtrim 0 and otrim 15, and its trimmed gain was 0.597% off at tt. Its extended codes were thousands of codes apart for the same input with D1 forced to 0 and to +1, where the procedure expects a difference of a few codes.
+
+## Cause
+
+A short run of the first conversion of the chain (vin 150 mV, gtrim 0, D1 forced to 0) with the outputs and both comparator latches saved showed the residues right and the decisions wrong. The comparators read the held input of 150 mV as above the 200 mV threshold, and then a first residue of 302 mV as inside both thresholds. The same deck at reltol 1e-4 decided every one of the first five strobes correctly. At 1e-3 the step control lets the StrongARM latch regenerate in steps so long that the integration error outweighs the input difference. The macro runs at 1e-3 do not show it, because the co-simulated sequencer's bridges shorten the steps at every clock edge (doc/notes/cosim_timestep_cost.md).
+
+The same 3.2 us deck was run four ways, one at a time on a machine shared with other runs:
+
+| Variant | CPU seconds | Decisions of the first five strobes |
+|---|---|---|
+| reltol 1e-3 | 57 | three of five wrong |
+| reltol 1e-3, a breakpoint every 0.5 ns from 5 to 40 ns after each rising edge | 94 | all right |
+| reltol 1e-3, trtol 1 | 140 | all right |
+| reltol 1e-4 | 174 | all right |
+
+## Fix
+
+`adctools/core.py` adds a marker source to every core run whose decisions are read (`write_deck(..., marks=True)`). Its corners put a time point every 0.5 ns in the strobe window after each rising clock edge, and it drives only its own resistor. The residues at 1e-3 with the markers differ from those at 1e-4 by up to 0.8 mV on the fourth residue.

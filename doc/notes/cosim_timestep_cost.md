@@ -1,0 +1,13 @@
+# Time points added by the co-simulated sequencer
+
+A whole-converter run costs about 43 CPU seconds for each simulated microsecond at tt and reltol 1e-3, where the analog core alone, with the same enables from PWL sources, costs about 14. Both were profiled with `rusage all` in a scratch folder that is not kept, over the same 4 us from reset.
+
+## Cause
+
+Any XSPICE event-driven instance in the deck makes ngspice take about three times as many time points at each clock edge (94 against 32 in one period), and each time point costs about 4.5 Newton iterations. A deck with the core, its PWL enables and one unconnected adc_bridge was enough to show it. The run with the co-simulated sequencer took 25,108 Newton iterations for 4 us and the core alone 12,317. Device evaluation (the matrix load) is about three quarters of the time in both.
+
+These changes left the iteration count of the whole-converter run within a few percent: slower bridge output edges, removing the events on hi, lo or clk, minbreak, trtol and the clock's own edge time. Gear integration costs more. A step ceiling of 20 ns instead of 5 ns saved about 6%, and vntol 1e-5 with abstol 1e-10 about 5% of the iterations. `bypass=1` cut the matrix-load time by about a third with the same iterations.
+
+## Fix
+
+Every bench whose figure does not need the sequencer's own logic drives the core from PWL sources made by `adctools/core.py` (the tester procedure, the forced-gain runs, offset and hold_charge). The decisions of a chain are read from the comparator latches at the instants where the sequencer registers them, and the code is assembled as the sequencer does. The benches of the whole converter (adc_dc, startup and power) keep the co-simulated sequencer, because their rows judge the converter with its logic acting.
