@@ -24,3 +24,5 @@ Most of what remains lies in the array itself. Every array row carries its top-p
 To reach the targets, the array must be drawn again so that units connect to their neighbours without full-width lines. Units of one net can abut with their top plates joined by short m4 straps. Cs and Cf can each take whole rows in a common-centroid row order, which halves the line length per net but gives up the unit-by-unit interleaving that now keeps the extracted extras of Cs and Cf within 0.1 fF of each other. The n-side bridge-node switches can move under their trim blocks at the array's edge. With these loads the loop bench still meets every stability row at ff_hot and ss_cold on the extracted cell, and the tightest figure is pm_hold_deg at 62.8 degrees at ff_hot against 69.5 degrees on the schematic.
 
 The shield trunks that later came into the corridor to keep the residue gain, described in `doc/notes/residue_amp_gain_coupling.md`, add grounded capacitance to the inner nets. The same command then gives 139.9 fF on sump, 129.1 fF on sumn, 146.5 fF on gbp, 154.3 fF on gbn, 70.6 fF on obp, 92.0 fF on obn, and 98.9 fF on each of outp and outn. The other nets in the table do not change.
+
+The trim bits later moved right of the corridor (`doc/notes/gain_trim_bit_wiring.md`), which brings the wiring of the gain-trim bridge nodes down to 134.5 fF on gbp and 140.7 fF on gbn. That is still about 5% of their capacitance, against the 2% that the plan asks for. The trim unit stays within its tolerance, and the range at ff_hot keeps 1.2% of margin.
