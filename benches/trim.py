@@ -9,7 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from adctools import core, runs, trim, waves  # noqa: E402
 from adctools.corner import TYPICAL_VDD, typical_header  # noqa: E402
 
-# Relative tolerances, the same as trim_gain's
+# The chains run at 1e-3, half the CPU time of 1e-4 with their two cases in
+# series, although it biases the chosen gain code about 1.3 codes low
+# (doc/notes/trim_run_cost.md). The recovery row has room for that.
 PROCEDURE_RELTOL = 1e-3
 GAIN_RELTOL = 1e-4
 

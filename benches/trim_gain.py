@@ -8,8 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from adctools import core, runs, trim  # noqa: E402
 from adctools.corner import TYPICAL_VDD, typical_header  # noqa: E402
 
-# Relative tolerances, each shown sufficient in doc/notes/trim_run_cost.md
-PROCEDURE_RELTOL = 1e-3
+# Relative tolerances (doc/notes/trim_run_cost.md)
+PROCEDURE_RELTOL = 1e-4
 GAIN_RELTOL = 1e-4
 
 

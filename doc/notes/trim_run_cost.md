@@ -27,6 +27,17 @@ The forced-D1 gain runs stay at 1e-4, where the solver scatters the first residu
 
 On the unbalanced pairs the procedure at 1e-3 chose one gain code below the best in both cases. The AC sweep of the same unbalanced netlists puts the root at about 17.3 for Cs and 12.1 for Cf, where the procedure found 16.22 and 11.17. The trimmed gain errors were 0.0455% (Cs, gtrim 16) and 0.0365% (Cf, gtrim 11), where the best codes would give about 0.012% and 0.003%. Whether the bias of about one code comes from the tolerance or from the extended conversions' own code errors is not known yet, and the next step is the same chain at 1e-4. At the chosen codes the forced-gain runs (1e-4) read 0.005% of gain below the AC sweep.
 
+## Chains on the core alone
+
+The procedure's chain now runs on the analog core with the enables from sources (`adctools/core.py`), because the co-simulated sequencer triples the time points at every clock edge (doc/notes/cosim_timestep_cost.md). The core chain needs breakpoints in the strobe windows at 1e-3 (doc/notes/core_chain_decisions.md). Two runs of `signoff sim signoff/cyclic_adc.toml trim_gain --corner tt` on the schematic, made side by side on this machine while other simulations shared it, compare the tolerances:
+
+| Chain reltol | Chain CPU seconds | D1 differences at gtrim 0 and 31 | Root | gtrim | Gain error at tt |
+|---|---|---|---|---|---|
+| 1e-3, strobe breakpoints | 1069 | 51, -60 | 14.24 | 14 | 0.0479% |
+| 1e-4 | 2121 | 55, -55 | 15.50 | 16 | not read |
+
+The offset ends gave the same codes in both runs (16447 and 16329, root 8.01). So 1e-3 biases the gain root about 1.3 codes low, which is the bias that the first procedure showed on the unbalanced pairs. trim_gain now runs its chain at 1e-4. The unbalanced trim bench keeps 1e-3, because its two chains run one after another and would take more than an hour of wall time at 1e-4, and its row of 0.08% has room for one code (0.04%).
+
 ## CPU time at tt
 
 Each figure is user plus system CPU time at tt on this 8-core machine while other simulations shared it, on the schematic. Figures marked as estimates were not measured as a whole.
