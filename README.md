@@ -53,7 +53,9 @@ The figures below come from the clean-clone CI run of commit bda0e40 on this 8-c
 | Tester conversions (stretch) | at most 64 | 6 | tt | CI | met, printed only |
 | Model against transistors, DNL, missing codes, SNDR, INL | | not built | | | pending |
 | Sequencer outputs unknown after reset | 0 | 0 | Icarus | CI | met |
-| Sequencer bench, slack, routing | | not built | | | pending |
+| Sequencer bench | | not built | | | pending |
+| Sequencer slack, slow and fast corners, 5% derate | at least 0 ns | 0.176 ns | hold at the fast corner (0.564 ns hold at the slow corner, setup 96.5 ns or more) | F | met |
+| Sequencer routing, DRC and antenna violations | 0 | 0 | | F | met |
 
 Rows of the project's own:
 
@@ -78,6 +80,7 @@ The runs are:
 | CI | `bash .ci/run` in a fresh clone of commit bda0e40 with an empty HOME, which ran `signoff run` on both configurations |
 | L | `signoff run signoff/residue_amp.toml` on the drawn cell, after the layout's shields were added |
 | X | `signoff sim signoff/cyclic_adc.toml trim_sweep --corner CORNER` with residue_amp's layout key in place, so on the extracted cell |
+| F | `signoff sim signoff/cyclic_adc.toml flow --corner tt` with the flow configuration as committed, on the routed sequencer |
 
 Rows that are not met, or whose part is not built yet, are listed in `signoff/pending` with the reason.
 
@@ -97,9 +100,33 @@ residue_amp is drawn in Magic by `design/residue_amp/residue_amp_layout.tcl`, wh
 
 The first drawn cell coupled its output wiring into the summing nodes and gave a gain of 1.9802 at mid code. Grounded shields now run beside the summing-node trunks (doc/notes/extracted_gain_coupling.md). The gain-trim bits now sit right of the corridor, so that each bit's wiring scales with its weight and the extracted steps fall smoothly from code to code at every corner (doc/notes/gain_trim_bit_wiring.md). The converter's configuration does not name the layout yet, so its rows still simulate residue_amp's schematic.
 
+## Sequencer flow
+
+The sequencer (`rtl/sequencer.sv`) is synthesized, placed and routed with sky130_fd_sc_hd by the stock OpenROAD flow scripts under `FLOW_HOME`, platform sky130hd, from the configuration in `flow/`. Run it with:
+
+    make flow
+
+This runs the flow bench, `benches/flow.py`, into build/flow. It runs the flow on one thread up to the GDS and the flow's KLayout DRC. It then times the routed sequencer twice, each time in its own OpenROAD session with one corner's Liberty and wiring extracted afresh with that corner's RC rules, and with a 5% derate early and late. It prints the least setup or hold slack as `min_slack_ns` and the sum of detailed route, DRC and antenna violations as `violations`. A missing or unreadable report stops the bench with an error.
+
+| Corner | Liberty | Wiring | Setup slack | Hold slack | Run |
+|---|---|---|---|---|---|
+| slow | ss, 100 C, 1.60 V | maximum RC | 96.528 ns | 0.564 ns | F |
+| fast | ff, -40 C, 1.95 V | minimum RC | 98.611 ns | 0.176 ns | F |
+
+| Figure | Value | Run |
+|---|---|---|
+| Cells | 539, with 133 tap cells and 921 fill cells beside them | F |
+| Cell area, die area | 5046 um2, 10733 um2 | F |
+| Detailed route, DRC and antenna violations | 0, 0, 0 | F |
+| CPU time | 269 s (253 user, 16 system) | F |
+
+The port budgets in `flow/constraint.sdc` count from the registers' mean clock arrival. The tester pins and the reset may arrive up to a fifth of the period after the rising edge, the comparator decisions up to 40 ns after it, and the codes must be out a fifth of the period before the next one. The phi2 enables must settle 20 ns before the falling edge and the phi1 enables 20 ns before the rising edge, where clockgen's latches close.
+
+`make cells-netlist` turns the routed netlist into `design/sequencer/sequencer_cells.sp`, a generated subcircuit of the kit's cell transistors with the same pins as the co-simulated sequencer. It is not simulated in any bench, because in ngspice it would make the power bench about five times dearer (doc/notes/sequencer_cells_cost.md). The power bench therefore still adds the logic budget of 30 uA.
+
 ## Set-up and use
 
-The project needs these tools on the machine: ngspice with its Icarus co-simulation library, xschem, Icarus Verilog, Magic, Netgen and KLayout, Python 3 with numpy and pytest, the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
+The project needs these tools on the machine: ngspice with its Icarus co-simulation library, xschem, Icarus Verilog, Magic, Netgen and KLayout, Python 3 with numpy and pytest, the SKY130 kit under `PDK_ROOT`, the OpenROAD flow scripts under `FLOW_HOME` with Yosys and OpenROAD, and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
 
 Run the converter at typical on the nine DC inputs. This netlists the schematics, draws residue_amp, compiles the sequencer and prints each code against the ideal one:
 
@@ -120,6 +147,8 @@ Run every test and the whole sign-off, as CI does:
 The clean-clone CI run of commit bda0e40 on this 8-core machine took 1 h 52 min of wall time and 543 CPU minutes (541 user and 2.5 system, from `/usr/bin/time`). It ended with SIGNOFF FAIL for two reasons that were mended afterwards without a change to any circuit: two pending rows had become stale (trim_recovery and conversion_corners now pass), and the planted CMFB fault's patch no longer applied to the redesigned schematic. No run under `taskset -c 0,1` was made, and the final commit, which carries those mends, was not run through a whole `.ci/run` again, because one run takes nearly two hours.
 
 Most of the wall time is the unbalanced trim bench, which runs two tester procedures of about 25 CPU minutes each one after another and started only after 50 minutes. It is now listed first in the configuration. The whole run is still far above the 200 CPU minutes that a 2-core machine allows. The largest parts are the tester procedure at every corner (about 25 CPU minutes a corner), the 30-sample offset run (about 2 CPU minutes a sample), the start-up bench (about 12 CPU minutes a corner) and hold_charge (7 to 10 CPU minutes a corner). The trim sweep now takes 35 CPU seconds a corner instead of about 50 minutes (doc/notes/trim_run_cost.md). The budget is listed in `signoff/pending`.
+
+The flow bench, which no CI run has included yet, took 269 CPU seconds in run F (doc/notes/flow_run_cost.md).
 
 ## Pins
 
@@ -145,6 +174,8 @@ Most of the wall time is the unbalanced trim bench, which runs two tester proced
 | design/clockgen/ | clockgen and the cells it is drawn from (enable latch, phase generator, drivers, gates), each a schematic with its symbol |
 | design/top/ | SPICE above the leaves: the analog core and the macro |
 | rtl/ | the sequencer in SystemVerilog |
+| flow/ | the sequencer's OpenROAD flow configuration, constraints and timing script, and the generator of its cell netlist |
+| design/sequencer/ | the routed sequencer as kit cells, generated by `make cells-netlist` |
 | model/ | the real-number model of the analog core around the sequencer, its conversion bench and its record script (model/README.md) |
 | benches/ | ngspice decks and their measurement scripts |
 | adctools/ | measurement code and the tester procedure |

@@ -14,7 +14,7 @@ Two probe decks were run once each, one after the other, on this 8-core machine 
 | Process CPU seconds, user plus system | 231 | 1770 |
 | Largest resident memory | 0.8 GB | 5.3 GB |
 
-The set-up time grows with the square of the transistor count. Chains of kit inverters with the same header set up in 7.7, 31 and 111 CPU seconds for 500, 1000 and 2000 transistors, and took about 0.9 MB of memory per transistor. With the cells, the 13 us power bench would cost about 53 CPU minutes against about 11 now. The whole of CI is to stay within 200 CPU minutes, so the power bench keeps the co-simulated sequencer and adds the 30 uA budget.
+The set-up time grows with the square of the transistor count. Chains of kit inverters with the same header set up in 7.7, 31 and 111 CPU seconds for 500, 1000 and 2000 transistors, and took about 0.9 MB of memory per transistor. With the cells, the power bench of 9 us would cost about 41 CPU minutes against about 7.5 now, by the rates above. The whole of CI is to stay within 200 CPU minutes, so the power bench keeps the co-simulated sequencer and adds the 30 uA budget.
 
 ## Not checked
 
