@@ -34,7 +34,7 @@ The procedure's chain now runs on the analog core with the enables from sources 
 | Chain reltol | Chain CPU seconds | D1 differences at gtrim 0 and 31 | Root | gtrim | Gain error at tt |
 |---|---|---|---|---|---|
 | 1e-3, strobe breakpoints | 1069 | 51, -60 | 14.24 | 14 | 0.0479% |
-| 1e-4 | 2121 | 55, -55 | 15.50 | 16 | not read |
+| 1e-4 | 2121 | 55, -55 | 15.50 | 16 | 0.0297% |
 
 The offset ends gave the same codes in both runs (16447 and 16329, root 8.01). So 1e-3 biases the gain root about 1.3 codes low, which is the bias that the first procedure showed on the unbalanced pairs. trim_gain now runs its chain at 1e-4. The unbalanced trim bench keeps 1e-3, because its two chains run one after another and would take more than an hour of wall time at 1e-4, and its row of 0.08% has room for one code (0.04%).
 
