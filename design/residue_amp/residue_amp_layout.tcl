@@ -87,6 +87,14 @@ set risers {
     {ota:24.5 xc} {ota:25 fp} {ota:27 ota_outp} {ota:33 rsta}
 }
 
+# Gaps in a row: place, width (um). The gaps between MM2 and MM1 move the outer input devices
+# out by three link columns. Their gate links to the sump track ran beside the S1 gate links,
+# which put 2.8 fF more of rstb on sump than on sumn, and rstb's falling edge gave 8 mV of
+# output offset. They now run beside a summing-node link and an empty column.
+set gaps {
+    {ota:18.5 4.8} {ota:21.5 4.8}
+}
+
 # Channel tracks: net, width and space above (um). The main channel lies between the switch
 # row and the OTA row, the second channel between the OTA row and the far row. Sensitive nets
 # get wider spaces. The vss track keeps the output tracks away from the summing-node tracks, and
@@ -395,6 +403,7 @@ proc item_size {item} {
     global transistor mim resistor
     lassign [split $item :] name count
     if {$name eq "riser"} {return {0.4 0.0}}
+    if {$name eq "gap"} {return [list $count 0.0]}
     if {[info exists transistor($name)]} {
         lassign $transistor($name) model width length fingers
         set per_finger [expr {double($width) / $fingers}]
@@ -419,6 +428,8 @@ proc draw_item {item x y side} {
     lassign [split $item :] name count
     if {$name eq "riser"} {
         lappend riser_points($count) [expr {$x + $::link_pitch / 2.0}]
+    } elseif {$name eq "gap"} {
+        return
     } elseif {[info exists transistor($name)]} {
         lassign $transistor($name) model width length fingers nets
         set per_finger [expr {double($width) / $fingers}]
@@ -443,6 +454,8 @@ proc lay_row {items x_start y_edge side blocked phase {draw 1}} {
         lassign [item_size $item] width height
         if {[string match riser:* $item]} {
             set span [expr {2 * $::link_pitch}]
+        } elseif {[string match gap:* $item]} {
+            set span $width
         } else {
             set span [expr {max($width, 3 * $::link_pitch + 0.4) + $::device_gap}]
         }
@@ -528,6 +541,10 @@ foreach name [array names places] {
 foreach entry $risers {
     lassign $entry place net
     take_place $place riser:$net
+}
+foreach entry $gaps {
+    lassign $entry place width
+    take_place $place gap:$width
 }
 foreach row {switch ota far top} {
     set ${row}_row [lmap entry [lsort -real -index 0 $row_items($row)] {lindex $entry 1}]

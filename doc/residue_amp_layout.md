@@ -16,7 +16,7 @@ The cell is built as a stack of rows around three channels of horizontal m2 trac
 | OTA row | bias devices, the OTA, the CMFB clamp | main |
 | Far row | Miller capacitors CCP and CCN, reset compensation CXP, CXN and their switches MXP, MXAP, MXN, MXAN, the first-stage load network RCP, RCN, CRP, CRN, the nulling resistors RZP and RZN | second |
 
-The array, the switch row and the OTA are mirror-symmetric about one vertical axis. The tail transistor MT sits on that axis, with the input pair split into four instances in the order MM1 MM2 MM2 MM1 around it. The top-plate trunks of the array run down a corridor on the same axis, so the summing-node trunks land in the main channel right over the input pair's gates, and the switches that touch the summing nodes sit on either side of the corridor. The n side lies left of the axis and the p side right of it.
+The array, the switch row and the OTA are mirror-symmetric about one vertical axis. The tail transistor MT sits on that axis, with the input pair split into four instances in the order MM1 MM2 MM2 MM1 around it. Gaps of 4.8 um between MM2 and MM1 keep each MM1 gate link to the sump track away from the S1 gate links of the switch row. Beside them, rstb coupled 2.8 fF more to sump than to sumn and gave 8 mV of output offset (`doc/notes/residue_amp_clock_offset.md`). `gaps` in the script sets them. The top-plate trunks of the array run down a corridor on the same axis, so the summing-node trunks land in the main channel right over the input pair's gates, and the switches that touch the summing nodes sit on either side of the corridor. The n side lies left of the axis and the p side right of it.
 
 The far row is mirror-symmetric about the same axis. The two 800 um resistors RCP and RCN stand in its middle, each drawn as 32 segments of 25 um that the script joins in series at alternate ends. LVS merges the series segments back into one resistor. Nine risers carry the nets that both channels need (ota_outp, ota_outn, fp, fn, xc, rsta, rstb, vss) through gaps in the OTA row.
 
@@ -70,8 +70,9 @@ While you edit the script, `signoff extract signoff/residue_amp.toml residue_amp
 | LVS | match | `signoff run signoff/residue_amp.toml` |
 | OTA open-loop gain, extracted | 80.9 dB at tt, 81.4 dB at ss_cold, 77.4 dB at ff_hot (at least 70 dB) | `signoff run signoff/residue_amp.toml` |
 | Layout fault | caught by LVS | `signoff run signoff/residue_amp.toml` |
-| Cell area | 77,945 um2 (bounding box) | `signoff run signoff/residue_amp.toml` |
-| Trim sweep, extracted | largest step 0.03941% at tt, 0.03948% at ss_cold and ss_hot, 0.03930% at ff_hot (at most 0.040%); range 0.6085%, 0.6096%, 0.6096% and 0.6069% (at least 0.6%); gain at mid code 1.9998 to 1.9999 | `signoff sim signoff/cyclic_adc.toml trim_sweep --corner CORNER` with residue_amp's `layout` key |
+| Cell area | 79,272 um2 (bounding box) | `signoff run signoff/residue_amp.toml` |
+| Offset with no mismatch, extracted | -0.85 mV held after H0 and -1.29 mV on the first residue at tt (aim within 0.3 mV) | `signoff sim signoff/cyclic_adc.toml offset --corner tt --samples 0` |
+| Trim sweep, extracted | largest step 0.03937%, range 0.6081% and gain at mid code 1.9994 at tt after the gaps. Before them, largest step 0.03941% at tt, 0.03948% at ss_cold and ss_hot, 0.03930% at ff_hot (at most 0.040%); range 0.6085%, 0.6096%, 0.6096% and 0.6069% (at least 0.6%); gain at mid code 1.9998 to 1.9999 | `signoff sim signoff/cyclic_adc.toml trim_sweep --corner CORNER` with residue_amp's `layout` key |
 
 The schematic gives a largest step of 0.03969% and a range of 0.6128% at tt. The note `doc/notes/gain_trim_bit_wiring.md` gives the steps code by code and the figures before the gain bits moved right of the corridor.
 
