@@ -32,7 +32,7 @@ Two 4.8 um gaps in the OTA row, between MM2 and MM1 on each side, move the MM1 i
 | gain_range_pct | 0.6128 | 0.6085 | 0.6081 | at least 0.606 |
 | gain_mid | 1.9998 | 1.9999 | 1.9994 | 1.9988 to 2.0008 |
 
-The offset figures come from `signoff sim signoff/cyclic_adc.toml offset --corner tt --samples 0`, and the trim figures from the trim_sweep bench at tt, both on the extracted cell. The schematic figures are those the task brief and the earlier note gave, not rerun here. DRC, LVS, the extracted gain row and the layout fault pass in `signoff run signoff/residue_amp.toml`.
+The offset figures come from `signoff sim signoff/cyclic_adc.toml offset --corner tt --samples 0`, and the trim figures from the trim_sweep bench at tt, both on the extracted cell. The schematic figures are those the task brief and the earlier note gave, not rerun here. DRC, LVS, the extracted gain row and the layout fault pass in `signoff run signoff/residue_amp.toml`. The settling bench at ss_hot on the extracted cell gives an error of 0.0324% after the gaps, against 0.0286% before them and 0.0201% on the schematic, within the limit of 0.05%. Why it grew was not looked into.
 
 ## What is left
 
