@@ -125,7 +125,7 @@ set array_rows {
     dummy
     {trim gbn gtn} {trim gbn gtn} {trim gbn gtn} {trim gbn gtn} {trim gbn gtn} {trim gbn gtn}
     {trim obn otn} {trim obn otn} {trim obn otn}
-    {core p ab} {core n ab bridges} {core n ba} {core p ba}
+    {core p ab} {core n ba bridges} {core n ab} {core p ba}
     {cmfb ab} {cmfb ba}
     {core p ab} {core n ba} {core n ab} {core p ba bridges}
     {trim obp otp} {trim obp otp} {trim obp otp}
@@ -820,8 +820,7 @@ for {set r 0} {$r < $row_count} {incr r} {
         }
         lassign $entry top bottom where
 
-        # Bottom plate tab to the tracks under the row
-        rect m3 [expr {$xc + 1.9}] [expr {$yc - 2.1}] [expr {$xc + 2.43}] [expr {$yc + 2.1}]
+        # Bottom plate tab to the tracks under the row, drawn with the tracks below
         if {[lsearch $bottoms $bottom] < 0} {lappend bottoms $bottom}
         lappend tab($r) [list $bottom [expr {$xc + 2.18}]]
 
@@ -885,7 +884,19 @@ for {set r 0} {$r < $row_count} {incr r} {
     foreach net $bottoms {
         set y_track [expr {$yc + ($k - ([llength $bottoms] - 1) / 2.0) * 0.45 * $step}]
         set xs [lmap point $tab($r) {if {[lindex $point 0] ne $net} continue; lindex $point 1}]
-        foreach xt $xs {square via2 $xt $y_track 0.4}
+        # The tab of a core row stops at its own track, clear of the row's top lines.
+        # A tab across the Cf line put each Cs bottom plate on the summing node.
+        foreach xt $xs {
+            square via2 $xt $y_track 0.4
+            if {[lindex $array_rows $r 0] eq "core"} {
+                set tab_low [expr {min($yc - 1.0, $y_track - 0.2)}]
+                set tab_high [expr {max($yc + 1.0, $y_track + 0.2)}]
+            } else {
+                set tab_low [expr {$yc - 2.1}]
+                set tab_high [expr {$yc + 2.1}]
+            }
+            rect m3 [expr {$xt - 0.28}] $tab_low [expr {$xt + 0.25}] $tab_high
+        }
         set xs [concat $xs [list $trunk_x($net)]]
         set low [tcl::mathfunc::min {*}$xs]
         set high [tcl::mathfunc::max {*}$xs]

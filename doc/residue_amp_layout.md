@@ -46,7 +46,7 @@ The corridor keeps any output, bridge-node or clock trunk away from the summing-
 | 20 to 22 | obp | otp0 to otp3 in binary groups, vss (shunt) |
 | 23 to 28 | gbp | gtp0 to gtp4 in binary groups right of the corridor, vss (shunt) |
 
-Cs and Cf alternate unit by unit within a row and swap order from row to row, and the p and n rows of the core are ordered p n n p, so both sides share one centroid. The extracted capacitance from each bottom plate to the summing node and its Cs top-plate net is 31.8 fF for Cs and for Cf on the p side, and 32.2 fF and 32.1 fF on the n side, so the wiring keeps the Cs to Cf ratio.
+Cs and Cf alternate unit by unit within a row and swap order from row to row, and the p and n rows of the core are ordered p n n p, so both sides share one centroid. The orders are chosen so that, where a p row meets an n row, the facing top lines are ctp and ctn, never a Cs line and the other side's summing node. The bottom-plate tab of a core unit stops at its own track, clear of the row's top lines. The extracted capacitance from each bottom plate to the summing node and its Cs top-plate net is 28.8 fF for Cs and for Cf on the p side, and 29.1 fF and 28.9 fF on the n side, so the wiring keeps the Cs to Cf ratio. About 7.7 fF of it runs from each Cs bottom plate straight to its summing node, mainly beside the Cf line. That part stays on the summing node in the hold phase and is the open cause of the extracted hold_charge steps (`doc/notes/hold_charge_bottom_plate_coupling.md`).
 
 The gain-trim bits lie in columns 10 to 16 of their block, right of the corridor on the side of the port trunks. They are filled from the centre of those columns outward, the single unit first, so every binary group has the same centroid. No bit track crosses the corridor, and no bit unit stands beside a bridge-node trunk, because either adds about 1% of a unit to one track and made the single-unit bit heavy (`doc/notes/gain_trim_bit_wiring.md`). The shunt fills outward from the same centre, so the dummies lie at the far left of the block and every bit unit has gain units on all sides. Only the gain row nearest the core takes its top line across the corridor to the bridge-node trunk. The other rows' lines on the far side of the corridor join a bar over the straps of the shunt column beside the corridor, which keeps the bridge node's own wiring low. The offset-trim groups are still filled from the centre of their block outward, on both sides of the corridor.
 
@@ -72,6 +72,7 @@ While you edit the script, `signoff extract signoff/residue_amp.toml residue_amp
 | Layout fault | caught by LVS | `signoff run signoff/residue_amp.toml` |
 | Cell area | 79,272 um2 (bounding box) | `signoff run signoff/residue_amp.toml` |
 | Offset with no mismatch, extracted | -0.85 mV held after H0 and -1.29 mV on the first residue at tt (aim within 0.3 mV) | `signoff sim signoff/cyclic_adc.toml offset --corner tt --samples 0` |
+| Hold charge, extracted | largest Cf step 26.6 mV and code error 7 LSB at tt (at most 0.05 mV), open | `signoff sim signoff/cyclic_adc.toml hold_charge --corner tt` |
 | Trim sweep, extracted | largest step 0.03937%, range 0.6081% and gain at mid code 1.9994 at tt after the gaps. Before them, largest step 0.03941% at tt, 0.03948% at ss_cold and ss_hot, 0.03930% at ff_hot (at most 0.040%); range 0.6085%, 0.6096%, 0.6096% and 0.6069% (at least 0.6%); gain at mid code 1.9998 to 1.9999 | `signoff sim signoff/cyclic_adc.toml trim_sweep --corner CORNER` with residue_amp's `layout` key |
 
 The schematic gives a largest step of 0.03969% and a range of 0.6128% at tt. The note `doc/notes/gain_trim_bit_wiring.md` gives the steps code by code and the figures before the gain bits moved right of the corridor.
