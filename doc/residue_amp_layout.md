@@ -56,7 +56,7 @@ The device table at the top of the script gives every transistor's model, total 
 
 ## Checks
 
-The cell has its own sign-off configuration, `signoff/residue_amp.toml`, of kind analog. It runs the kit's DRC decks, LVS against `build/netlist/residue_amp.spice`, the extraction, and one row on the extracted netlist, the OTA's open-loop gain in `benches/residue_amp_gain.sp` with a 10 uA bench bias current. The planted fault `tests/faults/residue_amp_cmfb_unit.patch` moves one CMFB unit onto the wrong output, which LVS must catch. In `signoff/cyclic_adc.toml` the cell has its `layout` key, so every converter bench simulates the extracted netlist.
+The cell has its own sign-off configuration, `signoff/residue_amp.toml`, of kind analog. It runs the kit's DRC decks, LVS against `build/netlist/residue_amp.spice`, the extraction, and one row on the extracted netlist, the OTA's open-loop gain in `benches/residue_amp_gain.sp` with a 10 uA bench bias current. The planted fault `tests/faults/residue_amp_cmfb_unit.patch` moves one CMFB unit onto the wrong output, which LVS must catch. The converter's configuration, `signoff/cyclic_adc.toml`, still simulates the cell's schematic, because the extracted cell misses the hold_charge and conversion rows (doc/notes/hold_charge_bottom_plate_coupling.md).
 
 Run the configuration, which takes about 30 s:
 
