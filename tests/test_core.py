@@ -109,11 +109,19 @@ def test_committed_enable_fixtures_match_their_generator(tmp_path):
 
 def test_stretched_half_phases_move_every_later_edge():
     halves = [(0, 0), (1, 0), (0, 0), (1, 0)]
-    starts = core.half_starts(halves, {1: 100e-9})
-    assert starts == pytest.approx([0, HALF, 2 * HALF + 100e-9, 3 * HALF + 100e-9, 4 * HALF + 100e-9])
+    lengths = [1, 2, 1, 1]
+    starts = core.half_starts(len(halves), lengths)
+    assert starts == pytest.approx([0, HALF, 3 * HALF, 4 * HALF, 5 * HALF])
     initial, changes = core.clock_wave(starts)
     assert initial == "0"
     assert changes == [(0, "{vdd}"), (starts[1], "0"), (starts[2], "{vdd}"), (starts[3], "0")]
-    waves = core.enable_waves(halves, [dict(forced=None)], starts)
+    waves = core.enable_waves(halves, [dict(forced=None)], lengths)
     rsta_changes = waves["en1_rsta"][1]
     assert rsta_changes[0][0] == pytest.approx(starts[1] + core.ENABLE_DELAY)
+
+
+def test_strobe_marks_follow_stretched_edges():
+    starts = core.half_starts(4, [1, 3, 1, 1])
+    text = core.strobe_marks(starts)
+    assert f"{(starts[2] + core.MARK_WINDOW[0]) * 1e9:.4f}n" in text
+    assert f"{(2 * HALF + core.MARK_WINDOW[0]) * 1e9:.4f}n" not in text
