@@ -6,10 +6,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from adctools import runs, trim, waves  # noqa: E402
+from adctools import core, runs, trim, waves  # noqa: E402
 from adctools.corner import TYPICAL_VDD, typical_header  # noqa: E402
 
-# Relative tolerances, the same as trim_gain's
+# The chains run at 1e-3, half the CPU time of 1e-4 with their two cases in
+# series, although it biases the chosen gain code about 1.3 codes low
+# (doc/notes/trim_run_cost.md). The recovery row has room for that.
 PROCEDURE_RELTOL = 1e-3
 GAIN_RELTOL = 1e-4
 
@@ -85,9 +87,9 @@ def main():
         copy.write_text(trim.unbalanced_netlist(Path(netlist).read_text(), case, side))
 
         # Procedure, then the gain with its codes
-        chosen, counts[case] = runs.tester_procedure(typical, copy, folder / case, TYPICAL_VDD,
+        chosen, counts[case] = core.tester_procedure(typical, copy, folder / case, TYPICAL_VDD,
                                                      PROCEDURE_RELTOL, label)
-        gain = runs.forced_gain(typical, copy, folder / case, chosen["gtrim"], chosen["otrim"],
+        gain = core.forced_gain(typical, copy, folder / case, chosen["gtrim"], chosen["otrim"],
                                 GAIN_RELTOL, label)
         errors[case] = trim.gain_error_pct(gain)
         print(f"{label}: gain {gain:.6f} at gtrim {chosen['gtrim']}, otrim {chosen['otrim']}")
