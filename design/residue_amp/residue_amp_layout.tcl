@@ -125,9 +125,8 @@ set array_rows {
     dummy
     {trim gbn gtn} {trim gbn gtn} {trim gbn gtn} {trim gbn gtn} {trim gbn gtn} {trim gbn gtn}
     {trim obn otn} {trim obn otn} {trim obn otn}
-    {core p ab} {core n ba bridges} {core n ab} {core p ba}
-    {cmfb ab} {cmfb ba}
-    {core p ab} {core n ba} {core n ab} {core p ba bridges}
+    {core p cf} {core n cf bridges} {cmfb ab} {core p cs} {core n cs}
+    {core n cs} {core p cs} {cmfb ba} {core n cf} {core p cf bridges}
     {trim obp otp} {trim obp otp} {trim obp otp}
     {trim gbp gtp} {trim gbp gtp} {trim gbp gtp} {trim gbp gtp} {trim gbp gtp} {trim gbp gtp}
     dummy
@@ -745,29 +744,29 @@ foreach key $blocks {
     }
 }
 
-# Core rows: Cs and Cf interleaved, and the CMFB rows
+# Core rows: Cs and Cf in rows of their own, and the CMFB rows
+# A Cs row holds only Cs units and both its top lines carry the Cs top plate, and a Cf row holds
+# only Cf units and the bridges under summing-node lines. No summing-node line then passes a Cs
+# bottom plate. Beside the Cf line, each Cs bottom plate coupled about 8 fF to its summing node,
+# which stays on the summing node in the hold phase and moved Cf at every hold edge. The rows
+# of each kind lie symmetric about the CMFB rows, so Cs and Cf of both sides share one centroid.
 set r 0
 foreach row $array_rows {
     set kind [lindex $row 0]
     if {$kind eq "core"} {
-        lassign $row kind side order extra
-        set ct ct$side
-        set sum sum$side
+        lassign $row kind side part extra
+        set top [expr {$part eq "cs" ? "ct$side" : "sum$side"}]
+        set bottom [expr {$part eq "cs" ? "bs$side" : "bf$side"}]
         for {set i 0} {$i < 14} {incr i} {
             set c [expr {$i + 2}]
-            set first [expr {($i % 2 == 0) == ($order eq "ab")}]
-            # Cs and Cf swap lines with the order, so both see both sides
-            set cs_line [expr {$order eq "ab" ? "above" : "below"}]
-            set cf_line [expr {$order eq "ab" ? "below" : "above"}]
-            if {$first} {
-                set slot($r,$c) [list $ct bs$side $cs_line]
-            } else {
-                set slot($r,$c) [list $sum bf$side $cf_line]
-            }
+            # Alternate straps share the row's two lines
+            set where [expr {$i % 2 == 0 ? "above" : "below"}]
+            set slot($r,$c) [list $top $bottom $where]
         }
         if {$extra eq "bridges"} {
-            set slot($r,1) [list $sum gb$side $cf_line]
-            set slot($r,$array_columns) [list $sum ob$side $cf_line]
+            if {$part ne "cf"} {error "array row $r: the bridges belong in a Cf row"}
+            set slot($r,1) [list $top gb$side below]
+            set slot($r,$array_columns) [list $top ob$side above]
         }
     } elseif {$kind eq "cmfb"} {
         set order [lindex $row 1]
@@ -904,6 +903,25 @@ for {set r 0} {$r < $row_count} {incr r} {
         square via2 $trunk_x($net) $y_track 0.4
         connect $net $trunk_x($net) $y_track
         incr k
+    }
+}
+
+# Shield lines on m4 between a core row and its neighbours, tied to the corridor's outer shields
+# Each core row's top lines face only vss, so that no line of one core row couples to the
+# summing node or the Cs top plate of the next row, and both sides see the same neighbours.
+set shield_ys {}
+for {set r 0} {$r < $row_count} {incr r} {
+    if {[lindex $array_rows $r 0] ne "core"} continue
+    foreach sign {-1 1} {
+        lappend shield_ys [expr {$y_unit0 + $r * $unit_pitch_y + $sign * $unit_pitch_y / 2.0}]
+    }
+}
+set shield_low [expr {$column_x(0) - 1.2}]
+set shield_high [expr {$column_x([expr {$column_count - 1}]) + 1.2}]
+foreach y_shield [lsort -real -unique $shield_ys] {
+    rect m4 $shield_low [expr {$y_shield - 0.15}] $shield_high [expr {$y_shield + 0.15}]
+    foreach x $shield_xs {
+        square via3 $x $y_shield 0.4
     }
 }
 
