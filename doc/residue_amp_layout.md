@@ -40,13 +40,19 @@ The corridor keeps any output, bridge-node or clock trunk away from the summing-
 |---|---|---|
 | 1 to 6 | gbn | gtn0 to gtn4 in binary groups right of the corridor, vss (shunt) |
 | 7 to 9 | obn | otn0 to otn3 in binary groups, vss (shunt) |
-| 10 to 13 | ctp and sump, ctn and sumn | bsp, bfp, bsn, bfn, and the n-side bridges |
-| 14, 15 | vcmfb | outp and outn, alternating |
-| 16 to 19 | ctp and sump, ctn and sumn | bsp, bfp, bsn, bfn, and the p-side bridges |
+| 10 | sump | bfp |
+| 11 | sumn | bfn, and the n-side bridges |
+| 12 | vcmfb | outp and outn, alternating |
+| 13 | ctp | bsp |
+| 14, 15 | ctn | bsn |
+| 16 | ctp | bsp |
+| 17 | vcmfb | outp and outn, alternating |
+| 18 | sumn | bfn |
+| 19 | sump | bfp, and the p-side bridges |
 | 20 to 22 | obp | otp0 to otp3 in binary groups, vss (shunt) |
 | 23 to 28 | gbp | gtp0 to gtp4 in binary groups right of the corridor, vss (shunt) |
 
-Cs and Cf alternate unit by unit within a row and swap order from row to row, and the p and n rows of the core are ordered p n n p, so both sides share one centroid. The orders are chosen so that, where a p row meets an n row, the facing top lines are ctp and ctn, never a Cs line and the other side's summing node. The bottom-plate tab of a core unit stops at its own track, clear of the row's top lines. The extracted capacitance from each bottom plate to the summing node and its Cs top-plate net is 28.8 fF for Cs and for Cf on the p side, and 29.1 fF and 28.9 fF on the n side, so the wiring keeps the Cs to Cf ratio. About 7.7 fF of it runs from each Cs bottom plate straight to its summing node, mainly beside the Cf line. That part stays on the summing node in the hold phase and is the open cause of the extracted hold_charge steps (`doc/notes/hold_charge_bottom_plate_coupling.md`).
+Cs and Cf lie in rows of their own, and both top lines of a core row carry the row's one top net, so that no summing-node line passes a Cs bottom plate and no Cs top-plate line passes a Cf bottom plate. The CMFB rows stand between the Cf rows and the Cs rows, and a grounded m4 line, tied to the corridor's outer shields, runs between every core row and its neighbours. Each kind of unit on each side fills two rows placed symmetrically about the middle of the array, so Cs and Cf of both sides share one centroid. The bottom-plate tab of a core unit stops at its own track, clear of the row's top lines. Each Cs bottom plate couples 0.11 fF to either summing node in the extraction, against 7.7 fF to its own summing node when Cs and Cf shared their rows, which moved Cf by up to 36 mV at every amplify-to-hold edge (`doc/notes/hold_charge_bottom_plate_coupling.md`). The wiring from each bottom plate to its summing node and Cs top-plate net is 28.0 fF for Cs and 28.6 fF for Cf on the p side, and 28.2 fF and 28.5 fF on the n side.
 
 The gain-trim bits lie in columns 10 to 16 of their block, right of the corridor on the side of the port trunks. They are filled from the centre of those columns outward, the single unit first, so every binary group has the same centroid. No bit track crosses the corridor, and no bit unit stands beside a bridge-node trunk, because either adds about 1% of a unit to one track and made the single-unit bit heavy (`doc/notes/gain_trim_bit_wiring.md`). The shunt fills outward from the same centre, so the dummies lie at the far left of the block and every bit unit has gain units on all sides. Only the gain row nearest the core takes its top line across the corridor to the bridge-node trunk. The other rows' lines on the far side of the corridor join a bar over the straps of the shunt column beside the corridor, which keeps the bridge node's own wiring low. The offset-trim groups are still filled from the centre of their block outward, on both sides of the corridor.
 
@@ -56,7 +62,7 @@ The device table at the top of the script gives every transistor's model, total 
 
 ## Checks
 
-The cell has its own sign-off configuration, `signoff/residue_amp.toml`, of kind analog. It runs the kit's DRC decks, LVS against `build/netlist/residue_amp.spice`, the extraction, and one row on the extracted netlist, the OTA's open-loop gain in `benches/residue_amp_gain.sp` with a 10 uA bench bias current. The planted fault `tests/faults/residue_amp_cmfb_unit.patch` moves one CMFB unit onto the wrong output, which LVS must catch. The converter's configuration, `signoff/cyclic_adc.toml`, still simulates the cell's schematic, because the extracted cell misses the hold_charge and conversion rows (doc/notes/hold_charge_bottom_plate_coupling.md).
+The cell has its own sign-off configuration, `signoff/residue_amp.toml`, of kind analog. It runs the kit's DRC decks, LVS against `build/netlist/residue_amp.spice`, the extraction, and one row on the extracted netlist, the OTA's open-loop gain in `benches/residue_amp_gain.sp` with a 10 uA bench bias current. The planted fault `tests/faults/residue_amp_cmfb_unit.patch` moves one CMFB unit onto the wrong output, which LVS must catch. The converter's configuration, `signoff/cyclic_adc.toml`, still simulates the cell's schematic, because the extracted cell still misses the hold_charge row (doc/notes/hold_charge_bottom_plate_coupling.md).
 
 Run the configuration, which takes about 30 s:
 
@@ -68,11 +74,11 @@ While you edit the script, `signoff extract signoff/residue_amp.toml residue_amp
 |---|---|---|
 | DRC, KLayout deck and Magic full rules | no error | `signoff run signoff/residue_amp.toml` |
 | LVS | match | `signoff run signoff/residue_amp.toml` |
-| OTA open-loop gain, extracted | 80.9 dB at tt, 81.4 dB at ss_cold, 77.4 dB at ff_hot (at least 70 dB) | `signoff run signoff/residue_amp.toml` |
+| OTA open-loop gain, extracted | 80.9 dB at tt, 81.5 dB at ss_cold, 77.5 dB at ff_hot (at least 70 dB) | `signoff run signoff/residue_amp.toml` |
 | Layout fault | caught by LVS | `signoff run signoff/residue_amp.toml` |
 | Cell area | 79,272 um2 (bounding box) | `signoff run signoff/residue_amp.toml` |
 | Offset with no mismatch, extracted | -0.85 mV held after H0 and -1.29 mV on the first residue at tt (aim within 0.3 mV) | `signoff sim signoff/cyclic_adc.toml offset --corner tt --samples 0` |
-| Hold charge, extracted | largest Cf step 26.6 mV and code error 7 LSB at tt (at most 0.05 mV), open | `signoff sim signoff/cyclic_adc.toml hold_charge --corner tt` |
+| Hold charge, extracted | Cf steps of +0.35 to +0.54 mV at every edge and code error 1 LSB at tt (at most 0.05 mV), open | `signoff sim signoff/cyclic_adc.toml hold_charge --corner tt` with residue_amp's `layout` key |
 | Trim sweep, extracted | largest step 0.03937%, range 0.6081% and gain at mid code 1.9994 at tt after the gaps. Before them, largest step 0.03941% at tt, 0.03948% at ss_cold and ss_hot, 0.03930% at ff_hot (at most 0.040%); range 0.6085%, 0.6096%, 0.6096% and 0.6069% (at least 0.6%); gain at mid code 1.9998 to 1.9999 | `signoff sim signoff/cyclic_adc.toml trim_sweep --corner CORNER` with residue_amp's `layout` key |
 
 The schematic gives a largest step of 0.03969% and a range of 0.6128% at tt. The note `doc/notes/gain_trim_bit_wiring.md` gives the steps code by code and the figures before the gain bits moved right of the corridor.

@@ -30,12 +30,67 @@ In the amplify phase the Cs top plate sits on the summing node, so this coupling
 
 A copy of the extracted deck with the four C lines between bsp, bsn and sump, sumn removed, run with ngspice on the same bench, gave steps of +0.44 to +0.83 mV at every edge. Its code of 257 is not a figure of merit, because the copy also takes 4% out of Cs in the amplify phase.
 
-## Fix so far
+## First fix, the tab
 
-The bottom-plate tab of a core-row unit now stops at its own track and no longer crosses the row's top lines. That takes bsp to sump from 9.23 to 7.68 fF and bsn to sumn from 9.56 to 7.94 fF. The Cs and Cf totals fall alike (bsp to sump and ctp 28.77 fF, bfp to sump and ctp 28.75 fF).
+The bottom-plate tab of a core-row unit now stops at its own track and no longer crosses the row's top lines. That took bsp to sump from 9.23 to 7.68 fF and bsn to sumn from 9.56 to 7.94 fF. On that layout the hold_charge bench at tt on the extracted cell gave +22.4 mV at A1 (D = -1), +26.6 mV at A8 (D = -1) and +0.18 to -8.3 mV where D was 0, with code 254 against 261. The rest came from the Cf line running beside the Cs bottom plates.
 
-On that layout the hold_charge bench at tt on the extracted cell gives +22.4 mV at A1 (D = -1), +26.6 mV at A8 (D = -1) and +0.18 to -8.3 mV where D is 0, with code 254 against 261. `signoff run signoff/residue_amp.toml` passes DRC, LVS, the extracted gain row and the layout fault, whose patch now follows the moved tab. The offset, trim_sweep and settling benches were not rerun on this layout.
+## Fix
+
+Cs and Cf now lie in rows of their own. A Cs row holds 14 Cs units of one side, and both of its top lines carry that side's Cs top plate. A Cf row holds 14 Cf units of one side and, in two rows, the bridges, under two summing-node lines. The units of a row strap to its two lines in turn.
+
+The CMFB rows stand between the Cf rows and the Cs rows, so that no Cs row meets a Cf row. A grounded m4 line runs between every core row and its neighbours, tied to the corridor's outer shields. From the bottom, the rows between the n-side offset-trim rows and the p-side ones are as follows.
+
+| Array row | Contents |
+|---|---|
+| 10 | p-side Cf |
+| 11 | n-side Cf and the n-side bridges |
+| 12 | CMFB |
+| 13 | p-side Cs |
+| 14, 15 | n-side Cs |
+| 16 | p-side Cs |
+| 17 | CMFB |
+| 18 | n-side Cf |
+| 19 | p-side Cf and the p-side bridges |
+
+Each kind of unit on each side fills two rows placed symmetrically about the middle of the array, so Cs and Cf of both sides still share one centroid. The trim rows and the bridges keep their places.
+
+A first try put the Cs rows next to Cf rows with the shield lines between them, in the order p n n p. It gave bsp to sump 0.11 fF and bsn to sumn 0.33 fF, because each n-side Cs row faced an n-side Cf row through its shield while no p-side Cs row faced a p-side Cf row. The hold_charge bench at tt on it gave steps of -0.09 to +0.81 mV that still followed D, and code 260. What counts is the difference between a Cs bottom plate's coupling to its own summing node and to the other one, and only rows that never meet a Cf row make that difference vanish.
+
+| Coupling (fF), extracted | ec4bcec | Now |
+|---|---|---|
+| bsp to sump | 7.68 | 0.105 |
+| bsn to sumn | 7.94 | 0.106 |
+| bsp to sumn | | 0.109 |
+| bsn to sump | | 0.106 |
+| bfp to ctp | 8.9 | 0.055 |
+| bfn to ctn | | 0.049 |
+| bsp to ctp | | 27.91 |
+| bsn to ctn | | 28.12 |
+| bfp to sump | | 28.53 |
+| bfn to sumn | | 28.50 |
+| ctp to sump | 21.49 | 7.18 |
+| ctn to sumn | 21.72 | 7.06 |
+| ctp to ctn | 21.22 | 0.40 |
+
+The figures of the "Now" column come from `signoff extract signoff/residue_amp.toml residue_amp` on the committed script. The wiring of the Cs units is now 0.57 fF (p side) and 0.32 fF (n side) lighter than that of the Cf units, about 0.2% and 0.1% of Cs.
+
+## Results
+
+On the new layout the hold_charge bench at tt on the extracted cell gives steps of +0.35 to +0.54 mV at every edge, with no trend in D, and code 260 against 261. The schematic gives at most 0.09 mV and the right code. `signoff run signoff/residue_amp.toml` passes DRC, LVS, the extracted gain rows (80.9 dB at tt, 81.5 dB at ss_cold, 77.5 dB at ff_hot) and the layout fault.
+
+| Edge | D | Cf step (mV), extracted |
+|---|---|---|
+| A1 | -1 | +0.45 |
+| A2 | 0 | +0.46 |
+| A3 | 0 | +0.46 |
+| A4 | 0 | +0.54 |
+| A5 | 0 | +0.46 |
+| A6 | +1 | +0.43 |
+| A7 | -1 | +0.44 |
+| A8 | 0 | +0.35 |
+
+The run is `signoff sim` of the hold_charge bench at tt on a copy of `signoff/cyclic_adc.toml` under build/ with residue_amp's `layout` key, and took 245 CPU seconds (user and system).
 
 ## What is left
 
-The rest comes from the Cf line running beside the Cs bottom plates. A layout in which no summing-node line passes a Cs bottom plate is needed, for example Cs and Cf in rows of their own or a grounded m4 line between each Cs unit and the Cf line.
+The step of about +0.45 mV is the same at every edge, so it comes from a net that steps by the same amount at each amplify-to-hold edge and couples unequally to the two summing nodes, not from the array. The clocks of the switch row are the first suspects. ctop and ctop_b each couple 0.07 to 0.08 fF more to sumn than to sump, rsta_b and rstb_b 0.23 and 0.28 fF more to sump, and 0.1 fF across a full clock swing moves Cf by about 0.6 mV. The switch row is not mirrored (`doc/notes/residue_amp_clock_offset.md`). The same step was there before this change, since a copy of the old extracted deck without the bottom-plate couplings gave +0.44 to +0.83 mV.
