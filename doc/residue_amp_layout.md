@@ -77,9 +77,9 @@ While you edit the script, `signoff extract signoff/residue_amp.toml residue_amp
 | OTA open-loop gain, extracted | 80.9 dB at tt, 81.5 dB at ss_cold, 77.5 dB at ff_hot (at least 70 dB) | `signoff run signoff/residue_amp.toml` |
 | Layout fault | caught by LVS | `signoff run signoff/residue_amp.toml` |
 | Cell area | 79,272 um2 (bounding box) | `signoff run signoff/residue_amp.toml` |
-| Offset with no mismatch, extracted | -0.85 mV held after H0 and -1.29 mV on the first residue at tt (aim within 0.3 mV) | `signoff sim signoff/cyclic_adc.toml offset --corner tt --samples 0` |
+| Offset with no mismatch, extracted | -0.85 mV held after H0 and -1.29 mV on the first residue at tt on 425a27e (aim within 0.3 mV), not rerun on the new array | `signoff sim signoff/cyclic_adc.toml offset --corner tt --samples 0` |
 | Hold charge, extracted | Cf steps of +0.35 to +0.54 mV at every edge and code error 1 LSB at tt (at most 0.05 mV), open | `signoff sim signoff/cyclic_adc.toml hold_charge --corner tt` with residue_amp's `layout` key |
-| Trim sweep, extracted | largest step 0.03937%, range 0.6081% and gain at mid code 1.9994 at tt after the gaps. Before them, largest step 0.03941% at tt, 0.03948% at ss_cold and ss_hot, 0.03930% at ff_hot (at most 0.040%); range 0.6085%, 0.6096%, 0.6096% and 0.6069% (at least 0.6%); gain at mid code 1.9998 to 1.9999 | `signoff sim signoff/cyclic_adc.toml trim_sweep --corner CORNER` with residue_amp's `layout` key |
+| Trim sweep, extracted | largest step 0.04037%, range 0.6237% and gain at mid code 1.9969 at tt with Cs and Cf in rows of their own, open. Before that, largest step 0.03937%, range 0.6081% and gain at mid code 1.9994 at tt after the gaps. Before them, largest step 0.03941% at tt, 0.03948% at ss_cold and ss_hot, 0.03930% at ff_hot (at most 0.040%); range 0.6085%, 0.6096%, 0.6096% and 0.6069% (at least 0.6%); gain at mid code 1.9998 to 1.9999 | `signoff sim signoff/cyclic_adc.toml trim_sweep --corner CORNER` with residue_amp's `layout` key |
 
 The schematic gives a largest step of 0.03969% and a range of 0.6128% at tt. The note `doc/notes/gain_trim_bit_wiring.md` gives the steps code by code and the figures before the gain bits moved right of the corridor.
 
