@@ -356,6 +356,21 @@ def convert_chain(header, netlist, folder, conversions, vdd, reltol, title):
     return results
 
 
+# A normal conversion at mid codes ahead of the procedure's chain
+WARM_UP = dict(vin=0.0, gtrim=16, otrim=8, forced=None, ext=False)
+
+
+def procedure_chain(plan):
+    """Return the chain that runs a procedure's plan: a warm-up conversion, then the plan as extended conversions.
+
+    The first frame after a chain's short start-up decided one bit wrongly
+    in a run at 1e-3 (doc/notes/core_chain_decisions.md), so the chain
+    starts with a normal conversion whose code is dropped. It is not one
+    of the procedure's conversions.
+    """
+    return [dict(WARM_UP)] + [dict(conversion, ext=True) for conversion in plan]
+
+
 def tester_procedure(header, netlist, folder, vdd, reltol, label):
     """Run the procedure's extended conversions in one chain on the core and choose both codes.
 
@@ -363,11 +378,11 @@ def tester_procedure(header, netlist, folder, vdd, reltol, label):
     procedure used.
     """
     plan = trim.plan()
-    conversions = [dict(conversion, ext=True) for conversion in plan]
-    print(f"{label}: running {len(conversions)} extended conversions on the core in one chain "
-          f"(reltol {reltol:g})")
-    found = convert_chain(header, netlist, folder / "tester", conversions, vdd, reltol,
-                          "tester procedure on the analog core")
+    chain = procedure_chain(plan)
+    print(f"{label}: running {len(plan)} extended conversions on the core in one chain after a "
+          f"warm-up conversion (reltol {reltol:g})")
+    found = convert_chain(header, netlist, folder / "tester", chain, vdd, reltol,
+                          "tester procedure on the analog core")[1:]
     for index, (code, conversion) in enumerate(zip(found, plan)):
         print(f"{label}: conversion {index} (vin {conversion['vin'] * 1e3:.3f} mV, gtrim "
               f"{conversion['gtrim']}, otrim {conversion['otrim']}, D1 forced "
@@ -375,7 +390,7 @@ def tester_procedure(header, netlist, folder, vdd, reltol, label):
     chosen = trim.choose(plan, found)
     print(f"{label}: procedure chose gtrim {chosen['gtrim']} (root {chosen['gain_root']:.2f}) "
           f"and otrim {chosen['otrim']} (root {chosen['offset_root']:.2f})")
-    return chosen, len(conversions)
+    return chosen, len(plan)
 
 
 def first_residue(header, netlist, folder, conversion, reltol, title):

@@ -1,7 +1,6 @@
 """Datasheet plots from sign-off runs"""
 
 import argparse
-import json
 import re
 import sys
 from pathlib import Path
@@ -84,43 +83,10 @@ def plot_loop(runs, label, target):
     print(f"wrote {target}")
 
 
-def plot_linearity(records, label, target):
-    data = json.loads(records.read_text())
-    dnl, inl = np.array(data["dnl"]), np.array(data["inl"])
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
-    top.plot(np.arange(1, dnl.size + 1), dnl, linewidth=0.5)
-    top.set_ylabel("DNL (LSB)")
-    top.set_title(f"Linearity after trim ({label})", fontsize=9)
-    bottom.plot(np.arange(1, inl.size + 1), inl, linewidth=0.5)
-    bottom.set_ylabel("INL (LSB)")
-    bottom.set_xlabel("code")
-    for axis in (top, bottom):
-        axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(target)
-    print(f"wrote {target}")
-
-
-def plot_spectrum(records, label, target):
-    data = json.loads(records.read_text())
-    power = np.array(data["spectrum_dbfs"])
-    frequency = np.arange(power.size) * data["sample_rate"] / (2 * (power.size - 1))
-    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axis.plot(frequency / 1e3, power, linewidth=0.5)
-    axis.set_xlabel("frequency (kHz)")
-    axis.set_ylabel("power (dBFS)")
-    axis.set_title(f"Spectrum of a 1 kHz tone, SNDR {data['sndr_db']:.1f} dB ({label})", fontsize=9)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(target)
-    print(f"wrote {target}")
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", type=Path, help="the spec folder of a signoff run (BENCH/CORNER below it)")
     parser.add_argument("label", help="the run's name, printed on every plot")
-    parser.add_argument("--records", type=Path, help="the model's record file of make model-records")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "img")
     options = parser.parse_args()
     options.out.mkdir(parents=True, exist_ok=True)
@@ -128,11 +94,6 @@ def main():
     # Curves of the transistor-level runs
     plot_trim(options.runs, options.label, options.out / "gain_trim.png")
     plot_loop(options.runs, options.label, options.out / "loop_gain.png")
-
-    # Long records of the model
-    if options.records:
-        plot_linearity(options.records, f"model, {options.records.name}", options.out / "linearity.png")
-        plot_spectrum(options.records, f"model, {options.records.name}", options.out / "spectrum.png")
 
 
 if __name__ == "__main__":

@@ -125,3 +125,15 @@ def test_strobe_marks_follow_stretched_edges():
     text = core.strobe_marks(starts)
     assert f"{(starts[2] + core.MARK_WINDOW[0]) * 1e9:.4f}n" in text
     assert f"{(2 * HALF + core.MARK_WINDOW[0]) * 1e9:.4f}n" not in text
+
+
+def test_procedure_chain_starts_with_a_dropped_normal_conversion():
+    plan = [dict(vin=0.15, gtrim=0, otrim=8, forced=0), dict(vin=0.15, gtrim=0, otrim=8, forced=1)]
+    chain = core.procedure_chain(plan)
+    assert len(chain) == 3
+    assert chain[0] == core.WARM_UP and not chain[0]["ext"]
+    assert all(conversion["ext"] for conversion in chain[1:])
+    assert [conversion["forced"] for conversion in chain[1:]] == [0, 1]
+    halves = core.conversion_schedule(chain)
+    instants = core.decision_instants(halves, chain)
+    assert [len(found) for found in instants] == [10, 15, 15]

@@ -4,6 +4,8 @@ This is a 10-bit cyclic (algorithmic) ADC hard macro on SKY130 for a wearable EC
 
 The residue amplifier is a fully differential two-stage Miller OTA with a two-capacitor switched common-mode feedback. During reset the OTA is closed in unity feedback with its CMFB working, so its offset is stored on the input capacitors while the CMFB capacitors recharge to vcm and the bias. Its first stage takes its gain from current-source loads whose common gate is the midpoint of two 800 kOhm poly resistors, so the gain rests on no device ratio, and a second Miller capacitor joins the first only during reset, where the loop has unity feedback.
 
+The datasheet, `doc/datasheet.md`, gives the pins, the timing of a conversion, the trim procedure and the electrical characteristics.
+
 ## Block diagram
 
 ```
@@ -30,15 +32,15 @@ The residue amplifier is a fully differential two-stage Miller OTA with a two-ca
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit bda0e40 on this 8-core machine (run CI), unless the table names another run. The converter's rows simulate the schematics of every leaf cell, residue_amp's included, with junction areas and, between blocks, estimated wire loads. residue_amp is drawn and passes DRC and LVS, but its extracted netlist does not stand in for the schematic in these rows yet (see Layout). The model's rows come from runs of the model bench on this branch (run M), whose parameters come from block decks on the same schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C).
+The figures below come from the clean-clone CI run of commit a2df8b9 on this 8-core machine (run CI), unless the table names another run. Every row simulates the schematics of every leaf cell, residue_amp's included, with junction areas and, between blocks, estimated wire loads. residue_amp is drawn, but its extracted netlist does not stand in for the schematic in these rows (see Layout). The model's rows come from the model bench in the same run, whose parameters come from block decks on the same schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C).
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
 | OTA DC gain over the residue swing | at least 70 dB | 76.3 dB | ss_hot (80.7 tt, 81.6 ss_cold, 77.1 ff_hot) | CI | met |
-| Residue settling 150 ns into A1 and H1 | at most 0.05% | 0.0202% | ss_hot (0.0021% tt, 0.0106% ss_cold, 0.0002% ff_hot) | CI | met |
-| First residue offset, 30 samples | at most 0.5 mV sigma | 0.252 mV | tt (0.103 mV after H0 in an earlier 30-sample run) | CI | met |
-| Gain after trim, codes chosen at tt | at most 0.08% | 0.0094% | tt (0.0087% ss_cold, 0.0052% ss_hot, 0.0044% ff_hot), gtrim 15, otrim 8 | CI | met |
-| Gain trim range | at least 0.6% | 0.6126% | ff_hot (0.6128% tt, 0.6129% ss_cold) | CI | met |
+| Residue settling 150 ns into A1 and H1 | at most 0.05% | 0.0201% | ss_hot (0.0017% tt, 0.0087% ss_cold, 0.0001% ff_hot) | CI | met |
+| First residue offset, 30 samples | at most 0.5 mV sigma | 0.257 mV | tt | CI | met |
+| Gain after trim, codes chosen at tt | at most 0.08% | 0.0347% | ff_hot (0.0297% tt, 0.0294% ss_cold, 0.0331% ss_hot), gtrim 16, otrim 8 | CI | met |
+| Gain trim range | at least 0.6% | 0.6126% | ff_hot (0.6128% tt, 0.6129% ss_cold and ss_hot) | CI | met |
 | Largest gain trim step | at most 0.04% | 0.03969% | tt, ss_cold, ss_hot (0.03967% ff_hot) | CI | met |
 | Phase margin, amplify | at least 60 deg | 78.4 deg | ff_hot | CI | met |
 | Phase margin, hold | at least 60 deg | 69.2 deg | ff_hot | CI | met |
@@ -49,44 +51,44 @@ The figures below come from the clean-clone CI run of commit bda0e40 on this 8-c
 | Conversion, nine inputs, tt | at most 1 LSB | 0 LSB | tt | CI | met |
 | Conversion, nine inputs, corners | at most 2 LSB | 0 LSB | every corner | CI | met |
 | Supply power at tt | at most 0.8 mW | 0.728 mW | tt (0.674 mW measured plus the 0.054 mW logic budget) | CI | met |
-| Gain after trim with Cs or Cf 0.4% larger | at most 0.08% | 0.0128% | tt, Cf case at gtrim 13 (0.0071% for Cs at gtrim 18) | CI | met |
+| Gain after trim with Cs or Cf 0.4% larger | at most 0.08% | 0.505% | tt, Cs case at gtrim 31 (0.0257% for Cf at gtrim 12) | CI | missed, see below |
 | Tester conversions (stretch) | at most 64 | 6 | tt | CI | met, printed only |
-| Model against transistors, nine inputs, tt | at most 1 LSB | 0 LSB | tt | A | met |
-| DNL after trim, model | at most 0.8 LSB | 0.375 LSB | ss_cold (0.297 tt, 0.281 ss_hot, 0.281 ff_hot), gtrim 11, otrim 8 | M | met |
-| Missing codes after trim, model | 0 | 0 | every corner | M | met |
-| SNDR of a 1 kHz tone after trim, model, thermal part estimated from .noise | at least 56 dB | 57.85 dB | ff_hot (58.32 tt, 58.99 ss_cold, 58.53 ss_hot) | M | met |
-| INL after trim, model (stretch) | at most 0.5 LSB | 0.674 LSB | ss_hot (0.606 tt, 0.615 ss_cold, 0.640 ff_hot) | M | missed, printed only |
+| Model against transistors, nine inputs, tt | at most 1 LSB | 0 LSB | tt | CI | met |
+| DNL after trim, model | at most 0.8 LSB | 0.375 LSB | ss_cold (0.297 tt, 0.281 ss_hot and ff_hot) | CI | met |
+| Missing codes after trim, model | 0 | 0 | every corner | CI | met |
+| SNDR of a 1 kHz tone after trim, model, thermal part estimated from .noise | at least 56 dB | 57.85 dB | ff_hot (58.32 tt, 58.99 ss_cold, 58.53 ss_hot) | CI | met |
+| INL after trim, model (stretch) | at most 0.5 LSB | 0.674 LSB | ss_hot (0.606 tt, 0.615 ss_cold, 0.640 ff_hot) | CI | missed, printed only |
+| Sequencer bench around the model | 0 failures | 0 | Icarus | CI | met |
 | Sequencer outputs unknown after reset | 0 | 0 | Icarus | CI | met |
-| Sequencer bench | | not built | | | pending |
-| Sequencer slack, slow and fast corners, 5% derate | at least 0 ns | 0.176 ns | hold at the fast corner (0.564 ns hold at the slow corner, setup 96.5 ns or more) | F | met |
-| Sequencer routing, DRC and antenna violations | 0 | 0 | | F | met |
+| Sequencer slack, slow and fast corners, 5% derate | at least 0 ns | 0.176 ns | hold at the fast corner | CI | met |
+| Sequencer routing, DRC and antenna violations | 0 | 0 | | CI | met |
+
+The unbalanced trim bench missed in run CI because the first conversion of the Cs case's chain decided one bit wrongly (18432 against 19455 for the same setting), and the procedure chose gtrim 31. The chain now starts with a warm-up conversion whose code is dropped. The same Cs chain run with it gives the gain root 16.9 and gtrim 17 (doc/notes/core_chain_decisions.md), where the AC sweep of the same netlist puts gain 2 at about 17.3. No whole CI run has included the change yet.
 
 Rows of the project's own:
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| OTA gain over 30 mismatch samples | at least 72 dB | 76.9 dB | ff_hot (80.6 dB at tt) | CI | met |
-| Output common mode at the end of RST-b and A1, 30 samples | within 25 mV of vcm | 40.1 mV | tt, 6 samples of 30 over 25 mV | CI | pending |
+| OTA gain over 30 mismatch samples | at least 72 dB | 76.9 dB | ff_hot (80.8 dB or less at tt) | CI | met |
+| Output common mode at the end of RST-b and A1, 30 samples | within 25 mV of vcm | 38.1 mV | tt, 5 samples of 30 over 25 mV | CI | pending |
 | Shortest switch drive | at least 150 ns | 156.0 ns | ss_hot | CI | met |
 | Top plates open before bottom plates | at least 1 ns | 2.39 ns | ff_hot | CI | met |
 | ctop off before any DAC or strobe edge | at least 1 ns | 2.02 ns | ff_hot | CI | met |
 | Phase overlap, non-overlap gap | 0, 2 to 8 ns | 0, 3.21 to 6.61 ns | every corner | CI | met |
 | DAC select errors and glitches | 0 | 0 | every corner | CI | met |
 | Comparator thresholds | within 60 mV of 200 mV | 193.2 mV | ss_cold | CI | met |
-| Comparator decision at 1 mV | at most 20 ns | 7.29 ns | ss_cold (10.3 ns at 0.1 mV) | CI | met |
+| Comparator decision at 1 mV | at most 20 ns | 7.29 ns | ss_cold | CI | met |
 | Input gate resistance at mid-rail | at most 3 kOhm | 1325 Ohm | ss_cold | CI | met |
-| Charge across Cf at each amplify-to-hold edge | at most 0.05 mV | 0.086 mV | tt (0.066 mV ss_cold, 0.059 mV ss_hot, 0.061 mV ff_hot) | CI | pending |
+| Charge across Cf at each amplify-to-hold edge | at most 0.05 mV | 0.088 mV | tt (0.070 mV ss_cold, 0.061 mV ss_hot, 0.064 mV ff_hot) | CI | pending |
 
 The runs are:
 
 | Run | What was run |
 |---|---|
-| CI | `bash .ci/run` in a fresh clone of commit bda0e40 with an empty HOME, which ran `signoff run` on both configurations |
-| L | `signoff run signoff/residue_amp.toml` on the drawn cell, after the layout's shields were added |
-| X | `signoff sim signoff/cyclic_adc.toml trim_sweep --corner CORNER` with residue_amp's layout key in place, so on the extracted cell |
+| CI | `bash .ci/run` in a fresh clone of commit a2df8b9 with an empty HOME. It ran the unit tests and `signoff run signoff/cyclic_adc.toml`, which caught all three planted faults and ended with SIGNOFF FAIL on the trim row above alone, the other misses being pending, so `signoff/residue_amp.toml` did not run |
+| L | `signoff run signoff/residue_amp.toml` on the drawn cell of 9737f45, with Cs and Cf in rows of their own |
+| X | `signoff sim` of trim_sweep or hold_charge with a copy of `signoff/cyclic_adc.toml` that gives residue_amp its layout key, so on the extracted cell |
 | F | `signoff sim signoff/cyclic_adc.toml flow --corner tt` with the flow configuration as committed, on the routed sequencer |
-| M | `signoff sim signoff/cyclic_adc.toml model --corner C` for each corner C, one run at a time, on the schematics, at commit 6ae037d (tt, ss_cold) and 6189941 (ss_hot, ff_hot), whose bench code is the same |
-| A | `signoff sim signoff/cyclic_adc.toml adc_dc --corner tt` at commit 6ae037d and `--corner ss_cold` at commit ecc35dd, whose adc_dc is the same, on the schematics |
 
 Rows that are not met, or whose part is not built yet, are listed in `signoff/pending` with the reason.
 
@@ -98,13 +100,16 @@ residue_amp is drawn in Magic by `design/residue_amp/residue_amp_layout.tcl`, wh
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 77,945 um2 | L |
+| Area | 286.9 um by 276.3 um, 79,272 um2 | L |
 | DRC (KLayout and Magic), LVS | clean, match | L |
 | Planted layout fault (one CMFB unit on the wrong output) | caught by LVS | L |
 | OTA open-loop gain, extracted, tt / ss_cold / ff_hot | 80.9 / 81.5 / 77.5 dB | L |
-| Gain at mid trim code, largest step, range, extracted | 1.9999, 0.03941%, 0.6085% at tt; 1.9998, 0.03930%, 0.6069% at ff_hot | X |
+| Largest gain-trim step, range, gain at mid code, extracted, tt | 0.04037%, 0.6237%, 1.9969 (the step misses 0.04%) | X |
+| Largest change of Cf voltage at a hold edge, extracted, tt | 0.54 mV, code of -391.41 mV one LSB low | X |
 
-The first drawn cell coupled its output wiring into the summing nodes and gave a gain of 1.9802 at mid code. Grounded shields now run beside the summing-node trunks (doc/notes/extracted_gain_coupling.md). The gain-trim bits now sit right of the corridor, so that each bit's wiring scales with its weight and the extracted steps fall smoothly from code to code at every corner (doc/notes/gain_trim_bit_wiring.md). The converter's configuration does not name the layout yet, so its rows still simulate residue_amp's schematic.
+The first drawn cell coupled its output wiring into the summing nodes and gave a gain of 1.9802 at mid code. Grounded shields now run beside the summing-node trunks (doc/notes/extracted_gain_coupling.md). The gain-trim bits sit right of the corridor, so that each bit's wiring scales with its weight and the extracted steps fall smoothly from code to code at every corner (doc/notes/gain_trim_bit_wiring.md). The outer input devices moved away from the S1 gate links, whose rstb coupled unequally to the two summing nodes and gave 8 mV of offset (doc/notes/residue_amp_clock_offset.md).
+
+The converter's rows still simulate residue_amp's schematic, because the extracted cell misses them. Each Cs bottom plate first coupled about 8 fF to its own summing node beside the Cf line, which moved the voltage across Cf by up to 36 mV at the amplify-to-hold edges and converted -391.41 mV 7 LSB low. Cs and Cf now sit in rows of their own with grounded lines between the core rows, which brings that coupling to 0.11 fF and the hold edges to 0.35 to 0.54 mV (doc/notes/hold_charge_bottom_plate_coupling.md). What remains does not follow D and points at the switch row's clocks, and the new array made the largest trim step 0.04037%. Both are listed in `signoff/pending`.
 
 ## Sequencer flow
 
@@ -154,13 +159,31 @@ Run every test and the whole sign-off, as CI does:
 
 ## Run time
 
-The clean-clone CI run of commit bda0e40 on this 8-core machine took 1 h 52 min of wall time and 543 CPU minutes (541 user and 2.5 system, from `/usr/bin/time`). It ended with SIGNOFF FAIL for two reasons that were mended afterwards without a change to any circuit: two pending rows had become stale (trim_recovery and conversion_corners now pass), and the planted CMFB fault's patch no longer applied to the redesigned schematic. No run under `taskset -c 0,1` was made, and the final commit, which carries those mends, was not run through a whole `.ci/run` again, because one run takes nearly two hours.
+The clean-clone CI run of commit a2df8b9 on this 8-core machine took 1 h 33 min of wall time and 512 CPU minutes (509 user and 2.7 system, from `/usr/bin/time`), against 543 CPU minutes for bda0e40. The whole of CI is to stay within 200 CPU minutes so that it lands within 120 minutes on a 2-core machine, and it does not yet (doc/notes/ci_cpu_budget.md). No run under `taskset -c 0,1` was made, because at this cost it would take more than four hours.
 
-Most of the wall time is the unbalanced trim bench, which runs two tester procedures of about 25 CPU minutes each one after another and started only after 50 minutes. It is now listed first in the configuration. The whole run is still far above the 200 CPU minutes that a 2-core machine allows. The largest parts are the tester procedure at every corner (about 25 CPU minutes a corner), the 30-sample offset run (about 2 CPU minutes a sample), the start-up bench (about 12 CPU minutes a corner) and hold_charge (7 to 10 CPU minutes a corner). The trim sweep now takes 35 CPU seconds a corner instead of about 50 minutes (doc/notes/trim_run_cost.md). The budget is listed in `signoff/pending`.
+The CPU time of each bench below is the sum over its runs of the time from a run folder's first file to its last, in run CI. Signoff kept eight runs on the eight cores, so this is close to each run's CPU time.
 
-The flow bench, which no CI run has included yet, took 269 CPU seconds in run F (doc/notes/flow_run_cost.md).
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| trim_gain | 4 corners | 168 |
+| adc_dc | 4 corners | 126 |
+| startup | 4 corners | 43 |
+| offset | 30 samples at tt | 40 |
+| trim | tt | 38 |
+| model | 4 corners | 18 |
+| sampler | 4 corners | 13 |
+| hold_charge | 4 corners | 13 |
+| comparator | 4 corners | 10 |
+| clockgen_timing | 4 corners | 9 |
+| power | tt | 7 |
+| settling | 4 corners | 6 |
+| ota_gain | 4 corners and 60 samples | 5 |
+| flow | once | 5 |
+| trim_sweep | 4 corners | 2 |
+| loop, logic | 4 corners, once | under 1 |
+| planted faults | 3, run side by side | 424 s of wall time in all, not split |
 
-The model bench took 168 CPU seconds at tt and 285, 284 and 305 at ss_cold, ss_hot and ff_hot (run M, user plus system from `/usr/bin/time`, on a machine that other simulations shared). Away from tt it runs its block decks twice, at the corner and at typical, and each set costs 110 to 135 seconds, of which the core transient takes 85 to 110. The histogram of 66,560 conversions takes 40 to 50 seconds. The planted Cs fault reruns the bench at every corner, which costs as much again. adc_dc took 1867 CPU seconds at tt, 1716 of them in the transistor deck and 144 in the model's block decks, and 1696 at ss_cold, where it runs no model (run A).
+The tester procedure at 1e-4 at every corner and the whole-converter benches take most of it. A chain at 1e-3 costs half as much but chose the gain code 1.3 codes low (doc/notes/trim_run_cost.md), and the whole-converter benches cost about three times the analog core alone because the co-simulated sequencer triples the time points at every clock edge (doc/notes/cosim_timestep_cost.md).
 
 ## Pins
 

@@ -18,3 +18,7 @@ The same 3.2 us deck was run four ways, one at a time on a machine shared with o
 ## Fix
 
 `adctools/core.py` adds a marker source to every core run whose decisions are read (`write_deck(..., marks=True)`). Its corners put a time point every 0.5 ns in the strobe window after each rising clock edge, and it drives only its own resistor. The residues at 1e-3 with the markers differ from those at 1e-4 by up to 0.8 mV on the fourth residue.
+
+## First frame of a chain
+
+In the clean-clone CI run of a2df8b9 the unbalanced trim bench's Cs chain (reltol 1e-3, with the breakpoints) converted its first conversion to 18432 where the same setting gives 19455, one decision wrong by a whole weight with no later correction. The procedure then put the gain root at 32.68 and chose gtrim 31, 0.505% off. The other five conversions matched the balanced chain within a few codes. The first frame starts only two periods after the operating point. The same Cs chain run again with one normal conversion at mid codes ahead of it (`python3` driving `adctools.core.convert_chain` on the CI run's unbalanced netlist, 1078 CPU s) gave 19455, 19395, 19455, 19505, 16447 and 16328, so the gain root 16.9 and gtrim 17. `tester_procedure` now runs that warm-up conversion first and drops its code. The whole CI has not run with it yet.
