@@ -86,7 +86,7 @@ The runs are:
 | Run | What was run |
 |---|---|
 | CI | `bash .ci/run` in a fresh clone of commit a2df8b9 with an empty HOME. It ran the unit tests and `signoff run signoff/cyclic_adc.toml`, which caught all three planted faults and ended with SIGNOFF FAIL on the trim row above alone, the other misses being pending, so `signoff/residue_amp.toml` did not run |
-| L | `signoff run signoff/residue_amp.toml` on the drawn cell of 9737f45, with Cs and Cf in rows of their own |
+| L | `signoff run signoff/residue_amp.toml` on the drawn cell of 7a72487, with Cs and Cf in rows of their own, which ended with SIGNOFF PASS |
 | X | `signoff sim` of trim_sweep or hold_charge with a copy of `signoff/cyclic_adc.toml` that gives residue_amp its layout key, so on the extracted cell |
 | F | `signoff sim signoff/cyclic_adc.toml flow --corner tt` with the flow configuration as committed, on the routed sequencer |
 
