@@ -63,7 +63,7 @@ The figures below come from the clean-clone CI run of commit a2df8b9 on this 8-c
 | Sequencer slack, slow and fast corners, 5% derate | at least 0 ns | 0.176 ns | hold at the fast corner | CI | met |
 | Sequencer routing, DRC and antenna violations | 0 | 0 | | CI | met |
 
-The unbalanced trim bench missed in run CI because the first conversion of the Cs case's chain decided one bit wrongly (18432 against 19455 for the same setting), and the procedure chose gtrim 31. The chain now starts with a warm-up conversion whose code is dropped. The same Cs chain run with it gives the gain root 16.9 and gtrim 17 (doc/notes/core_chain_decisions.md), where the AC sweep of the same netlist puts gain 2 at about 17.3. No whole CI run has included the change yet.
+The unbalanced trim bench missed in run CI because the first conversion of the Cs case's chain decided one bit wrongly (18432 against 19455 for the same setting), and the procedure chose gtrim 31. The chain now starts with a warm-up conversion whose code is dropped. The same Cs chain run with it gives the gain root 16.9 and gtrim 17 (doc/notes/core_chain_decisions.md), where the AC sweep of the same netlist puts gain 2 at about 17.3. A run of the trim bench alone on 7a72487 then met the row with 0.0300% (Cs, gtrim 17) and 0.0258% (Cf, gtrim 12), but its Cf chain still decided one bit wrongly in an offset conversion and chose otrim 0, which is listed in `signoff/pending`. No whole CI run has included the change yet.
 
 Rows of the project's own:
 
