@@ -6,16 +6,17 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "flow"))
-
-import cells_netlist  # noqa: E402
-
 CASES = ROOT / "tests" / "cases" / "cells_netlist"
+sys.path.insert(0, str(ROOT / "flow"))
+sys.path.insert(0, str(CASES))
+
+import case_files  # noqa: E402
+import cells_netlist  # noqa: E402
 
 
 def sources(**changes):
-    texts = {name: (CASES / f"case.{name}").read_text() for name in ("v", "spef", "def")}
-    texts["kit"] = (CASES / "kit.spice").read_text()
+    texts = {"v": (CASES / "case.v").read_text(), "spef": case_files.spef_text(),
+             "def": case_files.def_text(), "kit": (CASES / "kit.spice").read_text()}
     texts.update(changes)
     return texts["v"], texts["spef"], texts["def"], texts["kit"]
 
@@ -75,7 +76,7 @@ def test_decaps_kept_fill_and_taps_counted(tmp_path):
 
 
 def test_missing_net_capacitance_fails():
-    spef = (CASES / "case.spef").read_text().replace("*D_NET *2 0.0035", "*D_NET *99 0.0035")
+    spef = case_files.spef_text().replace("*D_NET *2 0.0035", "*D_NET *99 0.0035")
     with pytest.raises(ValueError, match="SPEF lacks"):
         cells_netlist.build(*sources(spef=spef))
 
