@@ -166,11 +166,7 @@ def write_ac_deck(folder, header, netlist, vdd, cases, title=TITLE, analyses=(),
     lines += list(analyses)
     deck = AC_DECK.format(title=title, header=header, netlist=netlist, drives=drive_sources(drives),
                           trims=trim_sources(), analyses="\n".join(lines), probes=probes)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "deck.sp"
-    path.write_text(deck)
-    (folder / ".spiceinit").write_text(runs.SPICEINIT.format(root=runs.ROOT))
-    return path
+    return runs.write_run(folder, deck)
 
 
 def read_transfers(folder, case):

@@ -269,11 +269,7 @@ def write_deck(folder, header, netlist, conversions, halves, options, saves, tit
         marks=strobe_marks(starts) if marks else "",
         phi1=" ".join(PHI1), phi2=" ".join(PHI2),
         saves=" ".join(saves), stop=f"{stop * 1e6:.4f}u")
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "deck.sp"
-    path.write_text(deck)
-    (folder / ".spiceinit").write_text(runs.SPICEINIT.format(root=runs.ROOT))
-    return path
+    return runs.write_run(folder, deck)
 
 
 def frame_halves(conversion):
@@ -383,13 +379,7 @@ def tester_procedure(header, netlist, folder, vdd, reltol, label):
           f"warm-up conversion (reltol {reltol:g})")
     found = convert_chain(header, netlist, folder / "tester", chain, vdd, reltol,
                           "tester procedure on the analog core")[1:]
-    for index, (code, conversion) in enumerate(zip(found, plan)):
-        print(f"{label}: conversion {index} (vin {conversion['vin'] * 1e3:.3f} mV, gtrim "
-              f"{conversion['gtrim']}, otrim {conversion['otrim']}, D1 forced "
-              f"{conversion['forced']}) gives extended code {code}")
-    chosen = trim.choose(plan, found)
-    print(f"{label}: procedure chose gtrim {chosen['gtrim']} (root {chosen['gain_root']:.2f}) "
-          f"and otrim {chosen['otrim']} (root {chosen['offset_root']:.2f})")
+    chosen = trim.report_and_choose(plan, found, label)
     return chosen, len(plan)
 
 

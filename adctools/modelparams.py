@@ -482,10 +482,7 @@ def comparator(header, netlist, folder, vdd, label):
         decisions=len(DECISION_OVERDRIVES),
         overdrives="\n".join(f"let overdrives[{index}] = {value:g}"
                              for index, value in enumerate(DECISION_OVERDRIVES)))
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "deck.sp"
-    path.write_text(deck)
-    (folder / ".spiceinit").write_text(runs.SPICEINIT.format(root=runs.ROOT))
+    path = runs.write_run(folder, deck)
     (folder / "comparator.txt").unlink(missing_ok=True)
     print(f"{label}: comparator deck, {THRESHOLD_STEPS} search steps and "
           f"{len(DECISION_OVERDRIVES)} timed decisions")

@@ -21,6 +21,15 @@ setcs sourcepath = ( $sourcepath '{root}' )
 """
 
 
+def write_run(folder, deck):
+    """Write a deck and its .spiceinit into a run folder and return the deck's path."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "deck.sp"
+    path.write_text(deck)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
+    return path
+
+
 def run_decks(paths, table="run.txt"):
     """Run ngspice on each deck in its own folder, one after another; every run must succeed.
 

@@ -84,6 +84,18 @@ def choose(conversions, codes, repeats=1):
     return dict(gtrim=gain_code, otrim=offset_code, gain_root=gain_root, offset_root=offset_root)
 
 
+def report_and_choose(plan, codes, label):
+    """Print each conversion of the plan with its code, choose both codes and print them."""
+    for index, (code, conversion) in enumerate(zip(codes, plan)):
+        print(f"{label}: conversion {index} (vin {conversion['vin'] * 1e3:.3f} mV, gtrim "
+              f"{conversion['gtrim']}, otrim {conversion['otrim']}, D1 forced "
+              f"{conversion['forced']}) gives extended code {code}")
+    chosen = choose(plan, codes)
+    print(f"{label}: procedure chose gtrim {chosen['gtrim']} (root {chosen['gain_root']:.2f}) "
+          f"and otrim {chosen['otrim']} (root {chosen['offset_root']:.2f})")
+    return chosen
+
+
 def residue_gain(residue_zero, residue_plus, vref):
     """Return the residue gain from the first residues of D1 forced to 0 and to +1."""
     if vref <= 0:

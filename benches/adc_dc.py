@@ -25,11 +25,7 @@ def write_deck(folder, header, netlist):
     """Write the nine-input deck with this run's header and cells into folder."""
     title, body = DECK.read_text().split("\n", 1)
     text = f"{title}\n{header}\n.include {netlist}\n{body}".replace("$ROOT", str(runs.ROOT))
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "deck.sp"
-    path.write_text(text)
-    (folder / ".spiceinit").write_text(runs.SPICEINIT.format(root=runs.ROOT))
-    return path
+    return runs.write_run(folder, text)
 
 
 def frame_codes(folder, vdd):

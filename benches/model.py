@@ -21,14 +21,7 @@ def tester_procedure(params, folder, label):
     plan = trim.plan()
     conversions = [dict(conversion, ext=True) for conversion in plan]
     found = model.convert(params, conversions, folder, SEED)
-    for index, (code, conversion) in enumerate(zip(found, plan)):
-        print(f"{label}: conversion {index} (vin {conversion['vin'] * 1e3:.3f} mV, gtrim "
-              f"{conversion['gtrim']}, otrim {conversion['otrim']}, D1 forced "
-              f"{conversion['forced']}) gives extended code {code}")
-    chosen = trim.choose(plan, found)
-    print(f"{label}: procedure chose gtrim {chosen['gtrim']} (root {chosen['gain_root']:.2f}) "
-          f"and otrim {chosen['otrim']} (root {chosen['offset_root']:.2f})")
-    return chosen
+    return trim.report_and_choose(plan, found, label)
 
 
 def main():

@@ -42,11 +42,8 @@ wrdata capacitors.txt unit_current extra_current
 
 def check_capacitor(header, folder, side):
     """Simulate the extra capacitor beside one unit cell and return its share of 28 units."""
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "deck.sp"
-    path.write_text(CAPACITOR_DECK.format(header=header, unit_side=trim.UNIT_SIDE, side=side,
-                                          frequency=CHECK_FREQUENCY))
-    (folder / ".spiceinit").write_text(runs.SPICEINIT.format(root=runs.ROOT))
+    path = runs.write_run(folder, CAPACITOR_DECK.format(header=header, unit_side=trim.UNIT_SIDE, side=side,
+                                                        frequency=CHECK_FREQUENCY))
     runs.run_decks([path], table="capacitors.txt")
     table = waves.read_table(folder / "capacitors.txt", ["unit_current", "extra_current"])
     omega = 2 * math.pi * CHECK_FREQUENCY
