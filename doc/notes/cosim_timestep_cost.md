@@ -11,3 +11,7 @@ These changes left the iteration count of the whole-converter run within a few p
 ## Fix
 
 Every bench whose figure does not need the sequencer's own logic drives the core from PWL sources made by `adctools/core.py` (the tester procedure, the forced-gain runs, offset and hold_charge). The decisions of a chain are read from the comparator latches at the instants where the sequencer registers them, and the code is assembled as the sequencer does. The benches of the whole converter (adc_dc, startup and power) keep the co-simulated sequencer, because their rows judge the converter with its logic acting.
+
+## Time limit of adc_dc
+
+One run of `signoff sim signoff/cyclic_adc.toml adc_dc --corner tt` on a machine shared with about fifteen other simulations did not finish within signoff's default 30 minutes (1444 CPU s used), so the row gave no value. adc_dc and startup now set `minutes` (120 and 60) in signoff/cyclic_adc.toml. In the clean-clone CI run of a2df8b9 each adc_dc corner took about 32 minutes.

@@ -37,3 +37,7 @@ The offset figures come from `signoff sim signoff/cyclic_adc.toml offset --corne
 ## What is left
 
 The residual offset of -0.85 mV held and -1.29 mV on r1 is within the offset trim's range but above the 0.3 mV aim. Copies of the extracted deck narrow it down. With the rstb_b couplings of sump and sumn set to their mean, the held figure is -0.14 mV and r1 0.12 mV. With every coupling of sump, sumn, ctp and ctn set to its mean, they are -0.07 mV and -0.14 mV. The rest comes from rstb_b, which now couples 0.22 fF more to the p side, mainly where the right-hand MM1 gate link runs 2.4 um from the rstb_b link of the S1 dummy MDS1P. The switch devices are drawn alike on both sides rather than mirrored, so no single column for the two MM1 instances clears both. A trial with the OTA row offset by 3.2 um and MM1 at -25.6 um and 32.0 um gave -1.30 mV and -2.05 mV, so it was not kept. Drawing the left half of the switch row mirrored, so that each switch's gate link faces the same neighbours on both sides, is the next step.
+
+## Start-up on the extracted cell
+
+Before this fix, the start-up bench on the extracted cell at ss_cold (`signoff sim` with residue_amp's layout key) gave 10.75 us against the 8 us row, where the schematic gives 6.41 us. After the input pair moved, the same run gave 6.41 us. The converter's rows have since gone back to the schematic for the reasons in doc/notes/hold_charge_bottom_plate_coupling.md.
