@@ -61,11 +61,22 @@ Call the driver from Python. Each function compiles the model and runs one Icaru
 
 Each conversion is a dict with vin in volts, gtrim, otrim, ext (a bool) and forced (None, -1, 0 or +1). The inputs of the histogram and the spectrum are the values at each sampling instant, and each is held for its whole frame.
 
-Run the long records, a histogram of 64 hits a code (66,560 conversions) and a spectrum of 65,536 samples, with the example figures into `build/model`:
+## Long records
+
+The long records are the model's figures that the datasheet cites. Run them into `build/model` with:
 
     make model-records
 
-Give other figures with `make model-records MODEL_PARAMETERS=FILE`.
+This takes the typical parameters recorded from a model bench run, `model/records/parameters_tt.json`, with their noise estimates. It runs the tester procedure's six extended conversions on that model with seed 1 and applies the codes that the procedure chooses, as the model bench does. It then runs a histogram of 64 hits a code (66,560 conversions) and a coherent tone of 65,536 samples (263 cycles, 1003.3 Hz), both with the same seed. The whole run takes about 80 CPU seconds.
+
+| File | Contents |
+|---|---|
+| build/model/linearity.txt | DNL and end-point INL of codes 1 to 1022 in LSB |
+| build/model/spectrum.txt | power of bins 1 to 32,768 in dBFS, where 0 dBFS is a sine of 512 codes peak |
+| build/model/records.txt | the run's figures and the CPU seconds of its Icarus runs |
+| model/records/long_records_tt.txt | records.txt under a header that names its command, parameter file and seed, committed |
+
+Each file names its run, by default `model records of` the checked-out commit, with its parameter file, seed and trim codes. `doc/plots.py --records build/model` draws the datasheet's DNL, INL and spectrum plots from the first two. Give other figures with `make model-records MODEL_PARAMETERS=FILE MODEL_SUMMARY=FILE`, and fixed codes with `python3 model/records.py --gtrim CODE --otrim CODE`.
 
 ## Parameters from block benches
 
