@@ -117,11 +117,32 @@ Min and max are taken over the four corners, and typ is the tt figure. "Transist
 
 ## Plots
 
-The plots are made by `python3 doc/plots.py build/signoff/cyclic_adc/spec "CI run of a2df8b9"` from the runs of the CI run named on each. Plots of DNL, INL and the spectrum from the model's long records are not made yet.
+The plots of the gain trim and the loop gain are made by `python3 doc/plots.py build/signoff/cyclic_adc/spec "CI run of a2df8b9"` from the runs of the CI run named on each.
 
 ![Residue gain against gain code](img/gain_trim.png)
 
 ![Loop gain of the residue amplifier in amplify](img/loop_gain.png)
+
+### Linearity and spectrum on the model
+
+The DNL, INL and spectrum plots come from the model's long records, run "model records of d9b8e76", which `make model-records` made at commit d9b8e76 in 78 CPU seconds. The model takes the typical parameters in `model/records/parameters_tt.json`, which the model bench measured with block decks on the schematics at tt. Their thermal noise, 0.398 mV rms referred to the input, is an estimate from .noise. The tester procedure ran its six conversions on this model with its noise and seed 1, and chose gtrim 11 and otrim 8, which every record uses. The histogram has 64 hits a code (66,560 conversions on a ramp 8 LSB beyond full scale), and the tone has 65,536 samples.
+
+| Figure | Value | Limit | Status |
+|---|---|---|---|
+| DNL after trim, largest | 0.297 LSB | 0.8 LSB | met |
+| Missing codes after trim | 0 | 0 | met |
+| End-point INL after trim, largest | 0.606 LSB | 0.5 LSB (stretch) | missed |
+| SNDR, 1003.3 Hz tone 0.1 dB under full scale | 58.38 dB | 56 dB | met |
+| SFDR of the same tone | 65.97 dB | | |
+| Gain error at gtrim 11 | 0.165% | | |
+
+`model/records/long_records_tt.txt` keeps these figures. They agree with the model rows at tt in the characteristics above, whose SNDR comes from a tone of 4096 samples. The INL misses its stretch limit because the procedure chose a gain code four codes below the one nearest to a gain of 2, so the trimmed gain error of 0.165% steps the transfer curve where the first decision changes, near codes 384 and 640 (doc/notes/procedure_noise_and_threshold.md). The plots are made from the records' files by `python3 doc/plots.py --records build/model --records-label "model, parameters from the schematic's block decks at tt, thermal noise estimated from .noise"`.
+
+![DNL after trim on the model](img/model_dnl.png)
+
+![End-point INL after trim on the model](img/model_inl.png)
+
+![Spectrum of a 1 kHz tone on the model](img/model_spectrum.png)
 
 ## Layout
 
