@@ -1,6 +1,6 @@
 """Analog core runs with the sequencer's enables from sources"""
 
-from adctools import codes, runs, trim, waves
+from adctools import codes, records, runs, trim, waves
 
 HALF = runs.HALF
 EDGE = 1e-9
@@ -259,7 +259,14 @@ def write_deck(folder, header, netlist, conversions, halves, options, saves, tit
     levels = code_waves(halves, conversions, first_half, lengths)
     enables = enable_waves(halves, conversions, lengths)
     starts = half_starts(len(halves), lengths)
-    stop = starts[-1]
+    return write_core_deck(folder, header, netlist, starts, levels, enables, options, saves, title, marks)
+
+
+def write_core_deck(folder, header, netlist, starts, levels, enables, options, saves, title, marks=False):
+    """Write a core deck from its half-phase starts, input and trim levels and enable waves.
+
+    The run stops at the last start.
+    """
     deck = DECK.format(
         title=title, header=header, options=options, netlist=netlist, root=runs.ROOT,
         clock=clock_source(starts),
@@ -268,7 +275,7 @@ def write_deck(folder, header, netlist, conversions, halves, options, saves, tit
         enables="\n".join(source(name, enables[name], 100) for name in PHI1 + PHI2),
         marks=strobe_marks(starts) if marks else "",
         phi1=" ".join(PHI1), phi2=" ".join(PHI2),
-        saves=" ".join(saves), stop=f"{stop * 1e6:.4f}u")
+        saves=" ".join(saves), stop=f"{starts[-1] * 1e6:.4f}u")
     return runs.write_run(folder, deck)
 
 
@@ -326,12 +333,8 @@ def decisions_at(table, instants, vdd):
     return found
 
 
-def convert_chain(header, netlist, folder, conversions, vdd, reltol, title):
-    """Run a chain of whole conversions on the core and return their codes.
-
-    The code of each conversion is assembled from its comparator decisions
-    as the sequencer does, with a forced D1 in place of the first decision.
-    """
+def chain_deck(header, netlist, folder, conversions, reltol, title):
+    """Write the deck of a chain of whole conversions on the core and return it with its schedule."""
     for conversion in conversions:
         if conversion.get("forced") not in runs.FORCE_BITS:
             raise ValueError(f"forced D1 {conversion['forced']!r} is not None, -1, 0 or +1")
@@ -340,7 +343,14 @@ def convert_chain(header, netlist, folder, conversions, vdd, reltol, title):
     halves = conversion_schedule(conversions)
     deck = write_deck(folder, header, netlist, conversions, halves,
                       f".option reltol={reltol:g}", DECISION_SAVES, title, marks=True)
-    runs.run_decks([deck])
+    return deck, halves
+
+
+def chain_codes(deck, halves, conversions, vdd):
+    """Return the codes of a chain's run, assembled from its comparator decisions as the sequencer does.
+
+    A forced D1 takes the place of the first decision.
+    """
     table = waves.read_table(deck.parent / "run.txt", DECISION_SAVES)
     results = []
     for conversion, instants in zip(conversions, decision_instants(halves, conversions)):
@@ -350,6 +360,13 @@ def convert_chain(header, netlist, folder, conversions, vdd, reltol, title):
         bits = codes.EXT_BITS if conversion["ext"] else codes.BITS
         results.append(codes.assemble(decisions, bits))
     return results
+
+
+def convert_chain(header, netlist, folder, conversions, vdd, reltol, title):
+    """Run a chain of whole conversions on the core and return their codes."""
+    deck, halves = chain_deck(header, netlist, folder, conversions, reltol, title)
+    runs.run_decks([deck])
+    return chain_codes(deck, halves, conversions, vdd)
 
 
 # A normal conversion at mid codes ahead of the procedure's chain
@@ -367,18 +384,52 @@ def procedure_chain(plan):
     return [dict(WARM_UP)] + [dict(conversion, ext=True) for conversion in plan]
 
 
-def tester_procedure(header, netlist, folder, vdd, reltol, label):
+RECORD_TITLE = "Tester procedure at typical, extended codes of its conversions"
+RECORD_GENERATOR = "make tester-record (benches/trim_gain.py at tt through signoff sim)"
+
+
+def tester_procedure(header, netlist, folder, vdd, reltol, label, record=None, replay=False):
     """Run the procedure's extended conversions in one chain on the core and choose both codes.
 
-    Returns the chosen codes and the number of conversions that the
-    procedure used.
+    With replay, the chain's deck is written but not run, and the codes
+    come from record, which must have been made from a deck with the same
+    fingerprint. Without it, the chain runs, its codes are written to
+    tester_record.txt in folder, and a record of the same fingerprint with
+    other codes is an error. Returns the chosen codes and the number of
+    conversions that the procedure used.
     """
     plan = trim.plan()
     chain = procedure_chain(plan)
-    print(f"{label}: running {len(plan)} extended conversions on the core in one chain after a "
-          f"warm-up conversion (reltol {reltol:g})")
-    found = convert_chain(header, netlist, folder / "tester", chain, vdd, reltol,
-                          "tester procedure on the analog core")[1:]
+    deck, halves = chain_deck(header, netlist, folder / "tester", chain, reltol,
+                              "tester procedure on the analog core")
+    mark = records.fingerprint(deck)
+    if replay and record is None:
+        raise ValueError("a replayed procedure needs a record")
+    kept = records.read(record) if record is not None and (replay or record.exists()) else None
+
+    if replay:
+        if kept.get("fingerprint") != mark:
+            raise RuntimeError(f"{record} was made from another deck (fingerprint {kept.get('fingerprint')}, "
+                               f"this deck {mark}); run make tester-record")
+        found = [int(code) for code in kept["codes"].split()]
+        print(f"{label}: codes of the {len(plan)} extended conversions from {record.name}, recorded "
+              f"at typical from a deck of the same fingerprint {mark[:12]}")
+    else:
+        print(f"{label}: running {len(plan)} extended conversions on the core in one chain after a "
+              f"warm-up conversion (reltol {reltol:g}, fingerprint {mark[:12]})")
+        runs.run_decks([deck])
+        found = chain_codes(deck, halves, chain, vdd)[1:]
+        records.write(folder / "tester_record.txt", RECORD_TITLE, RECORD_GENERATOR,
+                      dict(fingerprint=mark, codes=" ".join(str(code) for code in found)))
+        if kept is not None and kept.get("fingerprint") == mark:
+            if kept.get("codes") != " ".join(str(code) for code in found):
+                raise RuntimeError(f"{record} holds codes {kept.get('codes')} for this deck, "
+                                   f"the run gave {found}")
+            print(f"{label}: the run gives the codes of {record.name}")
+        elif kept is not None:
+            print(f"{label}: {record.name} was made from another deck, so runs at other corners "
+                  f"will fail until make tester-record is run")
+
     chosen = trim.report_and_choose(plan, found, label)
     return chosen, len(plan)
 
