@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlist layout layout-plot layout-loads rtl sim test pytest signoff clean model-records
+.PHONY: all netlist layout layout-plot layout-loads rtl sim test pytest signoff clean model-records tester-record
 
 all: netlist layout rtl
 
@@ -55,6 +55,16 @@ include mk/flow.mk
 sim: all
 	signoff sim signoff/cyclic_adc.toml adc_dc --corner tt
 	@cat build/signoff/cyclic_adc.sim.adc_dc/spec/adc_dc/tt/command.log
+
+# Codes of the tester procedure at typical, which trim_gain replays at the other corners.
+# Run it after any change to the cells or to the procedure's deck, and commit the record.
+TESTER_RECORD := benches/records/tester_typical.txt
+
+tester-record: all
+	rm -rf build/tester_record
+	signoff sim signoff/cyclic_adc.toml trim_gain --corner tt --out build/tester_record
+	cp build/tester_record/spec/trim_gain/tt/tester_record.txt $(TESTER_RECORD)
+	@echo "wrote $(TESTER_RECORD)"
 
 # Unit tests of the measurement code, the procedure and the RTL
 pytest: all

@@ -29,3 +29,12 @@ def typical_header(text):
         if count != 1:
             raise ValueError(f"header has {count} lines matching {pattern!r}, expected one")
     return text
+
+
+def same_conditions(first, second):
+    """Return whether two headers give the same models, temperature and supply, comments aside."""
+
+    def statements(text):
+        return [line.strip() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+
+    return statements(first) == statements(second)
