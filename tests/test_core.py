@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from adctools import codes, core
+from adctools import codes, core, records, trim
 
 HALF = core.HALF
 VDD = 1.8
@@ -137,3 +137,27 @@ def test_procedure_chain_starts_with_a_dropped_normal_conversion():
     halves = core.conversion_schedule(chain)
     instants = core.decision_instants(halves, chain)
     assert [len(found) for found in instants] == [10, 15, 15]
+
+
+def replay_setup(tmp_path, monkeypatch, codes):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    record = tmp_path / "record.txt"
+    deck, _ = core.chain_deck("* header", str(tmp_path / "cells.spice"), tmp_path / "probe" / "tester",
+                              core.procedure_chain(trim.plan()), 1e-4, "tester procedure on the analog core")
+    records.write(record, "t", "g", dict(fingerprint=records.fingerprint(deck), codes=codes))
+    return record
+
+
+def test_replayed_procedure_takes_the_recorded_codes(tmp_path, monkeypatch):
+    record = replay_setup(tmp_path, monkeypatch, "19458 19403 19458 19513 16447 16329")
+    chosen, count = core.tester_procedure("* header", str(tmp_path / "cells.spice"), tmp_path / "run",
+                                          VDD, 1e-4, "test", record=record, replay=True)
+    assert (chosen["gtrim"], chosen["otrim"], count) == (16, 8, 6)
+
+
+def test_replay_of_a_record_from_another_deck_fails(tmp_path, monkeypatch):
+    record = replay_setup(tmp_path, monkeypatch, "19458 19403 19458 19513 16447 16329")
+    with pytest.raises(RuntimeError):
+        core.tester_procedure(".temp 85", str(tmp_path / "cells.spice"), tmp_path / "run",
+                              VDD, 1e-4, "test", record=record, replay=True)

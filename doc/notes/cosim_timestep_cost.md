@@ -10,7 +10,9 @@ These changes left the iteration count of the whole-converter run within a few p
 
 ## Fix
 
-Every bench whose figure does not need the sequencer's own logic drives the core from PWL sources made by `adctools/core.py` (the tester procedure, the forced-gain runs, offset and hold_charge). The decisions of a chain are read from the comparator latches at the instants where the sequencer registers them, and the code is assembled as the sequencer does. The benches of the whole converter (adc_dc, startup and power) keep the co-simulated sequencer, because their rows judge the converter with its logic acting.
+Every bench whose figure does not need the sequencer's own logic drives the core from PWL sources made by `adctools/core.py` (the tester procedure, the forced-gain runs, offset and hold_charge). The decisions of a chain are read from the comparator latches at the instants where the sequencer registers them, and the code is assembled as the sequencer does.
+
+adc_dc now runs the sequencer RTL beside the core instead of inside ngspice. The sequencer's enables do not depend on the comparator decisions, only on its counter and its test pins, so `benches/adc_dc.py` runs the RTL in Icarus first without decisions (`benches/fixture/sequencer_replay.sv`), drives the core's enables from its trace, and then runs the RTL again on the comparator changes of the core run, which gives the codes at its valid pulses. The bench stops if the two runs give different enables. The enables reach clockgen through 100 Ohm with 1 ns edges, as in the other core benches, so the kit inverters of the co-simulation wrapper are not in this run. At tt (`signoff sim signoff/cyclic_adc.toml adc_dc --corner tt` on fde3970) the core run took 868 CPU s for the nine inputs and gave the nine ideal codes, as the co-simulated deck did in run CI of the README. The co-simulated deck had not finished after 1444 CPU s in the run below, and took about 32 minutes a corner in run CI. startup and power keep the co-simulated sequencer, so that the macro's top netlist, `design/top/cyclic_adc.sp`, stays in the sign-off.
 
 ## Time limit of adc_dc
 
