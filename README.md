@@ -151,6 +151,10 @@ Count the repeats that the tester procedure needs on the model with noise, over 
 
     make model-trim-repeats
 
+The trim_gain bench runs the tester procedure only at tt and replays its codes at the other corners from `benches/records/tester_typical.txt`, which holds the fingerprint of the procedure's deck. After you change a cell or the procedure's deck, write the record again, about 35 CPU minutes, and commit it. Otherwise trim_gain fails at the other corners:
+
+    make tester-record
+
 Run every test and the whole sign-off, as CI does:
 
     make test

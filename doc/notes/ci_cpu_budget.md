@@ -1,6 +1,6 @@
 # CPU time of CI
 
-The whole of `.ci/run` is to cost at most 200 CPU minutes (user plus system), so that it lands within 120 minutes on a 2-core machine. It does not yet. This note keeps the three attempts and what each measured.
+The whole of `.ci/run` is to cost at most 200 CPU minutes (user plus system), so that it lands within 120 minutes on a 2-core machine. It does not yet. This note keeps the attempts and what each measured.
 
 ## First attempt
 
@@ -31,6 +31,17 @@ Solver options for the whole-converter decks, each tried once on adc_dc or a 4 u
 | vntol 1e-5, abstol 1e-10 | about 5% fewer iterations |
 | slower bridge edges, no events on hi, lo or clk, minbreak, trtol | no change in time points |
 
+## Fourth attempt
+
+Two of the dearest benches no longer repeat work.
+
+| Bench | Change | CPU seconds at one corner |
+|---|---|---|
+| trim_gain | The procedure's chain is the same deck at every corner, because it runs on the typical header. It now runs only where the corner is the typical one, and the other corners replay its extended codes from `benches/records/tester_typical.txt`, which `make tester-record` writes. A corner replays only when the fingerprint of its own chain deck, with every included project file and the kit files' paths, equals the record's, and fails otherwise. The run at tt compares its codes with the record and fails if they differ. | 1937 at tt (1811 for the chain), 105 at ss_cold, where it was about 2300 |
+| adc_dc | The core runs with the sequencer RTL beside it in Icarus instead of co-simulated (doc/notes/cosim_timestep_cost.md), with the same nine codes at tt | 954 at tt, of which 868 for the core and 83 for the model's block decks, where the co-simulated deck took about 1900 in run CI |
+
+The runs are `make tester-record` on a3eb27d and `signoff sim` of trim_gain at ss_cold and of adc_dc at tt, on this machine with up to four other simulations beside them.
+
 ## Where it stands
 
-The clean-clone run named in the README gives the whole cost and each bench's share. The whole-converter benches alone (adc_dc and startup at four corners, power at tt) cost about 150 CPU minutes, and the tester procedure at 1e-4 about 150 more, so the budget cannot be met with these benches. Two ways remain. The codes of the procedure at typical could be recorded once and applied at the other corners, with the run at tt checking the record, which saves about 110 CPU minutes. The co-simulation's cost needs the sequencer in a form that does not add event-driven time points, which no option tried here gives. The item stays in `signoff/pending` as ci_cpu_budget.
+The clean-clone run named in the README gives the whole cost and each bench's share. Before the fourth attempt, the whole-converter benches (adc_dc and startup at four corners, power at tt) cost about 150 CPU minutes and the tester procedure at 1e-4 about 150 more. startup and power keep the co-simulated sequencer, so that the macro's top netlist stays in the sign-off. The unbalanced trim bench still runs two procedures at 1e-3 at tt, and the offset bench 30 samples at 1e-4. The item stays in `signoff/pending` as ci_cpu_budget until the whole run is within 200 CPU minutes.
