@@ -6,45 +6,35 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from adctools import codes, core, model, modelparams, replay, runs, waves  # noqa: E402
+from adctools import codes, frames, model, modelparams, runs, waves  # noqa: E402
 
+DECK = Path(__file__).resolve().parent / "adc_dc.sp"
 FIRST_FRAME = 1.0e-6
 FRAME = 4.0e-6
-RESET = 0.9e-6
-INPUT_LEAD = 50e-9
 VALID_DELAY = 1 / 3e6
 BIN_CODES = [12, 128, 261, 384, 517, 643, 768, 903, 1010]
 MID_GAIN = 16
 OFFSET_ZERO = 8
 SEED = 1
 
-# Codes need no tighter tolerance once the strobe windows have their time points
-RELTOL = 1e-3
-
 # The model runs against transistors at the corner whose row asks for it
 MODEL_CORNERS = ("tt",)
 
 
-def input_levels(inputs):
-    """Return the input and trim levels: input n + 1 is applied 50 ns before frame n starts."""
-    changes = [(FIRST_FRAME + index * FRAME - INPUT_LEAD, vin) for index, vin in enumerate(inputs) if index]
-
-    def side(sign):
-        return f"{0.85 + sign * inputs[0] / 2:.6f}", [(time, f"{0.85 + sign * vin / 2:.6f}")
-                                                      for time, vin in changes]
-
-    levels = dict(vinp=side(1), vinn=side(-1))
-    for bit in range(5):
-        levels[f"gtrim{bit}"] = (core.logic(MID_GAIN >> bit & 1), [])
-    for bit in range(4):
-        levels[f"otrim{bit}"] = (core.logic(OFFSET_ZERO >> bit & 1), [])
-    return levels
+def write_deck(folder, header, netlist):
+    """Write the nine-input deck with this run's header and cells into folder."""
+    title, body = DECK.read_text().split("\n", 1)
+    text = f"{title}\n{header}\n.include {netlist}\n{body}".replace("$ROOT", str(runs.ROOT))
+    return runs.write_run(folder, text)
 
 
-def frame_codes(found):
+def frame_codes(folder, vdd):
     """Return the code of each of the nine frames, by the time of its valid pulse."""
+    names = ["vinp", "vinn", "valid"] + [f"dout{bit}" for bit in range(10)]
+    table = waves.read_table(folder / "adc_dc.txt", [f"v({name})" for name in names])
+    table = {name.removeprefix("v(").removesuffix(")"): values for name, values in table.items()}
     by_frame = {}
-    for instant, code in found:
+    for instant, code in frames.codes_at_valid(table, vdd):
         frame = round((instant - FIRST_FRAME - VALID_DELAY) / FRAME) - 1
         by_frame[frame] = code
 
@@ -54,34 +44,6 @@ def frame_codes(found):
         raise RuntimeError(f"no code for inputs {[frame + 1 for frame in missing]} "
                            f"(frames seen: {sorted(by_frame)})")
     return [by_frame[frame] for frame in range(len(BIN_CODES))]
-
-
-def convert(header, netlist, folder, vdd, inputs):
-    """Convert the inputs on the core's transistors with the sequencer RTL beside it, and return the codes.
-
-    The sequencer's enables do not depend on the decisions, so its RTL runs
-    first without them to drive the core, and again with the core's
-    decisions to assemble the codes. Both runs must give the same enables.
-    """
-    # The last code comes a period after the last frame
-    stop = FIRST_FRAME + len(inputs) * FRAME + FRAME / 8
-    image = replay.compile_bench(folder / "replay")
-    enables, _ = replay.run(image, folder / "replay", stop, RESET)
-    print(f"adc_dc: sequencer RTL gave {len(enables)} enable changes without decisions")
-
-    starts = core.half_starts(round(stop / core.HALF))
-    deck = core.write_core_deck(folder / "core", header, netlist, starts, input_levels(inputs),
-                                replay.enable_waves(enables), f".option reltol={RELTOL:g}",
-                                core.DECISION_SAVES, "converter core on nine DC inputs", marks=True)
-    runs.run_decks([deck])
-    table = waves.read_table(deck.parent / "run.txt", core.DECISION_SAVES)
-    changes = replay.write_decisions(folder / "replay" / "decisions.txt", table, vdd)
-
-    again, found = replay.run(image, folder / "replay", stop, RESET, "decisions.txt")
-    print(f"adc_dc: sequencer RTL read {changes} comparator changes and gave {len(found)} codes")
-    if again != enables:
-        raise RuntimeError("the sequencer's enables changed with the decisions")
-    return frame_codes(found)
 
 
 def noiseless(params):
@@ -95,9 +57,11 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
 
     # Transistors
-    inputs = [codes.bin_centre(code) for code in BIN_CODES]
+    path = write_deck(folder / "transistors", header, netlist)
     print(f"adc_dc: nine DC inputs on the converter's transistors at {corner}")
-    found = convert(header, netlist, folder / "transistors", vdd, inputs)
+    runs.run_decks([path], table="adc_dc.txt")
+    inputs = [codes.bin_centre(code) for code in BIN_CODES]
+    found = frame_codes(path.parent, vdd)
     for index, (vin, code) in enumerate(zip(inputs, found), start=1):
         error = code - codes.ideal_code(vin)
         print(f"adc_dc input {index}: {vin * 1e3:+8.2f} mV gives code {code:4d}, "

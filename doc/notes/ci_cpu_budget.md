@@ -33,14 +33,15 @@ Solver options for the whole-converter decks, each tried once on adc_dc or a 4 u
 
 ## Fourth attempt
 
-Two of the dearest benches no longer repeat work.
+The tester procedure no longer repeats its work at every corner.
 
 | Bench | Change | CPU seconds at one corner |
 |---|---|---|
 | trim_gain | The procedure's chain is the same deck at every corner, because it runs on the typical header. It now runs only where the corner is the typical one, and the other corners replay its extended codes from `benches/records/tester_typical.txt`, which `make tester-record` writes. A corner replays only when the fingerprint of its own chain deck, with every included project file and the kit files' paths, equals the record's, and fails otherwise. The run at tt compares its codes with the record and fails if they differ. | 1937 at tt (1811 for the chain), 105 at ss_cold, where it was about 2300 |
-| adc_dc | The core runs with the sequencer RTL beside it in Icarus instead of co-simulated (doc/notes/cosim_timestep_cost.md), with the same nine codes at tt | 954 at tt, of which 868 for the core and 83 for the model's block decks, where the co-simulated deck took about 1900 in run CI |
 
-The runs are `make tester-record` on a3eb27d and `signoff sim` of trim_gain at ss_cold and of adc_dc at tt, on this machine with up to four other simulations beside them.
+The runs are `make tester-record` on a3eb27d and `signoff sim` of trim_gain at ss_cold, on this machine with up to four other simulations beside them.
+
+adc_dc also ran its core with the sequencer RTL beside it instead of co-simulated, which took 954 CPU s at tt against about 1900 a corner for the co-simulated deck in run CI, but it decided one bit wrongly at ss_cold in the clean-clone CI run of 357827d and was withdrawn (doc/notes/cosim_timestep_cost.md).
 
 ## Where it stands
 

@@ -12,7 +12,13 @@ These changes left the iteration count of the whole-converter run within a few p
 
 Every bench whose figure does not need the sequencer's own logic drives the core from PWL sources made by `adctools/core.py` (the tester procedure, the forced-gain runs, offset and hold_charge). The decisions of a chain are read from the comparator latches at the instants where the sequencer registers them, and the code is assembled as the sequencer does.
 
-adc_dc now runs the sequencer RTL beside the core instead of inside ngspice. The sequencer's enables do not depend on the comparator decisions, only on its counter and its test pins, so `benches/adc_dc.py` runs the RTL in Icarus first without decisions (`benches/fixture/sequencer_replay.sv`), drives the core's enables from its trace, and then runs the RTL again on the comparator changes of the core run, which gives the codes at its valid pulses. The bench stops if the two runs give different enables. The enables reach clockgen through 100 Ohm with 1 ns edges, as in the other core benches, so the kit inverters of the co-simulation wrapper are not in this run. At tt (`signoff sim signoff/cyclic_adc.toml adc_dc --corner tt` on fde3970) the core run took 868 CPU s for the nine inputs and gave the nine ideal codes, as the co-simulated deck did in run CI of the README. The co-simulated deck had not finished after 1444 CPU s in the run below, and took about 32 minutes a corner in run CI. startup and power keep the co-simulated sequencer, so that the macro's top netlist, `design/top/cyclic_adc.sp`, stays in the sign-off.
+The benches of the whole converter (adc_dc, startup and power) keep the co-simulated sequencer, because their rows judge the converter with its logic acting.
+
+## The sequencer beside the core, tried and withdrawn
+
+The sequencer's enables do not depend on the comparator decisions, only on its counter and its test pins. Commit fde3970 therefore ran adc_dc with the sequencer RTL beside the core instead of inside ngspice. A replay bench ran the RTL in Icarus first without decisions, the core ran on PWL enables from its trace at 1e-3 with the strobe-window breakpoints of the core chains, and the RTL ran again on the comparator changes of the core run to give the codes. At tt the core run took 868 CPU s for the nine inputs and gave the nine ideal codes.
+
+In the clean-clone CI run of 357827d the same bench gave code 511 for +400.78 mV at ss_cold, against 768. The hi comparator had decided correctly 24 ns after the strobe's edge, and 67 ns after it, where the strobe ends at ss_cold, its latch flipped to lo. The breakpoints cover only 5 to 40 ns after each edge, which holds the strobe at tt but not at ss_cold, and after them the steps grow to 5 ns. The co-simulated deck at the same tolerance converted the same input right in every earlier CI run. The flip is most likely the same numerical fault as the trim bench's wrong offset decision (pending row trim_chain_tolerance). adc_dc went back to the co-simulated deck. A later attempt needs breakpoints until the strobe has ended at every corner, shown on every corner before the bench relies on it.
 
 ## Time limit of adc_dc
 
