@@ -220,8 +220,9 @@ proc device_size {model width length fingers} {
     return [list [expr {$core + 1.02 + 0.25}] [expr {$width + 2 * 0.995}]]
 }
 
-# Draw one transistor instance and its straps; links run toward the channel
-proc draw_transistor {name model width length fingers nets x y side} {
+# Draw one transistor instance and its straps; links run toward the channel. A mirrored
+# instance takes its link columns and straps in the opposite order, right to left.
+proc draw_transistor {name model width length fingers nets x y side {mirror 0}} {
     lassign $nets drain gate source body
     set pitch [finger_pitch $length]
     set pfet [string match pfet* $model]
@@ -242,18 +243,19 @@ proc draw_transistor {name model width length fingers nets x y side} {
     place $cellname $x $y
 
     # Link columns: source, gate, body, drain
-    set x_source [expr {$x - 1.5 * $::link_pitch}]
-    set x_gate [expr {$x - 0.5 * $::link_pitch}]
-    set x_body [expr {$x + 0.5 * $::link_pitch}]
-    set x_drain [expr {$x + 1.5 * $::link_pitch}]
+    set sense [expr {$mirror ? -1 : 1}]
+    set x_source [expr {$x - $sense * 1.5 * $::link_pitch}]
+    set x_gate [expr {$x - $sense * 0.5 * $::link_pitch}]
+    set x_body [expr {$x + $sense * 0.5 * $::link_pitch}]
+    set x_drain [expr {$x + $sense * 1.5 * $::link_pitch}]
 
-    # Source and drain straps
-    set first [expr {$x - $fingers / 2.0 * $pitch}]
+    # Source and drain straps, counted from the source end
+    set first [expr {$x - $sense * $fingers / 2.0 * $pitch}]
     if {$fingers == 1} {
         set y_source $y
         set y_drain $y
         set source_stripes [list $first]
-        set drain_stripes [list [expr {$first + $pitch}]]
+        set drain_stripes [list [expr {$first + $sense * $pitch}]]
     } else {
         set offset [expr {$width / 4.0}]
         set y_source [expr {$y + $offset}]
@@ -261,10 +263,12 @@ proc draw_transistor {name model width length fingers nets x y side} {
         set source_stripes {}
         set drain_stripes {}
         for {set i 0} {$i <= $fingers} {incr i} {
-            set stripe [expr {$first + $i * $pitch}]
+            set stripe [expr {$first + $sense * $i * $pitch}]
             if {$i % 2 == 0} {lappend source_stripes $stripe} else {lappend drain_stripes $stripe}
         }
     }
+    set source_stripes [lsort -real $source_stripes]
+    set drain_stripes [lsort -real $drain_stripes]
     foreach stripe $source_stripes {square via1 $stripe $y_source 0.26 0.34}
     foreach stripe $drain_stripes {square via1 $stripe $y_drain 0.26 0.34}
     foreach stripes [list $source_stripes $drain_stripes] x_link [list $x_source $x_drain] \
@@ -278,14 +282,15 @@ proc draw_transistor {name model width length fingers nets x y side} {
 
     # Gate bar over the top poly contacts
     set y_gate [expr {$y + $width / 2.0 + $gate_low + 0.115}]
-    set bar_left [expr {$first + 0.145 + 0.02}]
-    set bar_right [expr {$first + $fingers * $pitch - 0.145 - 0.02}]
+    set low_end [expr {$x - $fingers / 2.0 * $pitch}]
+    set bar_left [expr {$low_end + 0.145 + 0.02}]
+    set bar_right [expr {$low_end + $fingers * $pitch - 0.145 - 0.02}]
     if {$length < 0.3} {
         set bar_left [expr {$x - 0.145}]
         set bar_right [expr {$x + 0.145}]
     }
     rect m1 $bar_left [expr {$y_gate - 0.115}] $bar_right [expr {$y_gate + 0.115}]
-    if {$fingers % 2 == 1} {set x_pad $x} else {set x_pad [expr {$x + $pitch / 2.0}]}
+    if {$fingers % 2 == 1} {set x_pad $x} else {set x_pad [expr {$x + $sense * $pitch / 2.0}]}
     square via1 $x_pad $y_gate 0.32 0.26
     rect m2 [expr {min($x_pad, $x_gate) - 0.2}] [expr {$y_gate - 0.13}] \
         [expr {max($x_pad, $x_gate) + 0.2}] [expr {$y_gate + 0.13}]
@@ -295,7 +300,7 @@ proc draw_transistor {name model width length fingers nets x y side} {
     if {$length < 0.4} {
         set y_low [expr {$y - $width / 2.0 - $gate_low}]
         for {set i 0} {$i < $fingers} {incr i} {
-            set x_finger [expr {$first + ($i + 0.5) * $pitch}]
+            set x_finger [expr {$low_end + ($i + 0.5) * $pitch}]
             rect m1 [expr {$x_finger - 0.19}] [expr {$y_low - 0.23}] [expr {$x_finger + 0.19}] $y_low
         }
     }
@@ -422,11 +427,11 @@ proc item_size {item} {
 }
 
 # Draw a placed item centred at (x, y)
-proc draw_item {item x y side} {
+proc draw_item {item x y side {mirror 0}} {
     global transistor mim resistor fingers_drawn riser_points
     lassign [split $item :] name count
     if {$name eq "riser"} {
-        lappend riser_points($count) [expr {$x + $::link_pitch / 2.0}]
+        lappend riser_points($count) [expr {$x + ($mirror ? -1 : 1) * $::link_pitch / 2.0}]
     } elseif {$name eq "gap"} {
         return
     } elseif {[info exists transistor($name)]} {
@@ -434,7 +439,7 @@ proc draw_item {item x y side} {
         set per_finger [expr {double($width) / $fingers}]
         if {$count eq ""} {set count $fingers}
         incr fingers_drawn($name) $count
-        draw_transistor $name $model $per_finger $length $count $nets $x $y $side
+        draw_transistor $name $model $per_finger $length $count $nets $x $y $side $mirror
     } elseif {[info exists mim($name)]} {
         lassign $mim($name) width length top bottom
         draw_mim $name $width $length $top $bottom $x $y $side
@@ -445,8 +450,9 @@ proc draw_item {item x y side} {
 }
 
 # Lay a row left to right from x_start, skipping the blocked spans. Every item's centre is
-# kept in item_x, also on a dry run (draw 0).
-proc lay_row {items x_start y_edge side blocked phase {draw 1}} {
+# kept in item_x, also on a dry run (draw 0). Given an axis, the row is laid as before and then
+# drawn mirrored about it, right to left.
+proc lay_row {items x_start y_edge side blocked phase {draw 1} {axis ""}} {
     global item_x
     set x $x_start
     foreach item $items {
@@ -471,10 +477,12 @@ proc lay_row {items x_start y_edge side blocked phase {draw 1}} {
         } else {
             set y_centre [expr {round(($y_edge - $height / 2.0) * 100) / 100.0}]
         }
-        set item_x($item) $x_centre
         set x [expr {$x_centre + $span / 2.0}]
+        set mirror [expr {$axis ne ""}]
+        if {$mirror} {set x_centre [expr {2 * $axis - $x_centre}]}
+        set item_x($item) $x_centre
         if {!$draw} continue
-        draw_item $item $x_centre $y_centre $side
+        draw_item $item $x_centre $y_centre $side $mirror
         puts "residue_amp layout: [format %-14s $item] at [format "%7.2f %7.2f" $x_centre $y_centre]"
     }
     return $x
@@ -556,7 +564,7 @@ set links {}
 # stop short of the output trunks' tops. The unshielded length couples each output to the far
 # side's Cs top plate, which cancels the coupling that the switch row, mostly the S1 switch's
 # wiring, adds between each output and its own summing node.
-set corridor_slots {gbn obn shield sumn ctn inner outp rsta vdd vcmfb vss vcm rsta_b outn inner
+set corridor_slots {gbn obn shield sumn ctn inner outp vdd vcmfb rsta rsta_b vss vcm outn inner
     ctp sump shield obp gbp}
 
 # Unshielded length of the inner shields (um). It is trimmed on the extracted trim sweep at tt,
@@ -583,33 +591,53 @@ foreach net $corridor_slots {
 }
 set corridor_low [expr {$trunk_x([lindex $corridor_nets 0]) - 1.2}]
 set corridor_high [expr {$trunk_x([lindex $corridor_nets end]) + 1.2}]
+set axis [expr {($corridor_low + $corridor_high) / 2.0}]
 
 # Main channel from y = 0 upward
 set channel_top [lay_tracks main $main_tracks 0.0]
 
-# OTA row under the main channel, the tail transistor on the corridor's axis
+# Split a row at a slot into its two halves, each listed outward from the split
+proc halves {row split} {
+    global row_items
+    set left {}
+    set right {}
+    foreach entry [lsort -real -index 0 $row_items($row)] {
+        lassign $entry position item
+        if {$position < $split} {set left [linsert $left 0 $item]}
+        if {$position > $split} {lappend right $item}
+    }
+    return [list $left $right]
+}
+
+# OTA row under the main channel, the tail transistor MT at x = 0
+# The n half is drawn as the mirror image of the p half about the corridor's axis, 0.8 um left of
+# MT, so that every gate and body link of the n side faces the same neighbours as its twin. MT's
+# two vss links lie symmetric about the axis. The input pair keeps its common centroid on the axis.
 set channel main
-lay_row $ota_row 0.0 -2.0 up {} 0.0 0
-set shift [expr {round(-$item_x(MT) / $link_pitch) * $link_pitch}]
 puts "residue_amp layout: OTA row"
-set ota_end [lay_row $ota_row $shift -2.0 up {} 0.0]
-set ota_start [expr {$shift}]
+lay_row {MT} 0.0 -2.0 up {} 0.0 0
+set shift [expr {round(-$item_x(MT) / $link_pitch) * $link_pitch}]
+set ota_middle [lay_row {MT} $shift -2.0 up {} 0.0]
+lassign [halves ota 20] ota_left ota_right
+lay_row $ota_right $ota_middle -2.0 up {} 0.0
+lay_row $ota_left $ota_middle -2.0 up {} 0.0 1 $axis
 set ota_height [row_height $ota_row]
 
 # Switch row over the main channel, the n side left of the corridor and the p side right of it
-set switch_left {}
-set switch_right {}
-foreach entry [lsort -real -index 0 $row_items(switch)] {
-    lassign $entry position item
-    if {$position < 15} {lappend switch_left $item} else {lappend switch_right $item}
-}
+# The n half is drawn as the mirror image of the p half, so that each clock link faces the same
+# neighbours on both sides. Drawn alike, the halves put 0.2 to 0.3 fF more of rsta_b and rstb_b
+# on sump than on sumn.
 set switch_y [expr {$channel_top + 2.0}]
-set left_width [expr {[lay_row $switch_left 0.0 $switch_y down {} 0.8 0] - 0.0}]
-set left_start [expr {floor(($corridor_low - $left_width) / $link_pitch) * $link_pitch}]
+lassign [halves switch 15] switch_left switch_right
 puts "residue_amp layout: switch row"
-set switch_start [expr {$left_start}]
-lay_row $switch_left $left_start $switch_y down {} 0.8
-set switch_end [lay_row $switch_right $corridor_high $switch_y down {} 0.8]
+lay_row $switch_right $corridor_high $switch_y down {} 0.8
+lay_row $switch_left $corridor_high $switch_y down {} 0.8 1 $axis
+foreach item $switch_right {
+    set twin [string range $item 0 end-1]N
+    if {abs($item_x($item) + $item_x($twin) - 2 * $axis) > 0.001} {
+        error "$item at $item_x($item) does not mirror $twin at $item_x($twin) about $axis"
+    }
+}
 set switch_height [expr {max([row_height $switch_left], [row_height $switch_right])}]
 
 # Second channel and the far row under the OTA row
@@ -991,13 +1019,41 @@ foreach net $right_nets {
     set pin_point($net) [list $trunk_x($net) $pin_y m3]
 }
 
+# Twin nets of the main channel. A link to either twin runs on past the other twin's track when
+# that lies further, and each twin's track spans both twins' connections and their mirror images,
+# so that a clock link beside or across them meets the same length of each twin. The stacked
+# tracks alone made the n-side links 1.3 um longer and left the right-hand clock links clear of
+# the sumn track.
+set twin_nets {sump sumn sumn sump ctp ctn ctn ctp outp outn outn outp}
+
+# The clock tracks of the main channel also span the mirror images of their connections, so that
+# each crosses the same input-pair gate links on both sides.
+set clock_nets {rsta rsta_b rstb rstb_b chold chold_b ctop ctop_b}
+
 # Links from the devices to the channel tracks
 puts "residue_amp layout: links and tracks"
 foreach entry $links {
     lassign $entry name net x y
     if {![info exists track_y($name,$net)]} {error "no $name channel track for $net"}
     set yt $track_y($name,$net)
-    rect m3 [expr {$x - 0.2}] [expr {min($y, $yt) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $yt) + 0.2}]
+    set y_end $yt
+    if {$name eq "main" && [dict exists $twin_nets $net]} {
+        set y_twin $track_y(main,[dict get $twin_nets $net])
+        set y_end [expr {$y > $yt ? min($yt, $y_twin) : max($yt, $y_twin)}]
+    }
+
+    # The vss links of the OTA row run on up to the summing-node tracks, and those of the switch row
+    # down to the lowest clock track, so that they screen the input pair's gate links from the
+    # clock links of the switch row. Unscreened, each outer gate link took 0.13 fF from the rstb_b
+    # link 2.4 um away and 0.06 fF from the rstb link, and both outer gates are on sump.
+    if {$name eq "main" && $net eq "vss"} {
+        if {$y < $yt} {
+            set y_end [expr {max($track_y(main,sump), $track_y(main,sumn))}]
+        } else {
+            set y_end [tcl::mathfunc::min {*}[lmap net $clock_nets {set track_y(main,$net)}]]
+        }
+    }
+    rect m3 [expr {$x - 0.2}] [expr {min($y, $y_end) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $y_end) + 0.2}]
     square via2 $x $yt 0.4
     lappend track_x($name,$net) $x
 }
@@ -1023,6 +1079,12 @@ foreach name {far top main} tracks [list $far_tracks $top_tracks $main_tracks] {
         set xs $track_x($name,$net)
         set low [expr {[tcl::mathfunc::min {*}$xs] - 1.2}]
         set high [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        if {$name eq "main" && ([dict exists $twin_nets $net] || $net in $clock_nets)} {
+            if {[dict exists $twin_nets $net]} {set xs [concat $xs $track_x(main,[dict get $twin_nets $net])]}
+            set xs [concat $xs [lmap x $xs {expr {2 * $axis - $x}}]]
+            set low [expr {[tcl::mathfunc::min {*}$xs] - 1.2}]
+            set high [expr {[tcl::mathfunc::max {*}$xs] + 1.2}]
+        }
         set yt $track_y($name,$net)
         rect m2 $low [expr {$yt - $width / 2.0}] $high [expr {$yt + $width / 2.0}]
         set pin_point($net) [list [expr {$low + 0.4}] $yt m2]
