@@ -105,8 +105,8 @@ set main_tracks {
     {c1p 0.3 0.4} {tail 0.6 1.0} {xc 0.3 1.0} {fn 0.3 1.0} {fp 0.3 1.0} {ota_outn 0.4 1.0}
     {ota_outp 0.4 1.0} {vdd 2.0 0.4} {rsta 0.3 0.4}
     {rsta_b 0.3 0.4} {rstb 0.3 0.4} {rstb_b 0.3 0.4} {chold 0.3 0.4} {chold_b 0.3 0.4}
-    {ctop 0.3 0.4} {ctop_b 0.3 1.0} {outn 0.3 1.0} {outp 0.3 1.0} {vcmfb 0.3 1.0}
-    {vss 2.0 1.0} {ctn 0.3 1.0} {ctp 0.3 1.0} {sumn 0.3 1.0} {sump 0.3 1.0} {vcm 0.6 1.0}
+    {ctop 0.3 0.4} {ctop_b 0.3 1.0} {vcmfb 0.3 1.0} {shield 0.6 1.0} {outn 0.3 1.0} {outp 0.3 1.0}
+    {vss 2.0 1.0} {sumn 0.3 1.0} {ctn 0.3 1.0} {ctp 0.3 1.0} {sump 0.3 1.0} {vcm 0.6 1.0}
     {gbn 0.3 1.0} {obn 0.3 1.0}
 }
 set top_tracks {
@@ -983,6 +983,25 @@ foreach name [array names fingers_drawn] {
     }
 }
 
+# The shield track is a vss track between the clock tracks and the output tracks, tied to the
+# corridor's shield trunks and as long as the tracks beside it. Beside the ctop_b track, outn took
+# 7.4 fF more of ctop_b than outp, and ctop_b rises at every amplify-to-hold edge while ctop still
+# conducts, which moved Cf by 0.9 mV at every edge.
+
+# Mirrored groups of the main channel. A link or trunk to a net of a group runs across every track
+# of the group, and each track of a group spans all the group's connections and their mirror
+# images, so that every link beside or across the group meets the same length of each twin. The
+# stacked tracks alone made the n-side links 1.3 um longer, left the right-hand clock links clear
+# of the sumn track, and had every summing-node link cross the ctp track but not the ctn track.
+set mirrored_groups {{sumn ctn ctp sump} {outn outp}}
+foreach group $mirrored_groups {
+    foreach net $group {set group_of($net) $group}
+}
+
+# The clock tracks of the main channel also span the mirror images of their connections, so that
+# each crosses the same input-pair gate links on both sides.
+set clock_nets {rsta rsta_b rstb rstb_b chold chold_b ctop ctop_b}
+
 # Corridor trunks on m3 down into the main channel and up into the top channel
 foreach net $corridor_nets {
     set ys {}
@@ -992,20 +1011,25 @@ foreach net $corridor_nets {
         lappend ys $track_y($name,$net)
         square via2 $trunk_x($net) $track_y($name,$net) 0.4
         lappend track_x($name,$net) $trunk_x($net)
+        if {$name eq "main" && [info exists group_of($net)]} {
+            foreach other $group_of($net) {lappend ys $track_y(main,$other)}
+        }
     }
     set low [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
     set high [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
     rect m3 [expr {$trunk_x($net) - 0.2}] $low [expr {$trunk_x($net) + 0.2}] $high
 }
 
-# Shield trunks on m3 from the vss track of the main channel to the top of the array
+# Shield trunks on m3 from the shield track of the main channel to the top of the array
 set output_top [tcl::mathfunc::max {*}[lmap point [concat $points(outp) $points(outn)] {lindex $point 1}]]
 foreach x [concat $shield_xs $inner_xs] {
     set top $array_top
     if {$x in $inner_xs} {set top [expr {$output_top - $cross_length}]}
-    rect m3 [expr {$x - 0.2}] [expr {$track_y(main,vss) - 0.2}] [expr {$x + 0.2}] $top
-    square via2 $x $track_y(main,vss) 0.4
-    lappend track_x(main,vss) $x
+    rect m3 [expr {$x - 0.2}] [expr {$track_y(main,shield) - 0.2}] [expr {$x + 0.2}] $top
+    foreach net {vss shield} {
+        square via2 $x $track_y(main,$net) 0.4
+        lappend track_x(main,$net) $x
+    }
 }
 
 # Port trunks on m3 up to their pins over the array
@@ -1019,17 +1043,6 @@ foreach net $right_nets {
     set pin_point($net) [list $trunk_x($net) $pin_y m3]
 }
 
-# Twin nets of the main channel. A link to either twin runs on past the other twin's track when
-# that lies further, and each twin's track spans both twins' connections and their mirror images,
-# so that a clock link beside or across them meets the same length of each twin. The stacked
-# tracks alone made the n-side links 1.3 um longer and left the right-hand clock links clear of
-# the sumn track.
-set twin_nets {sump sumn sumn sump ctp ctn ctn ctp outp outn outn outp}
-
-# The clock tracks of the main channel also span the mirror images of their connections, so that
-# each crosses the same input-pair gate links on both sides.
-set clock_nets {rsta rsta_b rstb rstb_b chold chold_b ctop ctop_b}
-
 # Links from the devices to the channel tracks
 puts "residue_amp layout: links and tracks"
 foreach entry $links {
@@ -1037,9 +1050,9 @@ foreach entry $links {
     if {![info exists track_y($name,$net)]} {error "no $name channel track for $net"}
     set yt $track_y($name,$net)
     set y_end $yt
-    if {$name eq "main" && [dict exists $twin_nets $net]} {
-        set y_twin $track_y(main,[dict get $twin_nets $net])
-        set y_end [expr {$y > $yt ? min($yt, $y_twin) : max($yt, $y_twin)}]
+    if {$name eq "main" && [info exists group_of($net)]} {
+        set ys [lmap other $group_of($net) {set track_y(main,$other)}]
+        set y_end [expr {$y > $yt ? [tcl::mathfunc::min {*}$ys] : [tcl::mathfunc::max {*}$ys]}]
     }
 
     # The vss links of the OTA row run on up to the summing-node tracks, and those of the switch row
@@ -1079,8 +1092,13 @@ foreach name {far top main} tracks [list $far_tracks $top_tracks $main_tracks] {
         set xs $track_x($name,$net)
         set low [expr {[tcl::mathfunc::min {*}$xs] - 1.2}]
         set high [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-        if {$name eq "main" && ([dict exists $twin_nets $net] || $net in $clock_nets)} {
-            if {[dict exists $twin_nets $net]} {set xs [concat $xs $track_x(main,[dict get $twin_nets $net])]}
+        if {$name eq "main" && ([info exists group_of($net)] || $net in $clock_nets || $net eq "shield")} {
+            if {[info exists group_of($net)]} {
+                foreach other $group_of($net) {set xs [concat $xs $track_x(main,$other)]}
+            }
+            if {$net eq "shield"} {
+                foreach other [concat $clock_nets outp outn] {set xs [concat $xs $track_x(main,$other)]}
+            }
             set xs [concat $xs [lmap x $xs {expr {2 * $axis - $x}}]]
             set low [expr {[tcl::mathfunc::min {*}$xs] - 1.2}]
             set high [expr {[tcl::mathfunc::max {*}$xs] + 1.2}]
