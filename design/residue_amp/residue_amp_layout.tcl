@@ -106,7 +106,8 @@ set main_tracks {
     {ota_outp 0.4 1.0} {vdd 2.0 0.4} {rsta 0.3 0.4}
     {rsta_b 0.3 0.4} {rstb 0.3 0.4} {rstb_b 0.3 0.4} {chold 0.3 0.4} {chold_b 0.3 0.4}
     {ctop 0.3 0.4} {ctop_b 0.3 1.0} {vcmfb 0.3 1.0} {shield 0.6 1.0} {outn 0.3 1.0} {outp 0.3 1.0}
-    {vss 2.0 1.0} {sumn 0.3 1.0} {ctn 0.3 1.0} {ctp 0.3 1.0} {sump 0.3 1.0} {vcm 0.6 1.0}
+    {vss 2.0 1.0} {sumn 0.3 1.0} {ctn 0.3 1.0} {ctp 0.3 1.0} {sump 0.3 1.0} {cover 2.0 1.0}
+    {vcm 0.6 1.0}
     {gbn 0.3 1.0} {obn 0.3 1.0}
 }
 set top_tracks {
@@ -791,10 +792,16 @@ foreach row $array_rows {
             set where [expr {$i % 2 == 0 ? "above" : "below"}]
             set slot($r,$c) [list $top $bottom $where]
         }
+        # Each bridge stands at the end of its row on the side of its trunk, so that the bridges
+        # of the two sides mirror each other. With both gain bridges at the left end, the gbp
+        # track crossed the corridor and its summing-node trunks, which made the p-side gain
+        # unit 4% heavier.
         if {$extra eq "bridges"} {
             if {$part ne "cf"} {error "array row $r: the bridges belong in a Cf row"}
-            set slot($r,1) [list $top gb$side below]
-            set slot($r,$array_columns) [list $top ob$side above]
+            set gain_column [expr {$trunk_x(gb$side) < 0 ? 1 : $array_columns}]
+            set offset_column [expr {$array_columns + 1 - $gain_column}]
+            set slot($r,$gain_column) [list $top gb$side below]
+            set slot($r,$offset_column) [list $top ob$side above]
         }
     } elseif {$kind eq "cmfb"} {
         set order [lindex $row 1]
@@ -983,10 +990,12 @@ foreach name [array names fingers_drawn] {
     }
 }
 
-# The shield track is a vss track between the clock tracks and the output tracks, tied to the
-# corridor's shield trunks and as long as the tracks beside it. Beside the ctop_b track, outn took
-# 7.4 fF more of ctop_b than outp, and ctop_b rises at every amplify-to-hold edge while ctop still
-# conducts, which moved Cf by 0.9 mV at every edge.
+# The shield track is a vss track between the clock tracks and the output tracks, and the cover
+# track a vss track over the summing-node group, the twin of the vss track under it. Both are tied
+# to the corridor's shield trunks and reach past the tracks beside them. Beside the ctop_b track,
+# outn took 7.4 fF more of ctop_b than outp, and ctop_b rises at every amplify-to-hold edge while
+# ctop still conducts, which moved Cf by 0.9 mV at every edge. With the vcm track over the group,
+# sump took 6.5 fF more of vcm and 7.5 fF less of vss than sumn, which moved Cf by 0.08 mV.
 
 # Mirrored groups of the main channel. A link or trunk to a net of a group runs across every track
 # of the group, and each track of a group spans all the group's connections and their mirror
@@ -1026,7 +1035,7 @@ foreach x [concat $shield_xs $inner_xs] {
     set top $array_top
     if {$x in $inner_xs} {set top [expr {$output_top - $cross_length}]}
     rect m3 [expr {$x - 0.2}] [expr {$track_y(main,shield) - 0.2}] [expr {$x + 0.2}] $top
-    foreach net {vss shield} {
+    foreach net {vss shield cover} {
         square via2 $x $track_y(main,$net) 0.4
         lappend track_x(main,$net) $x
     }
@@ -1092,12 +1101,16 @@ foreach name {far top main} tracks [list $far_tracks $top_tracks $main_tracks] {
         set xs $track_x($name,$net)
         set low [expr {[tcl::mathfunc::min {*}$xs] - 1.2}]
         set high [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-        if {$name eq "main" && ([info exists group_of($net)] || $net in $clock_nets || $net eq "shield")} {
+        if {$name eq "main" && ([info exists group_of($net)] || $net in $clock_nets || $net in {shield cover})} {
             if {[info exists group_of($net)]} {
                 foreach other $group_of($net) {set xs [concat $xs $track_x(main,$other)]}
             }
             if {$net eq "shield"} {
                 foreach other [concat $clock_nets outp outn] {set xs [concat $xs $track_x(main,$other)]}
+            }
+            if {$net eq "cover"} {
+                foreach other {sump sumn ctp ctn} {set xs [concat $xs $track_x(main,$other)]}
+                set xs [concat $xs [expr {[tcl::mathfunc::min {*}$xs] - 2.0}] [expr {[tcl::mathfunc::max {*}$xs] + 2.0}]]
             }
             set xs [concat $xs [lmap x $xs {expr {2 * $axis - $x}}]]
             set low [expr {[tcl::mathfunc::min {*}$xs] - 1.2}]
