@@ -16,7 +16,9 @@ The cell is built as a stack of rows around three channels of horizontal m2 trac
 | OTA row | bias devices, the OTA, the CMFB clamp | main |
 | Far row | Miller capacitors CCP and CCN, reset compensation CXP, CXN and their switches MXP, MXAP, MXN, MXAN, the first-stage load network RCP, RCN, CRP, CRN, the nulling resistors RZP and RZN | second |
 
-The array, the switch row and the OTA are mirror-symmetric about one vertical axis. The tail transistor MT sits on that axis, with the input pair split into four instances in the order MM1 MM2 MM2 MM1 around it. Gaps of 4.8 um between MM2 and MM1 keep each MM1 gate link to the sump track away from the S1 gate links of the switch row. Beside them, rstb coupled 2.8 fF more to sump than to sumn and gave 8 mV of output offset (`doc/notes/residue_amp_clock_offset.md`). `gaps` in the script sets them. The top-plate trunks of the array run down a corridor on the same axis, so the summing-node trunks land in the main channel right over the input pair's gates, and the switches that touch the summing nodes sit on either side of the corridor. The n side lies left of the axis and the p side right of it.
+The array, the switch row and the OTA row are mirror-symmetric about one vertical axis, the axis of the corridor. The script lays the p half of the switch row and of the OTA row and draws the n half as its mirror image, with the link columns and straps of every device in reverse order, so that each link faces the same neighbours on both sides. It stops with an error when a p-side switch does not mirror its n-side twin. The tail transistor MT sits 0.8 um right of the axis, with its two vss links symmetric about it, and the input pair is split into four instances in the order MM1 MM2 MM2 MM1 with their common centroid on the axis. Gaps of 4.8 um between MM2 and MM1 keep each MM1 gate link to the sump track away from the S1 gate links of the switch row. Beside them, rstb coupled 2.8 fF more to sump than to sumn and gave 8 mV of output offset (`doc/notes/residue_amp_clock_offset.md`). `gaps` in the script sets them.
+
+In the main channel, the tracks of sumn, ctn, ctp and sump form one stack between the vss track and a vss cover track, and every link or trunk to one of them runs across the whole stack. These tracks, the outn and outp tracks and every clock track span their connections and their mirror images. A vss shield track separates the clock tracks from the output tracks, and the vss links of the OTA row and the switch row run on past their track to screen the input pair's gate links from the clock links. Every clock then couples alike, within 0.002 fF, to sump and sumn and to ctp and ctn, and ctop, ctop_b, chold and chold_b alike to both outputs (`doc/notes/residue_amp_clock_balance.md`). The top-plate trunks of the array run down a corridor on the same axis, so the summing-node trunks land in the main channel right over the input pair's gates, and the switches that touch the summing nodes sit on either side of the corridor. The n side lies left of the axis and the p side right of it.
 
 The far row is mirror-symmetric about the same axis. The two 800 um resistors RCP and RCN stand in its middle, each drawn as 32 segments of 25 um that the script joins in series at alternate ends. LVS merges the series segments back into one resistor. Nine risers carry the nets that both channels need (ota_outp, ota_outn, fp, fn, xc, rsta, rstb, vss) through gaps in the OTA row.
 
@@ -31,7 +33,7 @@ The corridor keeps any output, bridge-node or clock trunk away from the summing-
 | gbn, obn | n-side bridge nodes, down to the main channel |
 | shield, sumn, ctn | n-side summing-node pair with its outer shield |
 | shortened shield, outp | outp, coupled to ctn above the shield's end |
-| rsta, vdd, vcmfb, vss, vcm, rsta_b | supplies, clamp node and clocks |
+| vdd, vcmfb, rsta, rsta_b, vss, vcm | supplies, clamp node and clocks, the clocks in the middle |
 | outn, shortened shield | outn, coupled to ctp above the shield's end |
 | ctp, sump, shield | p-side summing-node pair with its outer shield |
 | obp, gbp | p-side bridge nodes, up to the top channel |
@@ -41,14 +43,14 @@ The corridor keeps any output, bridge-node or clock trunk away from the summing-
 | 1 to 6 | gbn | gtn0 to gtn4 in binary groups right of the corridor, vss (shunt) |
 | 7 to 9 | obn | otn0 to otn3 in binary groups, vss (shunt) |
 | 10 | sump | bfp |
-| 11 | sumn | bfn, and the n-side bridges |
+| 11 | sumn | bfn, and the n-side bridges, the gain bridge at the left end |
 | 12 | vcmfb | outp and outn, alternating |
 | 13 | ctp | bsp |
 | 14, 15 | ctn | bsn |
 | 16 | ctp | bsp |
 | 17 | vcmfb | outp and outn, alternating |
 | 18 | sumn | bfn |
-| 19 | sump | bfp, and the p-side bridges |
+| 19 | sump | bfp, and the p-side bridges, the gain bridge at the right end |
 | 20 to 22 | obp | otp0 to otp3 in binary groups, vss (shunt) |
 | 23 to 28 | gbp | gtp0 to gtp4 in binary groups right of the corridor, vss (shunt) |
 
