@@ -27,10 +27,10 @@ set transistors {
     {MSP   nfet_01v8      18    1.5  3 ota_outp vcmfb   vss      vss {ota:28}}
     {MNCL  nfet_01v8_lvt  2     0.15 1 vcmfb    rsta    vclamp   vss {ota:34}}
     {MPCL  pfet_01v8_lvt  4     0.35 1 vcmfb    rsta_b  vclamp   vdd {ota:35}}
-    {MPRON pfet_01v8_lvt  1     0.35 1 obn      rsta_b  vcm      vdd {switch:1}}
-    {MNRON nfet_01v8_lvt  0.5   0.15 1 obn      rsta    vcm      vss {switch:2}}
-    {MPRGN pfet_01v8_lvt  1     0.35 1 gbn      rsta_b  vcm      vdd {switch:3}}
-    {MNRGN nfet_01v8_lvt  0.5   0.15 1 gbn      rsta    vcm      vss {switch:4}}
+    {MPRON pfet_01v8_lvt  1     0.35 1 obn      rsta_b  vcm      vdd {top:1}}
+    {MNRON nfet_01v8_lvt  0.5   0.15 1 obn      rsta    vcm      vss {top:2}}
+    {MPRGN pfet_01v8_lvt  1     0.35 1 gbn      rsta_b  vcm      vdd {top:3}}
+    {MNRGN nfet_01v8_lvt  0.5   0.15 1 gbn      rsta    vcm      vss {top:4}}
     {MPTIN pfet_01v8_lvt  8     0.35 1 outn     rsta_b  vcm      vdd {switch:5}}
     {MNTIN nfet_01v8_lvt  4     0.15 1 outn     rsta    vcm      vss {switch:6}}
     {MDCHN nfet_01v8_lvt  1     0.15 1 ctn      chold_b ctn      vss {switch:7}}
@@ -51,10 +51,10 @@ set transistors {
     {MDCHP nfet_01v8_lvt  1     0.15 1 ctp      chold_b ctp      vss {switch:23}}
     {MNTIP nfet_01v8_lvt  4     0.15 1 outp     rsta    vcm      vss {switch:24}}
     {MPTIP pfet_01v8_lvt  8     0.35 1 outp     rsta_b  vcm      vdd {switch:25}}
-    {MNRGP nfet_01v8_lvt  0.5   0.15 1 gbp      rsta    vcm      vss {top:1}}
-    {MPRGP pfet_01v8_lvt  1     0.35 1 gbp      rsta_b  vcm      vdd {top:2}}
-    {MNROP nfet_01v8_lvt  0.5   0.15 1 obp      rsta    vcm      vss {top:3}}
-    {MPROP pfet_01v8_lvt  1     0.35 1 obp      rsta_b  vcm      vdd {top:4}}
+    {MNRGP nfet_01v8_lvt  0.5   0.15 1 gbp      rsta    vcm      vss {top:6}}
+    {MPRGP pfet_01v8_lvt  1     0.35 1 gbp      rsta_b  vcm      vdd {top:7}}
+    {MNROP nfet_01v8_lvt  0.5   0.15 1 obp      rsta    vcm      vss {top:8}}
+    {MPROP pfet_01v8_lvt  1     0.35 1 obp      rsta_b  vcm      vdd {top:9}}
     {MXN   nfet_01v8_lvt  8     0.15 1 fxn      rstb    ota_outn vss {far:4}}
     {MXAN  nfet_01v8_lvt  8     0.15 1 fxn      rsta    ota_outn vss {far:5}}
     {MXAP  nfet_01v8_lvt  8     0.15 1 fxp      rsta    ota_outp vss {far:12}}
@@ -97,9 +97,9 @@ set gaps {
 
 # Channel tracks: net, width and space above (um). The main channel lies between the switch
 # row and the OTA row, the second channel between the OTA row and the far row. Sensitive nets
-# get wider spaces. The vss track keeps the output tracks away from the summing-node tracks, and
-# the vcm track keeps the bridge-node tracks away from them. The top channel above the array
-# serves the p-side bridge-node resets.
+# get wider spaces. The vss track keeps the output tracks away from the summing-node tracks. The
+# top channel above the array serves the bridge-node resets of both sides, so that no bridge-node
+# track lies under the summing-node links of one side only.
 set main_tracks {
     {ibias 0.3 0.4} {vclamp 0.3 0.4} {nb 0.3 0.4} {vbc 0.3 0.4} {vb1 0.3 0.4} {c1n 0.3 0.4}
     {c1p 0.3 0.4} {tail 0.6 1.0} {xc 0.3 1.0} {fn 0.3 1.0} {fp 0.3 1.0} {ota_outn 0.4 1.0}
@@ -108,11 +108,10 @@ set main_tracks {
     {ctop 0.3 0.4} {ctop_b 0.3 1.0} {vcmfb 0.3 1.0} {shield 0.6 1.0} {outn 0.3 1.0} {outp 0.3 1.0}
     {vss 2.0 1.0} {sumn 0.3 1.0} {ctn 0.3 1.0} {ctp 0.3 1.0} {sump 0.3 1.0} {cover 2.0 1.0}
     {vcm 0.6 1.0}
-    {gbn 0.3 1.0} {obn 0.3 1.0}
 }
 set top_tracks {
-    {vss 0.6 0.4} {vdd 0.6 0.4} {vcm 0.3 0.4} {rsta 0.3 0.4} {rsta_b 0.3 1.0} {gbp 0.3 1.0}
-    {obp 0.3 0.4}
+    {rsta 0.3 0.4} {rsta_b 0.3 0.4} {vss 0.6 0.4} {vdd 0.6 0.4} {vcm 0.3 1.0} {gbn 0.3 1.0}
+    {obn 0.3 1.0} {obp 0.3 1.0} {gbp 0.3 0.4}
 }
 set far_tracks {
     {vss 1.0 0.4} {rsta 0.3 0.4} {rstb 0.3 1.0} {fxn 0.3 0.6} {fxp 0.3 0.6} {fn_z 0.3 0.6}
@@ -572,8 +571,8 @@ set corridor_slots {gbn obn shield sumn ctn inner outp vdd vcmfb rsta rsta_b vss
 # so rerun that sweep after a change to the switch row, the corridor or the main channel.
 set cross_length 46.0
 set corridor_nets [lsearch -all -inline -not -regexp $corridor_slots {^(shield|inner)$}]
-set top_nets {gbp obp vss vdd vcm rsta rsta_b}
-set main_nets {gbn obn ctn sumn outn vdd vcm vss vcmfb rsta rsta_b outp sump ctp}
+set top_nets {gbn obn gbp obp vss vdd vcm rsta rsta_b}
+set main_nets {ctn sumn outn vdd vcm vss vcmfb rsta rsta_b outp sump ctp}
 set right_nets {bsp bsn bfp bfn gtp0 gtp1 gtp2 gtp3 gtp4 gtn0 gtn1 gtn2 gtn3 gtn4
     otp0 otp1 otp2 otp3 otn0 otn1 otn2 otn3}
 set k 0
@@ -972,15 +971,24 @@ foreach bar $bars {
 set array_top [expr {$y_unit0 + ($row_count - 1) * $unit_pitch_y + 2.4}]
 set array_bottom [expr {$y_unit0 - 2.4}]
 
-# Top channel over the array and the row of p-side bridge-node resets above it, centred on
-# the corridor. Its links lie on the other columns than the corridor trunks.
+# Top channel over the array and the row of bridge-node resets above it, the n half mirroring the
+# p half about the corridor's axis. Its links lie on the other columns than the corridor trunks.
+# In the main channel, the gbn and obn tracks lay under every n-side summing-node link and put
+# 2 fF more of the bridge nodes on sumn than on sump.
 set top_channel_bottom [expr {$array_top + 2.0}]
 set top_channel_top [lay_tracks top $top_tracks $top_channel_bottom]
 set channel top
 set top_y [expr {$top_channel_top + 2.0}]
-set top_width [lay_row $top_row 0.0 $top_y down {} 0.0 0]
 puts "residue_amp layout: top row"
-lay_row $top_row [expr {round(-$top_width / 2.0 / $link_pitch) * $link_pitch}] $top_y down {} 0.0
+lassign [halves top 5] top_left top_right
+lay_row $top_right $axis $top_y down {} 0.0
+lay_row $top_left $axis $top_y down {} 0.0 1 $axis
+foreach item $top_right {
+    set twin [string range $item 0 end-1]N
+    if {abs($item_x($item) + $item_x($twin) - 2 * $axis) > 0.001} {
+        error "$item at $item_x($item) does not mirror $twin at $item_x($twin) about $axis"
+    }
+}
 
 # Every finger drawn once
 foreach name [array names fingers_drawn] {
@@ -1029,13 +1037,21 @@ foreach net $corridor_nets {
     rect m3 [expr {$trunk_x($net) - 0.2}] $low [expr {$trunk_x($net) + 0.2}] $high
 }
 
-# Shield trunks on m3 from the shield track of the main channel to the top of the array
+# Shield trunks on m3 from the main channel to the top of the array
+# The inner shields reach down to the shield track and tie it and the cover track to vss. The outer
+# ones stop at the cover track, because below it they ran beside the sumn gate links of the input
+# pair and put 1.6 fF more of vss on sumn than on sump.
 set output_top [tcl::mathfunc::max {*}[lmap point [concat $points(outp) $points(outn)] {lindex $point 1}]]
 foreach x [concat $shield_xs $inner_xs] {
     set top $array_top
-    if {$x in $inner_xs} {set top [expr {$output_top - $cross_length}]}
-    rect m3 [expr {$x - 0.2}] [expr {$track_y(main,shield) - 0.2}] [expr {$x + 0.2}] $top
-    foreach net {vss shield cover} {
+    set nets {cover}
+    if {$x in $inner_xs} {
+        set top [expr {$output_top - $cross_length}]
+        set nets {shield vss cover}
+    }
+    set bottom $track_y(main,[lindex $nets 0])
+    rect m3 [expr {$x - 0.2}] [expr {$bottom - 0.2}] [expr {$x + 0.2}] $top
+    foreach net $nets {
         square via2 $x $track_y(main,$net) 0.4
         lappend track_x(main,$net) $x
     }
