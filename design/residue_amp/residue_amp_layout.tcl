@@ -143,6 +143,12 @@ set cf_units 28
 # Array columns of the gain-trim bit units, right of the corridor and clear of its trunks
 set gain_bit_columns {10 16}
 
+# Columns between each gain bridge and the outer end of its Cf row. The bridge's track runs from
+# the bridge to its corridor trunk under the row, and the track's capacitance to vss lightens the
+# bridged gain unit, so the inset sets the gain-trim step. It is trimmed on the extracted trim
+# sweep at tt.
+set gain_bridge_inset 7
+
 # Pitches and spacings (um)
 set unit_pitch_x 5.6
 set unit_pitch_y 4.8
@@ -569,7 +575,7 @@ set corridor_slots {gbn obn shield sumn ctn inner outp vdd vcmfb rsta rsta_b vss
 
 # Unshielded length of the inner shields (um). It is trimmed on the extracted trim sweep at tt,
 # so rerun that sweep after a change to the switch row, the corridor or the main channel.
-set cross_length 46.0
+set cross_length 54.0
 set corridor_nets [lsearch -all -inline -not -regexp $corridor_slots {^(shield|inner)$}]
 set top_nets {gbn obn gbp obp vss vdd vcm rsta rsta_b}
 set main_nets {ctn sumn outn vdd vcm vss vcmfb rsta rsta_b outp sump ctp}
@@ -797,10 +803,16 @@ foreach row $array_rows {
         # unit 4% heavier.
         if {$extra eq "bridges"} {
             if {$part ne "cf"} {error "array row $r: the bridges belong in a Cf row"}
-            set gain_column [expr {$trunk_x(gb$side) < 0 ? 1 : $array_columns}]
-            set offset_column [expr {$array_columns + 1 - $gain_column}]
-            set slot($r,$gain_column) [list $top gb$side below]
+            set offset_column [expr {$trunk_x(gb$side) < 0 ? $array_columns : 1}]
+            set gain_column [expr {$trunk_x(gb$side) < 0 ? 1 + $gain_bridge_inset : $array_columns - $gain_bridge_inset}]
             set slot($r,$offset_column) [list $top ob$side above]
+            set c 0
+            for {set column 1} {$column <= $array_columns} {incr column} {
+                if {$column == $offset_column} continue
+                set slot($r,$column) [list $top $bottom [expr {$c % 2 == 0 ? "above" : "below"}]]
+                incr c
+            }
+            set slot($r,$gain_column) [list $top gb$side below]
         }
     } elseif {$kind eq "cmfb"} {
         set order [lindex $row 1]

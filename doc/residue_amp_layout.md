@@ -10,9 +10,9 @@ The cell is built as a stack of rows around three channels of horizontal m2 trac
 
 | Row | Devices | Channel |
 |---|---|---|
-| Top row | reset switches of the p-side bridge nodes gbp and obp | top |
+| Top row | reset switches of the bridge nodes gbn, obn, gbp and obp | top |
 | Capacitor array | every unit capacitor of Cs, Cf, the CMFB and the trim arrays | main, through the corridor trunks |
-| Switch row | S1, S2, the Cs top-plate and hold switches with their dummies, the output tie switches, and the reset switches of the n-side bridge nodes gbn and obn | main |
+| Switch row | S1, S2, the Cs top-plate and hold switches with their dummies, and the output tie switches | main |
 | OTA row | bias devices, the OTA, the CMFB clamp | main |
 | Far row | Miller capacitors CCP and CCN, reset compensation CXP, CXN and their switches MXP, MXAP, MXN, MXAN, the first-stage load network RCP, RCN, CRP, CRN, the nulling resistors RZP and RZN | second |
 
@@ -24,13 +24,13 @@ The far row is mirror-symmetric about the same axis. The two 800 um resistors RC
 
 ## Capacitor array
 
-The array holds every capacitor of the cell except the six large MIM capacitors of the far row, all as the same 2 um by 2 um MIM unit, with a ring of dummy units whose plates are tied to vss. Each array row has two m4 lines for the top plates, one over and one under the row, and up to nine m2 tracks for the bottom plates, centred on the row to keep them clear of the m4 lines. The top-plate lines run across the row to their trunks in the central corridor, and the bottom-plate tracks run to the port trunks at the right side of the array, whose pins lie along its top edge. The corridor also carries the outp, outn and vss trunks, and the vdd, vcm, rsta and rsta_b trunks that feed the top channel. The gbp and obp trunks run up the corridor to the top channel, so the p-side bridge nodes stay short, and the gbn and obn trunks run down to the main channel. In a trim row the vss track lies nearest the row's top line, so that it shields the bit tracks from their bridge node. In the two core rows that hold the bridges, the gain bridge's track lies at the edge of the row's stack beside the vss track, away from the Cs and Cf tracks.
+The array holds every capacitor of the cell except the six large MIM capacitors of the far row, all as the same 2 um by 2 um MIM unit, with a ring of dummy units whose plates are tied to vss. Each array row has two m4 lines for the top plates, one over and one under the row, and up to nine m2 tracks for the bottom plates, centred on the row to keep them clear of the m4 lines. The top-plate lines run across the row to their trunks in the central corridor, and the bottom-plate tracks run to the port trunks at the right side of the array, whose pins lie along its top edge. The corridor also carries the outp, outn and vss trunks, and the vdd, vcm, rsta and rsta_b trunks that feed the top channel. The four bridge-node trunks run up the corridor to the top channel, where the reset switches of both sides stand, so that no bridge-node track lies under the summing-node links of one side. In a trim row the vss track lies nearest the row's top line, so that it shields the bit tracks from their bridge node. In the two core rows that hold the bridges, the gain bridge's track lies at the edge of the row's stack beside the vss track, away from the Cs and Cf tracks.
 
-The corridor keeps any output, bridge-node or clock trunk away from the summing-node trunks, because such a coupling adds to Cf or Cs and moves the residue gain. Grounded shield trunks flank each summing-node pair, from the main channel's vss track to the top of the array. The output trunks cross sides, outp beside the n-side pair and outn beside the p-side pair, and the shields between them stop `cross_length` (46 um) short of the output trunks' tops. Over that length each output couples to the other side's Cs top plate. This cancels the coupling that the switch row, mostly the S1 switch's own wiring, adds between each output and its summing node. In the main channel the vss track separates the output tracks from the summing-node tracks, and the vcm track separates the summing-node tracks from the bridge-node tracks. The note `doc/notes/residue_amp_gain_coupling.md` gives the couplings before and after.
+The corridor keeps any output, bridge-node or clock trunk away from the summing-node trunks, because such a coupling adds to Cf or Cs and moves the residue gain. Grounded shield trunks flank each summing-node pair, from the main channel's cover track to the top of the array. The output trunks cross sides, outp beside the n-side pair and outn beside the p-side pair, and the shields between them stop `cross_length` (46 um) short of the output trunks' tops. Over that length each output couples to the other side's Cs top plate. This cancels the coupling that the switch row, mostly the S1 switch's own wiring, adds between each output and its summing node. In the main channel the vss track separates the output tracks from the summing-node tracks. The note `doc/notes/residue_amp_gain_coupling.md` gives the couplings before and after.
 
 | Corridor, left to right | Role |
 |---|---|
-| gbn, obn | n-side bridge nodes, down to the main channel |
+| gbn, obn | n-side bridge nodes, up to the top channel |
 | shield, sumn, ctn | n-side summing-node pair with its outer shield |
 | shortened shield, outp | outp, coupled to ctn above the shield's end |
 | vdd, vcmfb, rsta, rsta_b, vss, vcm | supplies, clamp node and clocks, the clocks in the middle |
