@@ -105,8 +105,8 @@ set main_tracks {
     {c1p 0.3 0.4} {tail 0.6 1.0} {xc 0.3 1.0} {fn 0.3 1.0} {fp 0.3 1.0} {ota_outn 0.4 1.0}
     {ota_outp 0.4 1.0} {vdd 2.0 0.4} {rsta 0.3 0.4}
     {rsta_b 0.3 0.4} {rstb 0.3 0.4} {rstb_b 0.3 0.4} {chold 0.3 0.4} {chold_b 0.3 0.4}
-    {ctop 0.3 0.4} {ctop_b 0.3 1.0} {vcmfb 0.3 1.0} {shield 0.6 1.0} {outn 0.3 1.0} {outp 0.3 1.0}
-    {vss 2.0 1.0} {sumn 0.3 1.0} {ctn 0.3 1.0} {ctp 0.3 1.0} {sump 0.3 1.0} {cover 2.0 1.0}
+    {ctop 0.3 0.4} {ctop_b 0.3 1.0} {shield 0.6 1.0} {outn 0.3 1.0} {outp 0.3 1.0} {guard 0.6 1.0}
+    {vcmfb 0.3 1.0} {vss 2.0 1.0} {sumn 0.3 1.0} {ctn 0.3 1.0} {ctp 0.3 1.0} {sump 0.3 1.0} {cover 2.0 1.0}
     {vcm 0.6 1.0}
 }
 set top_tracks {
@@ -570,7 +570,7 @@ set links {}
 # stop short of the output trunks' tops. The unshielded length couples each output to the far
 # side's Cs top plate, which cancels the coupling that the switch row, mostly the S1 switch's
 # wiring, adds between each output and its own summing node.
-set corridor_slots {gbn obn shield sumn ctn inner outp vdd vcmfb rsta rsta_b vss vcm outn inner
+set corridor_slots {gbn obn shield sumn ctn inner outp vdd rsta vcmfb rsta_b vss vcm outn inner
     ctp sump shield obp gbp}
 
 # Unshielded length of the inner shields (um). It is trimmed on the extracted trim sweep at tt,
@@ -1010,8 +1010,9 @@ foreach name [array names fingers_drawn] {
     }
 }
 
-# The shield track is a vss track between the clock tracks and the output tracks, and the cover
-# track a vss track over the summing-node group, the twin of the vss track under it. Both are tied
+# The shield and guard tracks are vss tracks on either side of the output tracks, between them and
+# the clock tracks and the vcmfb track, and the cover track a vss track over the summing-node group,
+# the twin of the vss track under it. Both are tied
 # to the corridor's shield trunks and reach past the tracks beside them. Beside the ctop_b track,
 # outn took 7.4 fF more of ctop_b than outp, and ctop_b rises at every amplify-to-hold edge while
 # ctop still conducts, which moved Cf by 0.9 mV at every edge. With the vcm track over the group,
@@ -1059,7 +1060,7 @@ foreach x [concat $shield_xs $inner_xs] {
     set nets {cover}
     if {$x in $inner_xs} {
         set top [expr {$output_top - $cross_length}]
-        set nets {shield vss cover}
+        set nets {shield guard vss cover}
     }
     set bottom $track_y(main,[lindex $nets 0])
     rect m3 [expr {$x - 0.2}] [expr {$bottom - 0.2}] [expr {$x + 0.2}] $top
@@ -1129,11 +1130,11 @@ foreach name {far top main} tracks [list $far_tracks $top_tracks $main_tracks] {
         set xs $track_x($name,$net)
         set low [expr {[tcl::mathfunc::min {*}$xs] - 1.2}]
         set high [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-        if {$name eq "main" && ([info exists group_of($net)] || $net in $clock_nets || $net in {shield cover})} {
+        if {$name eq "main" && ([info exists group_of($net)] || $net in $clock_nets || $net in {shield guard cover})} {
             if {[info exists group_of($net)]} {
                 foreach other $group_of($net) {set xs [concat $xs $track_x(main,$other)]}
             }
-            if {$net eq "shield"} {
+            if {$net in {shield guard}} {
                 foreach other [concat $clock_nets outp outn] {set xs [concat $xs $track_x(main,$other)]}
             }
             if {$net eq "cover"} {
