@@ -96,3 +96,7 @@ The run is `signoff sim` of the hold_charge bench at tt on a copy of `signoff/cy
 The step of about +0.45 mV is the same at every edge, so it comes from a net that steps by the same amount at each amplify-to-hold edge and couples unequally to the two summing nodes, not from the array. The clocks of the switch row are the first suspects. ctop and ctop_b each couple 0.07 to 0.08 fF more to sumn than to sump, rsta_b and rstb_b 0.23 and 0.28 fF more to sump, and 0.1 fF across a full clock swing moves Cf by about 0.6 mV. The switch row is not mirrored (`doc/notes/residue_amp_clock_offset.md`). The same step was there before this change, since a copy of the old extracted deck without the bottom-plate couplings gave +0.44 to +0.83 mV.
 
 The new array also moves the gain trim. The extracted trim sweep at tt (`signoff sim` of trim_sweep on the same copy, 46 CPU seconds) gives a largest step of 0.04037% against at most 0.0395%, a range of 0.6237% and a gain at mid code of 1.9969, against 0.03937%, 0.6081% and 1.9994 before. Step and range both grew by about 2.5%, so the bridged gain unit now weighs about 2.5% more against Cf. The bridge node's couplings on the old and the new array have not yet been compared. The offset bench was not rerun on the new array.
+
+## Since
+
+The mirrored switch and OTA rows, the balanced main channel and the bridge-node resets in the top row took the extracted steps at tt to -0.030 to +0.007 mV with the right code, and the gain trim back to a largest step of 0.03905% (`doc/notes/residue_amp_clock_balance.md`).

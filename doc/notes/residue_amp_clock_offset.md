@@ -41,3 +41,7 @@ The residual offset of -0.85 mV held and -1.29 mV on r1 is within the offset tri
 ## Start-up on the extracted cell
 
 Before this fix, the start-up bench on the extracted cell at ss_cold (`signoff sim` with residue_amp's layout key) gave 10.75 us against the 8 us row, where the schematic gives 6.41 us. After the input pair moved, the same run gave 6.41 us. The converter's rows have since gone back to the schematic for the reasons in doc/notes/hold_charge_bottom_plate_coupling.md.
+
+## Since
+
+The n half of the switch row and of the OTA row is now drawn as the mirror image of the p half, the vss links screen the input pair's gate links, and every clock couples alike to both sides within 0.002 fF. The extracted offset bench at tt with no mismatch gives -0.093 mV held and -0.137 mV on r1 (`doc/notes/residue_amp_clock_balance.md`).
