@@ -122,7 +122,19 @@ On c2b41f4 the extracted trim sweep at tt gave a largest step of 0.04037%, a ran
 
 At tt and ss_cold the steps fall smoothly from code 0 to code 31, from 0.03905% to 0.03730% at tt, with rises of at most 0.00003% where the four-unit bit turns on, as before. At ss_hot and ff_hot the operating points of 20 and 19 codes needed gmin stepping after dynamic gmin stepping failed, and the steps scatter by up to 0.002% about the same slope, 0.03629% to 0.03974% at ff_hot. On the layout before the vcmfb change, whose netlist differs only in its capacitors, the same sweep gave smooth steps at every corner with a largest step of 0.03890% at ff_hot and 0.03916% at ss_cold and ss_hot. Each figure comes from `signoff sim` of trim_sweep on the same copy. The range meets the 0.6% row but misses the project's 0.606% aim by 0.1% to 0.7%.
 
-`signoff run signoff/residue_amp.toml` passes DRC, LVS, the extracted gain row (80.9 dB at tt, 81.5 dB at ss_cold, 77.5 dB at ff_hot) and the layout fault on the final layout, and took 36 CPU s.
+`signoff run signoff/residue_amp.toml` passes DRC, LVS, the extracted gain row (80.9 dB at tt, 81.5 dB at ss_cold, 77.5 dB at ff_hot) and the layout fault on the final layout, and took 41 CPU s.
+
+## Settling
+
+The settling bench at ss_hot on the same copy (`settling --corner ss_hot`) gives an error of 0.0609% on the final layout against the 0.05% row. The same bench today gives 0.0479% on c2b41f4 and 0.0625% on the layout before the vcmfb change, so the growth comes from the earlier steps, not from the last one. Each run took about 90 CPU s.
+
+| Wiring load (fF), extracted | c2b41f4 | Now |
+|---|---|---|
+| sump, sumn | 141.1, 138.9 | 159.4, 158.3 |
+| ctp, ctn | 105.3, 106.9 | 122.1, 121.4 |
+| outp, outn | 100.6, 100.3 | 116.4, 116.3 |
+
+The longer mirrored tracks, the links that cross the whole summing-node stack and the vss tracks and links that screen them add 16 to 18 fF to each of these nets. The lower feedback factor and the heavier outputs are the first suspects.
 
 ## What is left
 
@@ -131,5 +143,7 @@ The range of the gain trim misses the 0.606% aim at every corner and meets the 0
 rsta and rstb still couple 0.53 fF and 0.42 fF unequally to the two outputs, through the far row and the second channel, which are not mirrored.
 
 The first amplify phase at ss_cold does not settle on the extracted cell, as on c2b41f4, which the converter's start-up on the extracted cell needs looked at.
+
+The settling at ss_hot misses its row by 0.011%, which needs the wiring above trimmed back, for example shorter spans where no clock link crosses and narrower cover and guard tracks.
 
 The output common-mode error with no mismatch grew to -22.0 mV at tt. Balancing rsta against rsta_b at vcmfb, which now differ by 0.74 fF, is the next step there.
