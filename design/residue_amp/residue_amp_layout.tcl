@@ -27,10 +27,10 @@ set transistors {
     {MSP   nfet_01v8      18    1.5  3 ota_outp vcmfb   vss      vss {ota:28}}
     {MNCL  nfet_01v8_lvt  2     0.15 1 vcmfb    rsta    vclamp   vss {ota:34}}
     {MPCL  pfet_01v8_lvt  4     0.35 1 vcmfb    rsta_b  vclamp   vdd {ota:35}}
-    {MPRON pfet_01v8_lvt  1     0.35 1 obn      rsta_b  vcm      vdd {switch:1}}
-    {MNRON nfet_01v8_lvt  0.5   0.15 1 obn      rsta    vcm      vss {switch:2}}
-    {MPRGN pfet_01v8_lvt  1     0.35 1 gbn      rsta_b  vcm      vdd {switch:3}}
-    {MNRGN nfet_01v8_lvt  0.5   0.15 1 gbn      rsta    vcm      vss {switch:4}}
+    {MPRON pfet_01v8_lvt  1     0.35 1 obn      rsta_b  vcm      vdd {top:1}}
+    {MNRON nfet_01v8_lvt  0.5   0.15 1 obn      rsta    vcm      vss {top:2}}
+    {MPRGN pfet_01v8_lvt  1     0.35 1 gbn      rsta_b  vcm      vdd {top:3}}
+    {MNRGN nfet_01v8_lvt  0.5   0.15 1 gbn      rsta    vcm      vss {top:4}}
     {MPTIN pfet_01v8_lvt  8     0.35 1 outn     rsta_b  vcm      vdd {switch:5}}
     {MNTIN nfet_01v8_lvt  4     0.15 1 outn     rsta    vcm      vss {switch:6}}
     {MDCHN nfet_01v8_lvt  1     0.15 1 ctn      chold_b ctn      vss {switch:7}}
@@ -51,10 +51,10 @@ set transistors {
     {MDCHP nfet_01v8_lvt  1     0.15 1 ctp      chold_b ctp      vss {switch:23}}
     {MNTIP nfet_01v8_lvt  4     0.15 1 outp     rsta    vcm      vss {switch:24}}
     {MPTIP pfet_01v8_lvt  8     0.35 1 outp     rsta_b  vcm      vdd {switch:25}}
-    {MNRGP nfet_01v8_lvt  0.5   0.15 1 gbp      rsta    vcm      vss {top:1}}
-    {MPRGP pfet_01v8_lvt  1     0.35 1 gbp      rsta_b  vcm      vdd {top:2}}
-    {MNROP nfet_01v8_lvt  0.5   0.15 1 obp      rsta    vcm      vss {top:3}}
-    {MPROP pfet_01v8_lvt  1     0.35 1 obp      rsta_b  vcm      vdd {top:4}}
+    {MNRGP nfet_01v8_lvt  0.5   0.15 1 gbp      rsta    vcm      vss {top:6}}
+    {MPRGP pfet_01v8_lvt  1     0.35 1 gbp      rsta_b  vcm      vdd {top:7}}
+    {MNROP nfet_01v8_lvt  0.5   0.15 1 obp      rsta    vcm      vss {top:8}}
+    {MPROP pfet_01v8_lvt  1     0.35 1 obp      rsta_b  vcm      vdd {top:9}}
     {MXN   nfet_01v8_lvt  8     0.15 1 fxn      rstb    ota_outn vss {far:4}}
     {MXAN  nfet_01v8_lvt  8     0.15 1 fxn      rsta    ota_outn vss {far:5}}
     {MXAP  nfet_01v8_lvt  8     0.15 1 fxp      rsta    ota_outp vss {far:12}}
@@ -97,21 +97,21 @@ set gaps {
 
 # Channel tracks: net, width and space above (um). The main channel lies between the switch
 # row and the OTA row, the second channel between the OTA row and the far row. Sensitive nets
-# get wider spaces. The vss track keeps the output tracks away from the summing-node tracks, and
-# the vcm track keeps the bridge-node tracks away from them. The top channel above the array
-# serves the p-side bridge-node resets.
+# get wider spaces. The vss track keeps the output tracks away from the summing-node tracks. The
+# top channel above the array serves the bridge-node resets of both sides, so that no bridge-node
+# track lies under the summing-node links of one side only.
 set main_tracks {
     {ibias 0.3 0.4} {vclamp 0.3 0.4} {nb 0.3 0.4} {vbc 0.3 0.4} {vb1 0.3 0.4} {c1n 0.3 0.4}
     {c1p 0.3 0.4} {tail 0.6 1.0} {xc 0.3 1.0} {fn 0.3 1.0} {fp 0.3 1.0} {ota_outn 0.4 1.0}
     {ota_outp 0.4 1.0} {vdd 2.0 0.4} {rsta 0.3 0.4}
     {rsta_b 0.3 0.4} {rstb 0.3 0.4} {rstb_b 0.3 0.4} {chold 0.3 0.4} {chold_b 0.3 0.4}
-    {ctop 0.3 0.4} {ctop_b 0.3 1.0} {outn 0.3 1.0} {outp 0.3 1.0} {vcmfb 0.3 1.0}
-    {vss 2.0 1.0} {ctn 0.3 1.0} {ctp 0.3 1.0} {sumn 0.3 1.0} {sump 0.3 1.0} {vcm 0.6 1.0}
-    {gbn 0.3 1.0} {obn 0.3 1.0}
+    {ctop 0.3 0.4} {ctop_b 0.3 1.0} {shield 0.6 1.0} {outn 0.3 1.0} {outp 0.3 1.0} {guard 0.6 1.0}
+    {vcmfb 0.3 1.0} {vss 2.0 1.0} {sumn 0.3 1.0} {ctn 0.3 1.0} {ctp 0.3 1.0} {sump 0.3 1.0} {cover 2.0 1.0}
+    {vcm 0.6 1.0}
 }
 set top_tracks {
-    {vss 0.6 0.4} {vdd 0.6 0.4} {vcm 0.3 0.4} {rsta 0.3 0.4} {rsta_b 0.3 1.0} {gbp 0.3 1.0}
-    {obp 0.3 0.4}
+    {rsta 0.3 0.4} {rsta_b 0.3 0.4} {vss 0.6 0.4} {vdd 0.6 0.4} {vcm 0.3 1.0} {gbn 0.3 1.0}
+    {obn 0.3 1.0} {obp 0.3 1.0} {gbp 0.3 0.4}
 }
 set far_tracks {
     {vss 1.0 0.4} {rsta 0.3 0.4} {rstb 0.3 1.0} {fxn 0.3 0.6} {fxp 0.3 0.6} {fn_z 0.3 0.6}
@@ -142,6 +142,12 @@ set cf_units 28
 
 # Array columns of the gain-trim bit units, right of the corridor and clear of its trunks
 set gain_bit_columns {10 16}
+
+# Columns between each gain bridge and the outer end of its Cf row. The bridge's track runs from
+# the bridge to its corridor trunk under the row, and the track's capacitance to vss lightens the
+# bridged gain unit, so the inset sets the gain-trim step. It is trimmed on the extracted trim
+# sweep at tt.
+set gain_bridge_inset 7
 
 # Pitches and spacings (um)
 set unit_pitch_x 5.6
@@ -220,8 +226,9 @@ proc device_size {model width length fingers} {
     return [list [expr {$core + 1.02 + 0.25}] [expr {$width + 2 * 0.995}]]
 }
 
-# Draw one transistor instance and its straps; links run toward the channel
-proc draw_transistor {name model width length fingers nets x y side} {
+# Draw one transistor instance and its straps; links run toward the channel. A mirrored
+# instance takes its link columns and straps in the opposite order, right to left.
+proc draw_transistor {name model width length fingers nets x y side {mirror 0}} {
     lassign $nets drain gate source body
     set pitch [finger_pitch $length]
     set pfet [string match pfet* $model]
@@ -242,18 +249,19 @@ proc draw_transistor {name model width length fingers nets x y side} {
     place $cellname $x $y
 
     # Link columns: source, gate, body, drain
-    set x_source [expr {$x - 1.5 * $::link_pitch}]
-    set x_gate [expr {$x - 0.5 * $::link_pitch}]
-    set x_body [expr {$x + 0.5 * $::link_pitch}]
-    set x_drain [expr {$x + 1.5 * $::link_pitch}]
+    set sense [expr {$mirror ? -1 : 1}]
+    set x_source [expr {$x - $sense * 1.5 * $::link_pitch}]
+    set x_gate [expr {$x - $sense * 0.5 * $::link_pitch}]
+    set x_body [expr {$x + $sense * 0.5 * $::link_pitch}]
+    set x_drain [expr {$x + $sense * 1.5 * $::link_pitch}]
 
-    # Source and drain straps
-    set first [expr {$x - $fingers / 2.0 * $pitch}]
+    # Source and drain straps, counted from the source end
+    set first [expr {$x - $sense * $fingers / 2.0 * $pitch}]
     if {$fingers == 1} {
         set y_source $y
         set y_drain $y
         set source_stripes [list $first]
-        set drain_stripes [list [expr {$first + $pitch}]]
+        set drain_stripes [list [expr {$first + $sense * $pitch}]]
     } else {
         set offset [expr {$width / 4.0}]
         set y_source [expr {$y + $offset}]
@@ -261,10 +269,12 @@ proc draw_transistor {name model width length fingers nets x y side} {
         set source_stripes {}
         set drain_stripes {}
         for {set i 0} {$i <= $fingers} {incr i} {
-            set stripe [expr {$first + $i * $pitch}]
+            set stripe [expr {$first + $sense * $i * $pitch}]
             if {$i % 2 == 0} {lappend source_stripes $stripe} else {lappend drain_stripes $stripe}
         }
     }
+    set source_stripes [lsort -real $source_stripes]
+    set drain_stripes [lsort -real $drain_stripes]
     foreach stripe $source_stripes {square via1 $stripe $y_source 0.26 0.34}
     foreach stripe $drain_stripes {square via1 $stripe $y_drain 0.26 0.34}
     foreach stripes [list $source_stripes $drain_stripes] x_link [list $x_source $x_drain] \
@@ -278,14 +288,15 @@ proc draw_transistor {name model width length fingers nets x y side} {
 
     # Gate bar over the top poly contacts
     set y_gate [expr {$y + $width / 2.0 + $gate_low + 0.115}]
-    set bar_left [expr {$first + 0.145 + 0.02}]
-    set bar_right [expr {$first + $fingers * $pitch - 0.145 - 0.02}]
+    set low_end [expr {$x - $fingers / 2.0 * $pitch}]
+    set bar_left [expr {$low_end + 0.145 + 0.02}]
+    set bar_right [expr {$low_end + $fingers * $pitch - 0.145 - 0.02}]
     if {$length < 0.3} {
         set bar_left [expr {$x - 0.145}]
         set bar_right [expr {$x + 0.145}]
     }
     rect m1 $bar_left [expr {$y_gate - 0.115}] $bar_right [expr {$y_gate + 0.115}]
-    if {$fingers % 2 == 1} {set x_pad $x} else {set x_pad [expr {$x + $pitch / 2.0}]}
+    if {$fingers % 2 == 1} {set x_pad $x} else {set x_pad [expr {$x + $sense * $pitch / 2.0}]}
     square via1 $x_pad $y_gate 0.32 0.26
     rect m2 [expr {min($x_pad, $x_gate) - 0.2}] [expr {$y_gate - 0.13}] \
         [expr {max($x_pad, $x_gate) + 0.2}] [expr {$y_gate + 0.13}]
@@ -295,7 +306,7 @@ proc draw_transistor {name model width length fingers nets x y side} {
     if {$length < 0.4} {
         set y_low [expr {$y - $width / 2.0 - $gate_low}]
         for {set i 0} {$i < $fingers} {incr i} {
-            set x_finger [expr {$first + ($i + 0.5) * $pitch}]
+            set x_finger [expr {$low_end + ($i + 0.5) * $pitch}]
             rect m1 [expr {$x_finger - 0.19}] [expr {$y_low - 0.23}] [expr {$x_finger + 0.19}] $y_low
         }
     }
@@ -422,11 +433,11 @@ proc item_size {item} {
 }
 
 # Draw a placed item centred at (x, y)
-proc draw_item {item x y side} {
+proc draw_item {item x y side {mirror 0}} {
     global transistor mim resistor fingers_drawn riser_points
     lassign [split $item :] name count
     if {$name eq "riser"} {
-        lappend riser_points($count) [expr {$x + $::link_pitch / 2.0}]
+        lappend riser_points($count) [expr {$x + ($mirror ? -1 : 1) * $::link_pitch / 2.0}]
     } elseif {$name eq "gap"} {
         return
     } elseif {[info exists transistor($name)]} {
@@ -434,7 +445,7 @@ proc draw_item {item x y side} {
         set per_finger [expr {double($width) / $fingers}]
         if {$count eq ""} {set count $fingers}
         incr fingers_drawn($name) $count
-        draw_transistor $name $model $per_finger $length $count $nets $x $y $side
+        draw_transistor $name $model $per_finger $length $count $nets $x $y $side $mirror
     } elseif {[info exists mim($name)]} {
         lassign $mim($name) width length top bottom
         draw_mim $name $width $length $top $bottom $x $y $side
@@ -445,8 +456,9 @@ proc draw_item {item x y side} {
 }
 
 # Lay a row left to right from x_start, skipping the blocked spans. Every item's centre is
-# kept in item_x, also on a dry run (draw 0).
-proc lay_row {items x_start y_edge side blocked phase {draw 1}} {
+# kept in item_x, also on a dry run (draw 0). Given an axis, the row is laid as before and then
+# drawn mirrored about it, right to left.
+proc lay_row {items x_start y_edge side blocked phase {draw 1} {axis ""}} {
     global item_x
     set x $x_start
     foreach item $items {
@@ -471,10 +483,12 @@ proc lay_row {items x_start y_edge side blocked phase {draw 1}} {
         } else {
             set y_centre [expr {round(($y_edge - $height / 2.0) * 100) / 100.0}]
         }
-        set item_x($item) $x_centre
         set x [expr {$x_centre + $span / 2.0}]
+        set mirror [expr {$axis ne ""}]
+        if {$mirror} {set x_centre [expr {2 * $axis - $x_centre}]}
+        set item_x($item) $x_centre
         if {!$draw} continue
-        draw_item $item $x_centre $y_centre $side
+        draw_item $item $x_centre $y_centre $side $mirror
         puts "residue_amp layout: [format %-14s $item] at [format "%7.2f %7.2f" $x_centre $y_centre]"
     }
     return $x
@@ -556,15 +570,15 @@ set links {}
 # stop short of the output trunks' tops. The unshielded length couples each output to the far
 # side's Cs top plate, which cancels the coupling that the switch row, mostly the S1 switch's
 # wiring, adds between each output and its own summing node.
-set corridor_slots {gbn obn shield sumn ctn inner outp rsta vdd vcmfb vss vcm rsta_b outn inner
+set corridor_slots {gbn obn shield sumn ctn inner outp vdd rsta vcmfb rsta_b vss vcm outn inner
     ctp sump shield obp gbp}
 
 # Unshielded length of the inner shields (um). It is trimmed on the extracted trim sweep at tt,
 # so rerun that sweep after a change to the switch row, the corridor or the main channel.
-set cross_length 46.0
+set cross_length 54.0
 set corridor_nets [lsearch -all -inline -not -regexp $corridor_slots {^(shield|inner)$}]
-set top_nets {gbp obp vss vdd vcm rsta rsta_b}
-set main_nets {gbn obn ctn sumn outn vdd vcm vss vcmfb rsta rsta_b outp sump ctp}
+set top_nets {gbn obn gbp obp vss vdd vcm rsta rsta_b}
+set main_nets {ctn sumn outn vdd vcm vss vcmfb rsta rsta_b outp sump ctp}
 set right_nets {bsp bsn bfp bfn gtp0 gtp1 gtp2 gtp3 gtp4 gtn0 gtn1 gtn2 gtn3 gtn4
     otp0 otp1 otp2 otp3 otn0 otn1 otn2 otn3}
 set k 0
@@ -583,33 +597,53 @@ foreach net $corridor_slots {
 }
 set corridor_low [expr {$trunk_x([lindex $corridor_nets 0]) - 1.2}]
 set corridor_high [expr {$trunk_x([lindex $corridor_nets end]) + 1.2}]
+set axis [expr {($corridor_low + $corridor_high) / 2.0}]
 
 # Main channel from y = 0 upward
 set channel_top [lay_tracks main $main_tracks 0.0]
 
-# OTA row under the main channel, the tail transistor on the corridor's axis
+# Split a row at a slot into its two halves, each listed outward from the split
+proc halves {row split} {
+    global row_items
+    set left {}
+    set right {}
+    foreach entry [lsort -real -index 0 $row_items($row)] {
+        lassign $entry position item
+        if {$position < $split} {set left [linsert $left 0 $item]}
+        if {$position > $split} {lappend right $item}
+    }
+    return [list $left $right]
+}
+
+# OTA row under the main channel, the tail transistor MT at x = 0
+# The n half is drawn as the mirror image of the p half about the corridor's axis, 0.8 um left of
+# MT, so that every gate and body link of the n side faces the same neighbours as its twin. MT's
+# two vss links lie symmetric about the axis. The input pair keeps its common centroid on the axis.
 set channel main
-lay_row $ota_row 0.0 -2.0 up {} 0.0 0
-set shift [expr {round(-$item_x(MT) / $link_pitch) * $link_pitch}]
 puts "residue_amp layout: OTA row"
-set ota_end [lay_row $ota_row $shift -2.0 up {} 0.0]
-set ota_start [expr {$shift}]
+lay_row {MT} 0.0 -2.0 up {} 0.0 0
+set shift [expr {round(-$item_x(MT) / $link_pitch) * $link_pitch}]
+set ota_middle [lay_row {MT} $shift -2.0 up {} 0.0]
+lassign [halves ota 20] ota_left ota_right
+lay_row $ota_right $ota_middle -2.0 up {} 0.0
+lay_row $ota_left $ota_middle -2.0 up {} 0.0 1 $axis
 set ota_height [row_height $ota_row]
 
 # Switch row over the main channel, the n side left of the corridor and the p side right of it
-set switch_left {}
-set switch_right {}
-foreach entry [lsort -real -index 0 $row_items(switch)] {
-    lassign $entry position item
-    if {$position < 15} {lappend switch_left $item} else {lappend switch_right $item}
-}
+# The n half is drawn as the mirror image of the p half, so that each clock link faces the same
+# neighbours on both sides. Drawn alike, the halves put 0.2 to 0.3 fF more of rsta_b and rstb_b
+# on sump than on sumn.
 set switch_y [expr {$channel_top + 2.0}]
-set left_width [expr {[lay_row $switch_left 0.0 $switch_y down {} 0.8 0] - 0.0}]
-set left_start [expr {floor(($corridor_low - $left_width) / $link_pitch) * $link_pitch}]
+lassign [halves switch 15] switch_left switch_right
 puts "residue_amp layout: switch row"
-set switch_start [expr {$left_start}]
-lay_row $switch_left $left_start $switch_y down {} 0.8
-set switch_end [lay_row $switch_right $corridor_high $switch_y down {} 0.8]
+lay_row $switch_right $corridor_high $switch_y down {} 0.8
+lay_row $switch_left $corridor_high $switch_y down {} 0.8 1 $axis
+foreach item $switch_right {
+    set twin [string range $item 0 end-1]N
+    if {abs($item_x($item) + $item_x($twin) - 2 * $axis) > 0.001} {
+        error "$item at $item_x($item) does not mirror $twin at $item_x($twin) about $axis"
+    }
+}
 set switch_height [expr {max([row_height $switch_left], [row_height $switch_right])}]
 
 # Second channel and the far row under the OTA row
@@ -763,10 +797,22 @@ foreach row $array_rows {
             set where [expr {$i % 2 == 0 ? "above" : "below"}]
             set slot($r,$c) [list $top $bottom $where]
         }
+        # Each bridge stands at the end of its row on the side of its trunk, so that the bridges
+        # of the two sides mirror each other. With both gain bridges at the left end, the gbp
+        # track crossed the corridor and its summing-node trunks, which made the p-side gain
+        # unit 4% heavier.
         if {$extra eq "bridges"} {
             if {$part ne "cf"} {error "array row $r: the bridges belong in a Cf row"}
-            set slot($r,1) [list $top gb$side below]
-            set slot($r,$array_columns) [list $top ob$side above]
+            set offset_column [expr {$trunk_x(gb$side) < 0 ? $array_columns : 1}]
+            set gain_column [expr {$trunk_x(gb$side) < 0 ? 1 + $gain_bridge_inset : $array_columns - $gain_bridge_inset}]
+            set slot($r,$offset_column) [list $top ob$side above]
+            set c 0
+            for {set column 1} {$column <= $array_columns} {incr column} {
+                if {$column == $offset_column} continue
+                set slot($r,$column) [list $top $bottom [expr {$c % 2 == 0 ? "above" : "below"}]]
+                incr c
+            }
+            set slot($r,$gain_column) [list $top gb$side below]
         }
     } elseif {$kind eq "cmfb"} {
         set order [lindex $row 1]
@@ -937,15 +983,24 @@ foreach bar $bars {
 set array_top [expr {$y_unit0 + ($row_count - 1) * $unit_pitch_y + 2.4}]
 set array_bottom [expr {$y_unit0 - 2.4}]
 
-# Top channel over the array and the row of p-side bridge-node resets above it, centred on
-# the corridor. Its links lie on the other columns than the corridor trunks.
+# Top channel over the array and the row of bridge-node resets above it, the n half mirroring the
+# p half about the corridor's axis. Its links lie on the other columns than the corridor trunks.
+# In the main channel, the gbn and obn tracks lay under every n-side summing-node link and put
+# 2 fF more of the bridge nodes on sumn than on sump.
 set top_channel_bottom [expr {$array_top + 2.0}]
 set top_channel_top [lay_tracks top $top_tracks $top_channel_bottom]
 set channel top
 set top_y [expr {$top_channel_top + 2.0}]
-set top_width [lay_row $top_row 0.0 $top_y down {} 0.0 0]
 puts "residue_amp layout: top row"
-lay_row $top_row [expr {round(-$top_width / 2.0 / $link_pitch) * $link_pitch}] $top_y down {} 0.0
+lassign [halves top 5] top_left top_right
+lay_row $top_right $axis $top_y down {} 0.0
+lay_row $top_left $axis $top_y down {} 0.0 1 $axis
+foreach item $top_right {
+    set twin [string range $item 0 end-1]N
+    if {abs($item_x($item) + $item_x($twin) - 2 * $axis) > 0.001} {
+        error "$item at $item_x($item) does not mirror $twin at $item_x($twin) about $axis"
+    }
+}
 
 # Every finger drawn once
 foreach name [array names fingers_drawn] {
@@ -954,6 +1009,28 @@ foreach name [array names fingers_drawn] {
         error "$name: $fingers_drawn($name) fingers placed, $expected in the table"
     }
 }
+
+# The shield and guard tracks are vss tracks on either side of the output tracks, between them and
+# the clock tracks and the vcmfb track, and the cover track a vss track over the summing-node group,
+# the twin of the vss track under it. Both are tied
+# to the corridor's shield trunks and reach past the tracks beside them. Beside the ctop_b track,
+# outn took 7.4 fF more of ctop_b than outp, and ctop_b rises at every amplify-to-hold edge while
+# ctop still conducts, which moved Cf by 0.9 mV at every edge. With the vcm track over the group,
+# sump took 6.5 fF more of vcm and 7.5 fF less of vss than sumn, which moved Cf by 0.08 mV.
+
+# Mirrored groups of the main channel. A link or trunk to a net of a group runs across every track
+# of the group, and each track of a group spans all the group's connections and their mirror
+# images, so that every link beside or across the group meets the same length of each twin. The
+# stacked tracks alone made the n-side links 1.3 um longer, left the right-hand clock links clear
+# of the sumn track, and had every summing-node link cross the ctp track but not the ctn track.
+set mirrored_groups {{sumn ctn ctp sump} {outn outp}}
+foreach group $mirrored_groups {
+    foreach net $group {set group_of($net) $group}
+}
+
+# The clock tracks of the main channel also span the mirror images of their connections, so that
+# each crosses the same input-pair gate links on both sides.
+set clock_nets {rsta rsta_b rstb rstb_b chold chold_b ctop ctop_b}
 
 # Corridor trunks on m3 down into the main channel and up into the top channel
 foreach net $corridor_nets {
@@ -964,20 +1041,33 @@ foreach net $corridor_nets {
         lappend ys $track_y($name,$net)
         square via2 $trunk_x($net) $track_y($name,$net) 0.4
         lappend track_x($name,$net) $trunk_x($net)
+        if {$name eq "main" && [info exists group_of($net)]} {
+            foreach other $group_of($net) {lappend ys $track_y(main,$other)}
+        }
     }
     set low [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
     set high [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
     rect m3 [expr {$trunk_x($net) - 0.2}] $low [expr {$trunk_x($net) + 0.2}] $high
 }
 
-# Shield trunks on m3 from the vss track of the main channel to the top of the array
+# Shield trunks on m3 from the main channel to the top of the array
+# The inner shields reach down to the shield track and tie it and the cover track to vss. The outer
+# ones stop at the cover track, because below it they ran beside the sumn gate links of the input
+# pair and put 1.6 fF more of vss on sumn than on sump.
 set output_top [tcl::mathfunc::max {*}[lmap point [concat $points(outp) $points(outn)] {lindex $point 1}]]
 foreach x [concat $shield_xs $inner_xs] {
     set top $array_top
-    if {$x in $inner_xs} {set top [expr {$output_top - $cross_length}]}
-    rect m3 [expr {$x - 0.2}] [expr {$track_y(main,vss) - 0.2}] [expr {$x + 0.2}] $top
-    square via2 $x $track_y(main,vss) 0.4
-    lappend track_x(main,vss) $x
+    set nets {cover}
+    if {$x in $inner_xs} {
+        set top [expr {$output_top - $cross_length}]
+        set nets {shield guard vss cover}
+    }
+    set bottom $track_y(main,[lindex $nets 0])
+    rect m3 [expr {$x - 0.2}] [expr {$bottom - 0.2}] [expr {$x + 0.2}] $top
+    foreach net $nets {
+        square via2 $x $track_y(main,$net) 0.4
+        lappend track_x(main,$net) $x
+    }
 }
 
 # Port trunks on m3 up to their pins over the array
@@ -997,7 +1087,24 @@ foreach entry $links {
     lassign $entry name net x y
     if {![info exists track_y($name,$net)]} {error "no $name channel track for $net"}
     set yt $track_y($name,$net)
-    rect m3 [expr {$x - 0.2}] [expr {min($y, $yt) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $yt) + 0.2}]
+    set y_end $yt
+    if {$name eq "main" && [info exists group_of($net)]} {
+        set ys [lmap other $group_of($net) {set track_y(main,$other)}]
+        set y_end [expr {$y > $yt ? [tcl::mathfunc::min {*}$ys] : [tcl::mathfunc::max {*}$ys]}]
+    }
+
+    # The vss links of the OTA row run on up to the summing-node tracks, and those of the switch row
+    # down to the lowest clock track, so that they screen the input pair's gate links from the
+    # clock links of the switch row. Unscreened, each outer gate link took 0.13 fF from the rstb_b
+    # link 2.4 um away and 0.06 fF from the rstb link, and both outer gates are on sump.
+    if {$name eq "main" && $net eq "vss"} {
+        if {$y < $yt} {
+            set y_end [expr {max($track_y(main,sump), $track_y(main,sumn))}]
+        } else {
+            set y_end [tcl::mathfunc::min {*}[lmap net $clock_nets {set track_y(main,$net)}]]
+        }
+    }
+    rect m3 [expr {$x - 0.2}] [expr {min($y, $y_end) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $y_end) + 0.2}]
     square via2 $x $yt 0.4
     lappend track_x($name,$net) $x
 }
@@ -1023,6 +1130,21 @@ foreach name {far top main} tracks [list $far_tracks $top_tracks $main_tracks] {
         set xs $track_x($name,$net)
         set low [expr {[tcl::mathfunc::min {*}$xs] - 1.2}]
         set high [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        if {$name eq "main" && ([info exists group_of($net)] || $net in $clock_nets || $net in {shield guard cover})} {
+            if {[info exists group_of($net)]} {
+                foreach other $group_of($net) {set xs [concat $xs $track_x(main,$other)]}
+            }
+            if {$net in {shield guard}} {
+                foreach other [concat $clock_nets outp outn] {set xs [concat $xs $track_x(main,$other)]}
+            }
+            if {$net eq "cover"} {
+                foreach other {sump sumn ctp ctn} {set xs [concat $xs $track_x(main,$other)]}
+                set xs [concat $xs [expr {[tcl::mathfunc::min {*}$xs] - 2.0}] [expr {[tcl::mathfunc::max {*}$xs] + 2.0}]]
+            }
+            set xs [concat $xs [lmap x $xs {expr {2 * $axis - $x}}]]
+            set low [expr {[tcl::mathfunc::min {*}$xs] - 1.2}]
+            set high [expr {[tcl::mathfunc::max {*}$xs] + 1.2}]
+        }
         set yt $track_y($name,$net)
         rect m2 $low [expr {$yt - $width / 2.0}] $high [expr {$yt + $width / 2.0}]
         set pin_point($net) [list [expr {$low + 0.4}] $yt m2]
