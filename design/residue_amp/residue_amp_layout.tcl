@@ -615,6 +615,17 @@ proc halves {row split} {
     return [list $left $right]
 }
 
+# Stop unless every p-side item of a half row mirrors its n-side twin about the axis
+proc check_mirror {items axis} {
+    global item_x
+    foreach item $items {
+        set twin [string range $item 0 end-1]N
+        if {abs($item_x($item) + $item_x($twin) - 2 * $axis) > 0.001} {
+            error "$item at $item_x($item) does not mirror $twin at $item_x($twin) about $axis"
+        }
+    }
+}
+
 # OTA row under the main channel, the tail transistor MT at x = 0
 # The n half is drawn as the mirror image of the p half about the corridor's axis, 0.8 um left of
 # MT, so that every gate and body link of the n side faces the same neighbours as its twin. MT's
@@ -638,12 +649,7 @@ lassign [halves switch 15] switch_left switch_right
 puts "residue_amp layout: switch row"
 lay_row $switch_right $corridor_high $switch_y down {} 0.8
 lay_row $switch_left $corridor_high $switch_y down {} 0.8 1 $axis
-foreach item $switch_right {
-    set twin [string range $item 0 end-1]N
-    if {abs($item_x($item) + $item_x($twin) - 2 * $axis) > 0.001} {
-        error "$item at $item_x($item) does not mirror $twin at $item_x($twin) about $axis"
-    }
-}
+check_mirror $switch_right $axis
 set switch_height [expr {max([row_height $switch_left], [row_height $switch_right])}]
 
 # Second channel and the far row under the OTA row
@@ -995,12 +1001,7 @@ puts "residue_amp layout: top row"
 lassign [halves top 5] top_left top_right
 lay_row $top_right $axis $top_y down {} 0.0
 lay_row $top_left $axis $top_y down {} 0.0 1 $axis
-foreach item $top_right {
-    set twin [string range $item 0 end-1]N
-    if {abs($item_x($item) + $item_x($twin) - 2 * $axis) > 0.001} {
-        error "$item at $item_x($item) does not mirror $twin at $item_x($twin) about $axis"
-    }
-}
+check_mirror $top_right $axis
 
 # Every finger drawn once
 foreach name [array names fingers_drawn] {
