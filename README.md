@@ -87,7 +87,7 @@ The runs are:
 |---|---|
 | CI | `bash .ci/run` in a fresh clone of commit a2df8b9 with an empty HOME. It ran the unit tests and `signoff run signoff/cyclic_adc.toml`, which caught all three planted faults and ended with SIGNOFF FAIL on the trim row above alone, the other misses being pending, so `signoff/residue_amp.toml` did not run |
 | L | `signoff run signoff/residue_amp.toml` on the drawn cell of 7a72487, with Cs and Cf in rows of their own, which ended with SIGNOFF PASS |
-| X | `signoff sim` of trim_sweep or hold_charge with a copy of `signoff/cyclic_adc.toml` that gives residue_amp its layout key, so on the extracted cell |
+| X | `signoff sim` of trim_sweep, hold_charge, offset or settling with a copy of `signoff/cyclic_adc.toml` that gives residue_amp its layout key, so on the extracted cell of the mirrored layout (commit 5c6b849 of the layout branch, merged as 2ce9f6c) |
 | F | `signoff sim signoff/cyclic_adc.toml flow --corner tt` with the flow configuration as committed, on the routed sequencer |
 
 Rows that are not met, or whose part is not built yet, are listed in `signoff/pending` with the reason.
@@ -104,12 +104,17 @@ residue_amp is drawn in Magic by `design/residue_amp/residue_amp_layout.tcl`, wh
 | DRC (KLayout and Magic), LVS | clean, match | L |
 | Planted layout fault (one CMFB unit on the wrong output) | caught by LVS | L |
 | OTA open-loop gain, extracted, tt / ss_cold / ff_hot | 80.9 / 81.5 / 77.5 dB | L |
-| Largest gain-trim step, range, gain at mid code, extracted, tt | 0.04037%, 0.6237%, 1.9969 (the step misses 0.04%) | X |
-| Largest change of Cf voltage at a hold edge, extracted, tt | 0.54 mV, code of -391.41 mV one LSB low | X |
+| Largest gain-trim step, extracted, tt / ss_cold / ss_hot / ff_hot | 0.03905 / 0.03916 / 0.03916 / 0.03974% | X |
+| Gain-trim range, extracted, tt / ss_cold / ss_hot / ff_hot | 0.6033 / 0.6050 / 0.6052 / 0.6020% (the project aims at 0.606%) | X |
+| Largest change of Cf voltage at a hold edge, extracted, tt / ss_hot / ff_hot | 0.030 / 0.143 / 0.031 mV, code of -391.41 mV right | X |
+| Held offset after H0 and first residue, no mismatch, extracted, tt | -0.093 mV and -0.137 mV | X |
+| Residue settling at ss_hot, extracted | 0.0609% (the row allows 0.05%) | X |
 
-The first drawn cell coupled its output wiring into the summing nodes and gave a gain of 1.9802 at mid code. Grounded shields now run beside the summing-node trunks (doc/notes/extracted_gain_coupling.md). The gain-trim bits sit right of the corridor, so that each bit's wiring scales with its weight and the extracted steps fall smoothly from code to code at every corner (doc/notes/gain_trim_bit_wiring.md). The outer input devices moved away from the S1 gate links, whose rstb coupled unequally to the two summing nodes and gave 8 mV of offset (doc/notes/residue_amp_clock_offset.md).
+The first drawn cell coupled its output wiring into the summing nodes and gave a gain of 1.9802 at mid code. Grounded shields now run beside the summing-node trunks (doc/notes/extracted_gain_coupling.md). The gain-trim bits sit right of the corridor, so that each bit's wiring scales with its weight (doc/notes/gain_trim_bit_wiring.md). Each Cs bottom plate once coupled about 8 fF to its own summing node beside the Cf line, so Cs and Cf now sit in rows of their own with grounded lines between the core rows (doc/notes/hold_charge_bottom_plate_coupling.md).
 
-The converter's rows still simulate residue_amp's schematic, because the extracted cell misses them. Each Cs bottom plate first coupled about 8 fF to its own summing node beside the Cf line, which moved the voltage across Cf by up to 36 mV at the amplify-to-hold edges and converted -391.41 mV 7 LSB low. Cs and Cf now sit in rows of their own with grounded lines between the core rows, which brings that coupling to 0.11 fF and the hold edges to 0.35 to 0.54 mV (doc/notes/hold_charge_bottom_plate_coupling.md). What remains does not follow D and points at the switch row's clocks, and the new array made the largest trim step 0.04037%. Both are listed in `signoff/pending`.
+The n half of the switch row and of the OTA row is drawn as the mirror image of the p half, and the summing-node and Cs top-plate tracks form one mirrored stack between vss tracks. Every clock now couples within 0.003 fF alike to both summing nodes. The steps at the hold edges came from ctop_b coupling 7.4 fF more to one output than to the other and from up to 2.6 fF more static load on sumn than on sump, and both are balanced now (doc/notes/residue_amp_clock_balance.md).
+
+The converter's rows still simulate residue_amp's schematic, because the extracted cell misses some of them. At ss_cold its first amplify phase does not settle and the frame of hold_charge gives code 201 against 261, as the layout before the mirroring did. Its settling at ss_hot misses the row, and its hold-edge steps at ss_hot follow D at 0.143 mV. These are listed in `signoff/pending`.
 
 ## Sequencer flow
 
