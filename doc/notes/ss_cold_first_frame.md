@@ -1,0 +1,23 @@
+# First frame after the operating point at ss_cold
+
+On the extracted residue_amp, the hold_charge bench at ss_cold converts -391.41 mV to code 201 against 261, because its first amplify phase does not settle (doc/notes/residue_amp_clock_balance.md). The schematic gives the right code there. This note records what a probe of the first frame shows on both.
+
+## Probe
+
+The offset bench starts its frame 0.333 us after the operating point, as hold_charge and settling do. A copy of it in a scratch clone of 7faecd5 printed the output common mode against vcm, the summing nodes' common mode and vcmfb at nine instants, with no mismatch, at ss_cold. The extracted run used a copy of `signoff/cyclic_adc.toml` that gives residue_amp its layout key. Each run took about 90 CPU seconds.
+
+| Instant | Phase | Output common mode less vcm, schematic | Same, extracted | Summing nodes, schematic | Same, extracted |
+|---|---|---|---|---|---|
+| 0.60 us | RST-a | +306 mV | +344 mV | 0.855 V | 0.856 V |
+| 0.99 us | RST-b | +224 mV | +298 mV | 1.031 V | 1.029 V |
+| 1.163 us | end of RST-b | +195 mV | +258 mV | 1.044 V | 1.054 V |
+| 1.497 us | end of H0 | +153 mV | +195 mV | 1.155 V | 1.172 V |
+| 1.663 us | end of A1 | +144 mV | +181 mV | 1.126 V | 1.143 V |
+
+At tt the same probe of the schematic gives -2.4 mV in RST-a and -16.5 mV at the end of A1 (doc/notes/replica_finger_width.md).
+
+## What it shows
+
+At ss_cold the core has not finished starting when the first frame begins. The ties of RST-a do not hold the outputs at vcm, the output common mode is still falling by tens of mV a phase, and the summing nodes stand about 0.3 V above vcm through H0 and A1. The operating point there needed true gmin stepping after dynamic gmin stepping failed. The start-up bench agrees, since its common mode settles only at 6.41 us at ss_cold against 2.41 us at the other corners.
+
+So the core benches that start 0.333 us after the operating point (settling, hold_charge and offset) judge ss_cold during the start-up. The schematic still decides right there, and the extracted cell, which sits a little further off, does not. The slow node has not been found yet. The first suspects are the first stage's load gate xc, fed through two 800 kOhm poly resistors that the high-resistance corner makes slower, and vclamp. The next steps are to find the node, to let the core benches start after the start-up time at every corner, and then to judge the extracted cell at ss_cold again.
