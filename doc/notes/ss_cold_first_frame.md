@@ -18,6 +18,6 @@ At tt the same probe of the schematic gives -2.4 mV in RST-a and -16.5 mV at the
 
 ## What it shows
 
-At ss_cold the core has not finished starting when the first frame begins. The ties of RST-a do not hold the outputs at vcm, the output common mode is still falling by tens of mV a phase, and the summing nodes stand about 0.3 V above vcm through H0 and A1. The operating point there needed true gmin stepping after dynamic gmin stepping failed. The start-up bench agrees, since its common mode settles only at 6.41 us at ss_cold against 2.41 us at the other corners.
+At ss_cold the core has not finished starting when the first frame begins. The operating point there needed true gmin stepping after dynamic gmin stepping failed, and the state it found has the OTA off. A second probe of the schematic that also printed the first stage's nodes gives, at time zero, both outputs at 0 V, the summing nodes at 0.21 V, the tail at 0 V and the load gate xc at 1.37 V. The tail reaches 0.23 V by 0.1 us and xc settles at 0.75 V by 0.6 us, but the ties of RST-a do not hold the outputs at vcm then, the output common mode is still falling by tens of mV a phase, and the summing nodes stand about 0.3 V above vcm through H0 and A1. The start-up bench agrees, since its common mode settles only at 6.41 us at ss_cold against 2.41 us at the other corners.
 
-So the core benches that start 0.333 us after the operating point (settling, hold_charge and offset) judge ss_cold during the start-up. The schematic still decides right there, and the extracted cell, which sits a little further off, does not. The slow node has not been found yet. The first suspects are the first stage's load gate xc, fed through two 800 kOhm poly resistors that the high-resistance corner makes slower, and vclamp. The next steps are to find the node, to let the core benches start after the start-up time at every corner, and then to judge the extracted cell at ss_cold again.
+So the core benches that start 0.333 us after the operating point (settling, hold_charge and offset) judge ss_cold during the start-up. The schematic still decides right there, and the extracted cell, which sits a little further off, does not. Why the ties do not hold the outputs in RST-a once xc has settled has not been found yet. vclamp stays within 3 mV of 0.857 V from the start. The next steps are to find the node, to let the core benches start after the start-up time at every corner, and then to judge the extracted cell at ss_cold again.
