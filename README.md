@@ -32,7 +32,7 @@ The datasheet, `doc/datasheet.md`, gives the pins, the timing of a conversion, t
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit a2df8b9 on this 8-core machine (run CI), unless the table names another run. Every row simulates the schematics of every leaf cell, residue_amp's included, with junction areas and, between blocks, estimated wire loads. residue_amp is drawn, but its extracted netlist does not stand in for the schematic in these rows (see Layout). The model's rows come from the model bench in the same run, whose parameters come from block decks on the same schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C).
+The figures below come from the clean-clone CI run of commit 2ce9f6c on this 8-core machine (run CI), unless the table names another run. Every row simulates the schematics of every leaf cell, residue_amp's included, with junction areas and, between blocks, estimated wire loads. residue_amp is drawn, but its extracted netlist does not stand in for the schematic in these rows (see Layout). The model's rows come from the model bench in the same run, whose parameters come from block decks on the same schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C).
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
@@ -51,7 +51,7 @@ The figures below come from the clean-clone CI run of commit a2df8b9 on this 8-c
 | Conversion, nine inputs, tt | at most 1 LSB | 0 LSB | tt | CI | met |
 | Conversion, nine inputs, corners | at most 2 LSB | 0 LSB | every corner | CI | met |
 | Supply power at tt | at most 0.8 mW | 0.728 mW | tt (0.674 mW measured plus the 0.054 mW logic budget) | CI | met |
-| Gain after trim with Cs or Cf 0.4% larger | at most 0.08% | 0.505% | tt, Cs case at gtrim 31 (0.0257% for Cf at gtrim 12) | CI | missed, see below |
+| Gain after trim with Cs or Cf 0.4% larger | at most 0.08% | 0.0300% | tt, Cs case at gtrim 17 (0.0258% for Cf at gtrim 12) | CI | met, see below |
 | Tester conversions (stretch) | at most 64 | 6 | tt | CI | met, printed only |
 | Model against transistors, nine inputs, tt | at most 1 LSB | 0 LSB | tt | CI | met |
 | DNL after trim, model | at most 0.8 LSB | 0.375 LSB | ss_cold (0.297 tt, 0.281 ss_hot and ff_hot) | CI | met |
@@ -63,7 +63,7 @@ The figures below come from the clean-clone CI run of commit a2df8b9 on this 8-c
 | Sequencer slack, slow and fast corners, 5% derate | at least 0 ns | 0.176 ns | hold at the fast corner | CI | met |
 | Sequencer routing, DRC and antenna violations | 0 | 0 | | CI | met |
 
-The unbalanced trim bench missed in run CI because the first conversion of the Cs case's chain decided one bit wrongly (18432 against 19455 for the same setting), and the procedure chose gtrim 31. The chain now starts with a warm-up conversion whose code is dropped. The same Cs chain run with it gives the gain root 16.9 and gtrim 17 (doc/notes/core_chain_decisions.md), where the AC sweep of the same netlist puts gain 2 at about 17.3. A run of the trim bench alone on 7a72487 then met the row with 0.0300% (Cs, gtrim 17) and 0.0258% (Cf, gtrim 12), but its Cf chain still decided one bit wrongly in an offset conversion and chose otrim 0, which is listed in `signoff/pending`. No whole CI run has included the change yet.
+In the Cf case of the unbalanced trim bench, whose chains run at 1e-3, one offset conversion decided one bit wrongly, so the procedure chose otrim 0 where 8 is right. The row judges the gain alone and is met, and the wrong decision is listed in `signoff/pending` (trim_chain_tolerance).
 
 Rows of the project's own:
 
@@ -85,8 +85,7 @@ The runs are:
 
 | Run | What was run |
 |---|---|
-| CI | `bash .ci/run` in a fresh clone of commit a2df8b9 with an empty HOME. It ran the unit tests and `signoff run signoff/cyclic_adc.toml`, which caught all three planted faults and ended with SIGNOFF FAIL on the trim row above alone, the other misses being pending, so `signoff/residue_amp.toml` did not run |
-| L | `signoff run signoff/residue_amp.toml` on the drawn cell of 7a72487, with Cs and Cf in rows of their own, which ended with SIGNOFF PASS |
+| CI | `bash .ci/run` in a fresh clone of commit 2ce9f6c with an empty HOME. It ran the 208 unit tests, `signoff run signoff/cyclic_adc.toml`, which caught all three planted faults and ended with SIGNOFF OPEN on the two pending rows, and `signoff run signoff/residue_amp.toml`, which ended with SIGNOFF PASS |
 | X | `signoff sim` of trim_sweep, hold_charge, offset or settling with a copy of `signoff/cyclic_adc.toml` that gives residue_amp its layout key, so on the extracted cell of the mirrored layout (commit 5c6b849 of the layout branch, merged as 2ce9f6c) |
 | F | `signoff sim signoff/cyclic_adc.toml flow --corner tt` with the flow configuration as committed, on the routed sequencer |
 
@@ -100,10 +99,10 @@ residue_amp is drawn in Magic by `design/residue_amp/residue_amp_layout.tcl`, wh
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 286.9 um by 276.3 um, 79,272 um2 | L |
-| DRC (KLayout and Magic), LVS | clean, match | L |
-| Planted layout fault (one CMFB unit on the wrong output) | caught by LVS | L |
-| OTA open-loop gain, extracted, tt / ss_cold / ff_hot | 80.9 / 81.5 / 77.5 dB | L |
+| Area | 288.5 um by 282.5 um, 81,503 um2 | CI |
+| DRC (KLayout and Magic), LVS | clean, match | CI |
+| Planted layout fault (one CMFB unit on the wrong output) | caught by LVS | CI |
+| OTA open-loop gain, extracted, tt / ss_cold / ff_hot | 80.9 / 81.5 / 77.5 dB | CI |
 | Largest gain-trim step, extracted, tt / ss_cold / ss_hot / ff_hot | 0.03905 / 0.03916 / 0.03916 / 0.03974% | X |
 | Gain-trim range, extracted, tt / ss_cold / ss_hot / ff_hot | 0.6033 / 0.6050 / 0.6052 / 0.6020% (the project aims at 0.606%) | X |
 | Largest change of Cf voltage at a hold edge, extracted, tt / ss_hot / ff_hot | 0.030 / 0.143 / 0.031 mV, code of -391.41 mV right | X |
@@ -168,31 +167,31 @@ Run every test and the whole sign-off, as CI does:
 
 ## Run time
 
-The clean-clone CI run of commit a2df8b9 on this 8-core machine took 1 h 33 min of wall time and 512 CPU minutes (509 user and 2.7 system, from `/usr/bin/time`), against 543 CPU minutes for bda0e40. The whole of CI is to stay within 200 CPU minutes so that it lands within 120 minutes on a 2-core machine, and it does not yet (doc/notes/ci_cpu_budget.md). No run under `taskset -c 0,1` was made, because at this cost it would take more than four hours.
+The clean-clone CI run of commit 2ce9f6c on this 8-core machine took 1 h 18 min of wall time and 412 CPU minutes (409.6 user and 2.5 system, from `/usr/bin/time`), against 512 CPU minutes for a2df8b9, which did not reach `signoff/residue_amp.toml`. The whole of CI is to stay within 200 CPU minutes so that it lands within 120 minutes on a 2-core machine, and it does not yet (doc/notes/ci_cpu_budget.md). No run under `taskset -c 0,1` was made, because at this cost it would take about three and a half hours.
 
-The CPU time of each bench below is the sum over its runs of the time from a run folder's first file to its last, in run CI. Signoff kept eight runs on the eight cores, so this is close to each run's CPU time.
+The time of each bench below is the sum over its runs of the time from a run folder's first file to its last, in run CI. Signoff kept eight runs on the eight cores, so this is close to each run's CPU time. In its first half hour up to two probe runs of this session shared the machine.
 
-| Bench | Runs | CPU minutes |
+| Bench | Runs | Minutes |
 |---|---|---|
-| trim_gain | 4 corners | 168 |
-| adc_dc | 4 corners | 126 |
+| adc_dc | 4 corners | 118 |
+| trim_gain | 4 corners, the procedure at tt only | 56 |
+| trim | tt | 49 |
+| offset | 30 samples at tt | 43 |
 | startup | 4 corners | 43 |
-| offset | 30 samples at tt | 40 |
-| trim | tt | 38 |
 | model | 4 corners | 18 |
-| sampler | 4 corners | 13 |
-| hold_charge | 4 corners | 13 |
-| comparator | 4 corners | 10 |
-| clockgen_timing | 4 corners | 9 |
+| hold_charge | 4 corners | 17 |
+| sampler | 4 corners | 15 |
+| clockgen_timing | 4 corners | 10 |
+| comparator | 4 corners | 9 |
 | power | tt | 7 |
 | settling | 4 corners | 6 |
-| ota_gain | 4 corners and 60 samples | 5 |
+| ota_gain | 4 corners and 60 samples | 6 |
 | flow | once | 5 |
-| trim_sweep | 4 corners | 2 |
+| trim_sweep | 4 corners | 3 |
 | loop, logic | 4 corners, once | under 1 |
-| planted faults | 3, run side by side | 424 s of wall time in all, not split |
+| planted faults | 3, run side by side | 612 s of wall time in all, not split |
 
-The tester procedure at 1e-4 at every corner and the whole-converter benches take most of it. A chain at 1e-3 costs half as much but chose the gain code 1.3 codes low (doc/notes/trim_run_cost.md), and the whole-converter benches cost about three times the analog core alone because the co-simulated sequencer triples the time points at every clock edge (doc/notes/cosim_timestep_cost.md).
+The whole-converter benches, whose co-simulated sequencer triples the time points at every clock edge (doc/notes/cosim_timestep_cost.md), and the procedure's chains take most of it. trim_gain runs the procedure only at tt and replays its codes at the other corners, which took its cost from 168 to 56 minutes.
 
 ## Pins
 

@@ -88,7 +88,7 @@ With ext high, a frame lasts 17 periods and gives 15 decisions from 14 amplify p
 
 ## Electrical characteristics
 
-The figures below come from the clean-clone CI run of commit a2df8b9 (the README's run CI), on transistors at the four locked corners, unless a row names the model. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C). Every block, residue_amp included, is simulated as its schematic with junction areas and estimated wire loads. residue_amp's extracted layout does not stand in yet, because it misses the conversion rows (see Layout).
+The figures below come from the clean-clone CI run of commit 2ce9f6c (the README's run CI), on transistors at the four locked corners, unless a row names the model. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C). Every block, residue_amp included, is simulated as its schematic with junction areas and estimated wire loads. residue_amp's extracted layout does not stand in yet, because it misses the conversion rows (see Layout).
 
 | Parameter | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|
@@ -146,6 +146,6 @@ The DNL, INL and spectrum plots come from the model's long records, run "model r
 
 ## Layout
 
-residue_amp is drawn in Magic by `design/residue_amp/residue_amp_layout.tcl` (doc/residue_amp_layout.md) and covers 286.9 um by 276.3 um (79,272 um2, from the GDS that `make layout` writes at this commit). The other blocks are not drawn yet. The drawn cell passes DRC and LVS, and its extracted open-loop gain and gain-trim steps meet their rows, but its Cs bottom plates couple about 8 fF each to their own summing nodes, which moves Cf by up to 36 mV at the amplify-to-hold edges and the codes by up to 7 LSB. Until the capacitor array is rearranged, the characteristics above come from the schematic.
+residue_amp is drawn in Magic by `design/residue_amp/residue_amp_layout.tcl` (doc/residue_amp_layout.md) and covers 288.5 um by 282.5 um (81,503 um2, from the GDS that `make layout` writes at this commit). The other blocks are not drawn yet. The drawn cell passes DRC and LVS, and its extracted open-loop gain and gain-trim steps meet their rows, but its Cs bottom plates couple about 8 fF each to their own summing nodes, which moves Cf by up to 36 mV at the amplify-to-hold edges and the codes by up to 7 LSB. Until the capacitor array is rearranged, the characteristics above come from the schematic.
 
 ![residue_amp layout](img/residue_amp_layout.png)

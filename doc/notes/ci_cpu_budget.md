@@ -45,4 +45,4 @@ adc_dc also ran its core with the sequencer RTL beside it instead of co-simulate
 
 ## Where it stands
 
-The clean-clone run named in the README gives the whole cost and each bench's share. Before the fourth attempt, the whole-converter benches (adc_dc and startup at four corners, power at tt) cost about 150 CPU minutes and the tester procedure at 1e-4 about 150 more. startup and power keep the co-simulated sequencer, so that the macro's top netlist stays in the sign-off. The unbalanced trim bench still runs two procedures at 1e-3 at tt, and the offset bench 30 samples at 1e-4. The item stays in `signoff/pending` as ci_cpu_budget until the whole run is within 200 CPU minutes.
+The clean-clone run of 2ce9f6c, named in the README, took 412 CPU minutes against 512 for a2df8b9, and trim_gain took 56 minutes against 168. Before the fourth attempt, the whole-converter benches (adc_dc and startup at four corners, power at tt) cost about 150 CPU minutes and the tester procedure at 1e-4 about 150 more. startup and power keep the co-simulated sequencer, so that the macro's top netlist stays in the sign-off. The unbalanced trim bench still runs two procedures at 1e-3 at tt, and the offset bench 30 samples at 1e-4. The item stays in `signoff/pending` as ci_cpu_budget until the whole run is within 200 CPU minutes.
