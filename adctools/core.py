@@ -259,14 +259,6 @@ def write_deck(folder, header, netlist, conversions, halves, options, saves, tit
     levels = code_waves(halves, conversions, first_half, lengths)
     enables = enable_waves(halves, conversions, lengths)
     starts = half_starts(len(halves), lengths)
-    return write_core_deck(folder, header, netlist, starts, levels, enables, options, saves, title, marks)
-
-
-def write_core_deck(folder, header, netlist, starts, levels, enables, options, saves, title, marks=False):
-    """Write a core deck from its half-phase starts, input and trim levels and enable waves.
-
-    The run stops at the last start.
-    """
     deck = DECK.format(
         title=title, header=header, options=options, netlist=netlist, root=runs.ROOT,
         clock=clock_source(starts),
@@ -419,10 +411,11 @@ def tester_procedure(header, netlist, folder, vdd, reltol, label, record=None, r
               f"warm-up conversion (reltol {reltol:g}, fingerprint {mark[:12]})")
         runs.run_decks([deck])
         found = chain_codes(deck, halves, chain, vdd)[1:]
+        text = " ".join(str(code) for code in found)
         records.write(folder / "tester_record.txt", RECORD_TITLE, RECORD_GENERATOR,
-                      dict(fingerprint=mark, codes=" ".join(str(code) for code in found)))
+                      dict(fingerprint=mark, codes=text))
         if kept is not None and kept.get("fingerprint") == mark:
-            if kept.get("codes") != " ".join(str(code) for code in found):
+            if kept.get("codes") != text:
                 raise RuntimeError(f"{record} holds codes {kept.get('codes')} for this deck, "
                                    f"the run gave {found}")
             print(f"{label}: the run gives the codes of {record.name}")
