@@ -40,13 +40,13 @@ The residue amplifier is a fully differential two-stage Miller OTA with a two-ca
 | ibias | in | 10 uA bias current, sunk by the macro |
 | clk | in | 3 MHz clock |
 | rst_n | in | active-low reset |
-| gtrim[4:0] | in | gain trim; gain 2 lies between codes 15 and 16 |
-| otrim[3:0] | in | offset trim in quarter-LSB steps; code 8 injects nothing |
+| gtrim[4:0] | in | gain trim, each code about 0.04% lower in gain; on the schematic gain 2 lies between codes 15 and 16 |
+| otrim[3:0] | in | offset trim in quarter-LSB steps; code 8 injects nothing, and each code above 8 lowers the result |
 | ext | in | extended conversion of 17 periods and 15 decisions |
 | force_en, force_d[1:0] | in | replace D1 with force_d (01 is +1, 11 is -1, 00 is 0) |
 | dout[9:0] | out | output code, offset binary |
 | valid | out | one clock period high when dout is new |
-| dout_ext[14:0] | out | extended code of an extended conversion, and the normal code shifted left by five otherwise |
+| dout_ext[14:0] | out | extended code of an extended conversion, and otherwise the sum of the ten decisions on the same scale, so that dout_ext[14:5] equals dout |
 
 ## Operation
 
@@ -70,7 +70,7 @@ Hold rst_n low for at least one clock period after the supply and the references
 
 ### Trim
 
-The gain trim adds a bipolar bridged capacitance to Cf. Each code step moves the residue gain by about 0.04%, and the 32 codes cover about +-0.6%. The offset trim injects charge on the first residue in steps of 0.78 mV, a quarter LSB referred to the input, from -2 to +1.75 LSB.
+The gain trim adds a bipolar bridged capacitance to Cf. Each code step moves the residue gain by about 0.04%, and the 32 codes cover about +-0.6%. The offset trim injects charge on the first residue in steps of 0.78 mV, a quarter LSB referred to the input. Each code above 8 lowers the result by a quarter LSB, from about +2 LSB at code 0 to -1.75 LSB at code 15. On the schematic the first residue moves from +6.18 mV at code 0 to -5.37 mV at code 15 at tt, and stays within 0.03 mV of these figures at the other corners (the model bench's block runs, recorded in `model/records/`).
 
 The tester procedure (`adctools/trim.py`, Python with numpy) chooses both codes at 27 C and 1.8 V from six extended conversions:
 
@@ -88,7 +88,7 @@ With ext high, a frame lasts 17 periods and gives 15 decisions from 14 amplify p
 
 ## Electrical characteristics
 
-The figures below come from the clean-clone CI run of commit 2ce9f6c (the README's run CI), on transistors at the four locked corners, unless a row names the model. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C). Every block, residue_amp included, is simulated as its schematic with junction areas and estimated wire loads. residue_amp's extracted layout does not stand in yet, because it misses the conversion rows (see Layout).
+The figures below come from the clean-clone CI run of commit 2ce9f6c (the README's run CI), on transistors at the four locked corners, unless a row names the model. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C). Every block, residue_amp included, is simulated as its schematic with junction areas and estimated wire loads. residue_amp's extracted layout does not stand in yet, because it misses some of the converter's rows (see Layout).
 
 | Parameter | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|
@@ -97,7 +97,7 @@ The figures below come from the clean-clone CI run of commit 2ce9f6c (the README
 | Supply | 1.7 | 1.8 | 1.9 | V | specification |
 | Temperature | -20 | 27 | 85 | C | specification |
 | Differential input range | -0.8 | | 0.8 | V | design (Vref 0.8 V) |
-| Code error, nine DC inputs, mid trim codes | | 0 | 0 | LSB | transistors |
+| Code error at the bin centres of codes 12, 128, 261, 384, 517, 643, 768, 903 and 1010, mid trim codes | | 0 | 0 | LSB | transistors |
 | Supply power (logic as a 30 uA budget) | | 0.728 | | mW | transistors, tt only |
 | Start-up from a 1 us supply ramp | 2.41 | 2.41 | 6.41 | us | transistors |
 | Gain error after trim, codes chosen at tt | 0.0294 | 0.0297 | 0.0347 | % | transistors |
@@ -146,6 +146,6 @@ The DNL, INL and spectrum plots come from the model's long records, run "model r
 
 ## Layout
 
-residue_amp is drawn in Magic by `design/residue_amp/residue_amp_layout.tcl` (doc/residue_amp_layout.md) and covers 288.5 um by 282.5 um (81,503 um2, from the GDS that `make layout` writes at this commit). The other blocks are not drawn yet. The drawn cell passes DRC and LVS, and its extracted open-loop gain and gain-trim steps meet their rows, but its Cs bottom plates couple about 8 fF each to their own summing nodes, which moves Cf by up to 36 mV at the amplify-to-hold edges and the codes by up to 7 LSB. Until the capacitor array is rearranged, the characteristics above come from the schematic.
+residue_amp is drawn in Magic by `design/residue_amp/residue_amp_layout.tcl` (doc/residue_amp_layout.md), with its capacitor rows rearranged and its two halves mirrored, and covers 288.5 um by 282.5 um (81,503 um2), while the other blocks are not drawn yet. The cell passes DRC and LVS, and on its extracted netlist it meets the open-loop gain row (77.5 dB or more, run CI) and the gain-trim step and range rows (0.03974% at most and 0.6020% at least, the README's run X), and its Cf voltage moves by 0.030 mV at a hold edge at tt (run X). It still misses the hold-edge row at ss_hot (0.143 mV) and the settling row at ss_hot (0.0609%), and at ss_cold its first amplify phase does not settle (code 201 against 261, run X), so `signoff/pending` lists these misses and the characteristics above come from the schematic.
 
 ![residue_amp layout](img/residue_amp_layout.png)
