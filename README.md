@@ -195,6 +195,8 @@ The whole-converter benches, whose co-simulated sequencer triples the time point
 
 ## Pins
 
+The datasheet's pin table gives the sense of each trim code and what dout_ext holds after a normal conversion.
+
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V, analog and logic |
@@ -202,12 +204,12 @@ The whole-converter benches, whose co-simulated sequencer triples the time point
 | vrefp, vrefn, vcm | in | 1.25 V, 0.45 V and 0.85 V from the bench |
 | ibias | in | 10 uA bias current, sunk by the macro |
 | clk, rst_n | in | 3 MHz clock, active-low reset |
-| gtrim[4:0] | in | gain trim, each code about 0.04% lower in gain; on the schematic gain 2 lies between codes 15 and 16 |
-| otrim[3:0] | in | offset trim in quarter-LSB steps; code 8 injects nothing, and each code above 8 lowers the result |
+| gtrim[4:0] | in | gain trim in steps of about 0.04% |
+| otrim[3:0] | in | offset trim in quarter-LSB steps; code 8 injects nothing |
 | ext | in | extended conversion of 17 periods and 15 decisions |
 | force_en, force_d[1:0] | in | replace D1 with force_d (01 is +1, 11 is -1, 00 is 0) |
 | dout[9:0], valid | out | code, and a one-period pulse when it is new |
-| dout_ext[14:0] | out | extended code, and after a normal conversion the sum of its ten decisions on the same scale, so that dout_ext[14:5] equals dout |
+| dout_ext[14:0] | out | extended code, or the sum of a normal conversion's decisions on the same scale |
 
 ## Layout of the repository
 

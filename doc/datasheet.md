@@ -146,6 +146,6 @@ The DNL, INL and spectrum plots come from the model's long records, run "model r
 
 ## Layout
 
-residue_amp is drawn in Magic by `design/residue_amp/residue_amp_layout.tcl` (doc/residue_amp_layout.md), with its capacitor rows rearranged and its two halves mirrored, and covers 288.5 um by 282.5 um (81,503 um2), while the other blocks are not drawn yet. The cell passes DRC and LVS, and on its extracted netlist it meets the open-loop gain row (77.5 dB or more, run CI) and the gain-trim step and range rows (0.03974% at most and 0.6020% at least, the README's run X), and its Cf voltage moves by 0.030 mV at a hold edge at tt (run X). It still misses the hold-edge row at ss_hot (0.143 mV) and the settling row at ss_hot (0.0609%), and at ss_cold its first amplify phase does not settle (code 201 against 261, run X), so `signoff/pending` lists these misses and the characteristics above come from the schematic.
+residue_amp is drawn in Magic by `design/residue_amp/residue_amp_layout.tcl` (doc/residue_amp_layout.md), with its capacitor rows rearranged and its two halves mirrored, and covers 288.5 um by 282.5 um (81,503 um2, run CI), while the other blocks are not drawn yet. The cell passes DRC and LVS (run CI), and on its extracted netlist it meets the open-loop gain row (77.5 dB or more, run CI) and the gain-trim step and range rows (0.03974% at most and 0.6020% at least, the README's run X), and its Cf voltage moves by 0.030 mV at a hold edge at tt (run X). It still misses the hold-edge row at ss_hot (0.143 mV) and the settling row at ss_hot (0.0609%), and at ss_cold its first amplify phase does not settle (code 201 against 261, run X), so `signoff/pending` lists these misses and the characteristics above come from the schematic.
 
 ![residue_amp layout](img/residue_amp_layout.png)
