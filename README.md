@@ -167,7 +167,7 @@ Run every test and the whole sign-off, as CI does:
 
 ## Run time
 
-The clean-clone CI run of commit 2ce9f6c on this 8-core machine took 1 h 18 min of wall time and 412 CPU minutes (409.6 user and 2.5 system, from `/usr/bin/time`), against 512 CPU minutes for a2df8b9, which did not reach `signoff/residue_amp.toml`. A second clean-clone run, of bc39d75, took 1 h 18 min and 423 CPU minutes (420.6 user and 2.7 system) with the same verdicts. The whole of CI is to stay within 200 CPU minutes so that it lands within 120 minutes on a 2-core machine, and it does not yet (doc/notes/ci_cpu_budget.md). No run under `taskset -c 0,1` was made, because at this cost it would take about three and a half hours.
+The clean-clone CI run of commit 2ce9f6c on this 8-core machine took 1 h 18 min of wall time and 412 CPU minutes (409.6 user and 2.5 system, from `/usr/bin/time`), against 512 CPU minutes for a2df8b9, which did not reach `signoff/residue_amp.toml`. A second clean-clone run, of bc39d75, took 1 h 18 min and 423 CPU minutes (420.6 user and 2.7 system) with the same verdicts. The newest clean-clone run, of c8435cf, whose commits since 2ce9f6c change only documents, took 52 min 29 s of wall time and 304 CPU minutes (302.1 user and 2.2 system) with the same verdicts, with no other work on the machine. An earlier run of d2f7156 took 53 min 44 s and 331 CPU minutes. The whole of CI is to stay within 200 CPU minutes so that it lands within 120 minutes on a 2-core machine, and it does not yet (doc/notes/ci_cpu_budget.md). No run under `taskset -c 0,1` was made, because at this cost it would take about three and a half hours.
 
 The time of each bench below is the sum over its runs of the time from a run folder's first file to its last, in run CI. Signoff kept eight runs on the eight cores, so this is close to each run's CPU time. In its first half hour up to two probe runs of this session shared the machine.
 
