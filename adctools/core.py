@@ -35,6 +35,7 @@ DECK = """* {title}
 .include {root}/design/top/adc_core.sp
 .include {root}/benches/fixture/macro_supply.sp
 .include {root}/benches/fixture/macro_bench.sp
+.include {root}/benches/fixture/core_start.sp
 
 * 3 MHz clock with 1 ns edges through the driver's resistance
 {clock}

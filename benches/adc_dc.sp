@@ -3,6 +3,10 @@
 .include design/top/cyclic_adc.sp
 .include benches/fixture/macro_supply.sp
 .include benches/fixture/macro_bench.sp
+
+* Enable latches in RST-a at the operating point
+.include benches/fixture/macro_start.sp
+
 .model sequencer_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer"]
 
 * 3 MHz clock with 1 ns edges through the driver's resistance

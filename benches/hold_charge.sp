@@ -21,6 +21,9 @@ rvinn vinn_source vinn 50
 * triples the time points at every clock edge.
 .include benches/fixture/core_enables.sp
 
+* Enable latches in RST-a at the operating point
+.include benches/fixture/core_start.sp
+
 * Mid trim codes: gtrim 16, otrim 8
 vhigh high 0 {vdd}
 vlow low 0 0

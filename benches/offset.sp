@@ -20,6 +20,9 @@ rvinn vinn_source vinn 50
 * at every clock edge.
 .include benches/fixture/core_enables.sp
 
+* Enable latches in RST-a at the operating point
+.include benches/fixture/core_start.sp
+
 vhigh high 0 {vdd}
 vlow low 0 0
 xcore vdd vss vinp vinn vrefp vrefn vcm ibias clk

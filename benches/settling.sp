@@ -10,6 +10,9 @@
 * co-simulated sequencer triples the time points at every clock edge.
 .include benches/fixture/settling_enables.sp
 
+* Enable latches in RST-a at the operating point
+.include benches/fixture/core_start.sp
+
 * Input of +0.21 V, the largest amplify step (0.59 V) with D1 = +1
 vinp_source vinp_source 0 {0.85 + 0.105}
 vinn_source vinn_source 0 {0.85 - 0.105}

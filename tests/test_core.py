@@ -103,7 +103,7 @@ def test_deck_holds_every_enable_and_the_input(tmp_path):
 def test_committed_enable_fixtures_match_their_generator(tmp_path):
     fixture = Path(__file__).resolve().parent.parent / "benches" / "fixture"
     subprocess.run([sys.executable, str(fixture / "core_enables.py"), str(tmp_path)], check=True)
-    for name in ("core_enables.sp", "settling_enables.sp"):
+    for name in ("core_enables.sp", "settling_enables.sp", "core_start.sp", "macro_start.sp"):
         assert (tmp_path / name).read_text() == (fixture / name).read_text()
 
 

@@ -21,3 +21,7 @@ At tt the same probe of the schematic gives -2.4 mV in RST-a and -16.5 mV at the
 At ss_cold the core has not finished starting when the first frame begins. The operating point there needed true gmin stepping after dynamic gmin stepping failed, and the state it found has the OTA off. A second probe of the schematic that also printed the first stage's nodes gives, at time zero, both outputs at 0 V, the summing nodes at 0.21 V, the tail at 0 V and the load gate xc at 1.37 V. The tail reaches 0.23 V by 0.1 us and xc settles at 0.75 V by 0.6 us, but the ties of RST-a do not hold the outputs at vcm then, the output common mode is still falling by tens of mV a phase, and the summing nodes stand about 0.3 V above vcm through H0 and A1. The start-up bench agrees, since its common mode settles only at 6.41 us at ss_cold against 2.41 us at the other corners.
 
 So the core benches that start 0.333 us after the operating point (settling, hold_charge and offset) judge ss_cold during the start-up. The schematic still decides right there, and the extracted cell, which sits a little further off, does not. A third probe of the schematic names the slow node. At 0.6 us, in RST-a, the first stage's outputs fn and fp stand at 0.547 V while xc is at 0.750 V and the bias cell's replica load diode rd at 0.753 V. By 0.8 us fn and fp have risen only to 0.641 V. At tt all three stand at 0.983 V by 0.6 us. So the first stage's common mode, which the two 800 kOhm resistors feed back to xc and the Miller capacitors load, is still recovering from the operating point. With fn and fp low, the output drivers conduct far more than the sinks at vclamp, and the ties of RST-a cannot hold the outputs, which stand at 1.16 V. vclamp stays within 3 mV of 0.857 V from the start. The next steps are to speed up the first stage's common-mode recovery at ss_cold or give the benches a settled starting state, to let the core benches start after the start-up time at every corner, and then to judge the extracted cell at ss_cold again.
+
+## Fix
+
+The operating point left the clock generator's phi2 enable latches in a state with every switch open. The core benches now hold those latches in RST-a at the operating point (doc/notes/core_start_state.md), and the extracted residue_amp then gives the right code at ss_cold.
