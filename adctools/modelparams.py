@@ -7,18 +7,14 @@ import resource
 from adctools import amplify, core, runs, trimsweep, waves
 from adctools.model import GAIN_CODES, HALF_PERIOD_NS, OFFSET_CODES, check_parameters
 
-# Codes of the small-signal deck. 1/(G - 1) and the offset-trim charge are both
-# linear in the code bits, because each bit moves its own group of units
-# between two nodes of a linear capacitor network, so the single-bit codes
-# give every code and the last code checks the sum.
-GAIN_PROBES = (0, 1, 2, 4, 8, 16, 31)
-OFFSET_PROBES = (0, 1, 2, 4, 8, 15)
+# Codes of the small-signal deck: every gain and offset code. On the drawn cell the
+# wiring between the trim groups couples them, and at ff_hot gain code 31 missed the
+# sum of its bits by 0.0037% of gain, a tenth of a gain step, so no code is taken
+# from the others (doc/notes/model_trim_codes.md).
+GAIN_PROBES = tuple(range(GAIN_CODES))
+OFFSET_PROBES = tuple(range(OFFSET_CODES))
 MID_GAIN = 16
 OFFSET_ZERO = 8
-
-# Largest misfit of the checked code, as a share of gain and in mV on r1
-GAIN_MISFIT = 1e-5
-OFFSET_MISFIT_MV = 0.002
 
 # Noise bands. The offset storage and the once-a-conversion reset remove what is
 # slower than a conversion, so the estimate starts at the conversion rate.
@@ -80,57 +76,26 @@ def _finite(value, what):
     return float(value)
 
 
-def _bits(code, count):
-    return [bit for bit in range(count) if code >> bit & 1]
-
-
 def gains_from_probes(probes):
-    """Return the 32 residue gains from the gains of GAIN_PROBES.
-
-    1/(G - 1) is affine in the gain code's bits. Code 31 is predicted from
-    the others and must agree within GAIN_MISFIT of gain.
-    """
+    """Return the 32 residue gains, each from its own code's probe."""
     missing = [code for code in GAIN_PROBES if code not in probes]
     if missing:
         raise ValueError(f"no gain for codes {missing}")
-    inverse = {}
+    gains = []
     for code in GAIN_PROBES:
         gain = _finite(probes[code], f"gain of code {code}")
         if gain <= 1:
             raise ValueError(f"gain of code {code} is {gain}, not above 1")
-        inverse[code] = 1 / (gain - 1)
-    weights = [inverse[1 << bit] - inverse[0] for bit in range(5)]
-
-    def predicted(code):
-        return 1 + 1 / (inverse[0] + sum(weights[bit] for bit in _bits(code, 5)))
-
-    misfit = abs(predicted(31) / probes[31] - 1)
-    if misfit > GAIN_MISFIT:
-        raise ValueError(f"gain of code 31 misses the sum of its bits by {misfit * 100:.5f}% "
-                         f"of gain, more than {GAIN_MISFIT * 100:.5f}%")
-    return [predicted(code) for code in range(GAIN_CODES)]
+        gains.append(gain)
+    return gains
 
 
 def injections_from_probes(probes):
-    """Return the charge step of each offset code on r1, in volts, from OFFSET_PROBES.
-
-    The step is affine in the offset code's bits. Code 15 is predicted
-    from the others and must agree within OFFSET_MISFIT_MV.
-    """
+    """Return the charge step of each offset code on r1, in volts, each from its own code's probe."""
     missing = [code for code in OFFSET_PROBES if code not in probes]
     if missing:
         raise ValueError(f"no offset step for codes {missing}")
-    values = {code: _finite(probes[code], f"offset step of code {code}") for code in OFFSET_PROBES}
-    weights = [values[1 << bit] - values[0] for bit in range(4)]
-
-    def predicted(code):
-        return values[0] + sum(weights[bit] for bit in _bits(code, 4))
-
-    misfit = abs(predicted(15) - values[15])
-    if misfit > OFFSET_MISFIT_MV * 1e-3:
-        raise ValueError(f"offset step of code 15 misses the sum of its bits by "
-                         f"{misfit * 1e3:.4f} mV, more than {OFFSET_MISFIT_MV} mV")
-    return [predicted(code) for code in range(OFFSET_CODES)]
+    return [_finite(probes[code], f"offset step of code {code}") for code in OFFSET_PROBES]
 
 
 def settled_target(residue, previous, share):

@@ -41,7 +41,7 @@ def readings(share=SHARE, cycle=CYCLE):
 
 # Gain and offset codes from their bits
 
-def test_gains_from_single_bits():
+def test_gains_from_every_code():
     gains = affine_gains()
     probes = {code: gains[code] for code in modelparams.GAIN_PROBES}
     found = modelparams.gains_from_probes(probes)
@@ -49,12 +49,9 @@ def test_gains_from_single_bits():
     assert found[0] > found[31]
 
 
-def test_gains_that_miss_their_sum_fail():
-    gains = affine_gains()
-    probes = {code: gains[code] for code in modelparams.GAIN_PROBES}
-    probes[31] *= 1 + 5e-5
-    with pytest.raises(ValueError, match="code 31"):
-        modelparams.gains_from_probes(probes)
+def test_every_gain_code_is_probed():
+    assert modelparams.GAIN_PROBES == tuple(range(32))
+    assert modelparams.OFFSET_PROBES == tuple(range(16))
 
 
 def test_bad_gain_probes_fail():
@@ -68,7 +65,7 @@ def test_bad_gain_probes_fail():
         modelparams.gains_from_probes(probes)
 
 
-def test_offset_steps_from_single_bits():
+def test_offset_steps_from_every_code():
     # -0.77 mV a code on r1, zero at code 8
     steps = {code: (8 - code) * 0.77e-3 for code in modelparams.OFFSET_PROBES}
     found = modelparams.injections_from_probes(steps)
@@ -78,11 +75,10 @@ def test_offset_steps_from_single_bits():
     assert found[15] == pytest.approx(-5.39e-3)
 
 
-def test_offset_steps_that_miss_their_sum_fail():
+def test_bad_offset_steps_fail():
     steps = {code: (8 - code) * 0.77e-3 for code in modelparams.OFFSET_PROBES}
-    steps[15] += 0.01e-3
-    with pytest.raises(ValueError, match="code 15"):
-        modelparams.injections_from_probes(steps)
+    with pytest.raises(ValueError, match="code 3"):
+        modelparams.injections_from_probes({**steps, 3: math.inf})
     del steps[2]
     with pytest.raises(ValueError, match="2"):
         modelparams.injections_from_probes(steps)
