@@ -56,15 +56,20 @@ sim: all
 	signoff sim signoff/cyclic_adc.toml adc_dc --corner tt
 	@cat build/signoff/cyclic_adc.sim.adc_dc/spec/adc_dc/tt/command.log
 
-# Codes of the tester procedure at typical, which trim_gain replays at the other corners.
-# Run it after any change to the cells or to the procedure's deck, and commit the record.
-TESTER_RECORD := benches/records/tester_typical.txt
+# Codes of the tester procedure at typical, which trim_gain replays at the other corners,
+# and of the procedure on the two unbalanced pairs, which trim replays.
+# Run it after any change to the cells or to the procedure's deck, and commit the records.
+# The unbalanced chains run one after another, so it takes more than an hour.
+RECORD_DIR := benches/records
+TESTER_RUN := build/tester_record/spec
 
 tester-record: all
 	rm -rf build/tester_record
-	signoff sim signoff/cyclic_adc.toml trim_gain --corner tt --out build/tester_record
-	cp build/tester_record/spec/trim_gain/tt/tester_record.txt $(TESTER_RECORD)
-	@echo "wrote $(TESTER_RECORD)"
+	TESTER_RECORD=run signoff sim signoff/cyclic_adc.toml trim_gain trim --corner tt --out build/tester_record
+	cp $(TESTER_RUN)/trim_gain/tt/tester_record.txt $(RECORD_DIR)/tester_typical.txt
+	cp $(TESTER_RUN)/trim/tt/cs/tester_record.txt $(RECORD_DIR)/tester_unbalanced_cs.txt
+	cp $(TESTER_RUN)/trim/tt/cf/tester_record.txt $(RECORD_DIR)/tester_unbalanced_cf.txt
+	@echo "wrote the tester records in $(RECORD_DIR)"
 
 # Unit tests of the measurement code, the procedure and the RTL
 pytest: all

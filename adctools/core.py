@@ -381,7 +381,8 @@ RECORD_TITLE = "Tester procedure at typical, extended codes of its conversions"
 RECORD_GENERATOR = "make tester-record (benches/trim_gain.py at tt through signoff sim)"
 
 
-def tester_procedure(header, netlist, folder, vdd, reltol, label, record=None, replay=False):
+def tester_procedure(header, netlist, folder, vdd, reltol, label, record=None, replay=False,
+                     title=RECORD_TITLE, generator=RECORD_GENERATOR):
     """Run the procedure's extended conversions in one chain on the core and choose both codes.
 
     With replay, the chain's deck is written but not run, and the codes
@@ -389,7 +390,8 @@ def tester_procedure(header, netlist, folder, vdd, reltol, label, record=None, r
     fingerprint. Without it, the chain runs, its codes are written to
     tester_record.txt in folder, and a record of the same fingerprint with
     other codes is an error. Returns the chosen codes and the number of
-    conversions that the procedure used.
+    conversions that the procedure used. title and generator head the
+    record that a run writes.
     """
     plan = trim.plan()
     chain = procedure_chain(plan)
@@ -413,7 +415,7 @@ def tester_procedure(header, netlist, folder, vdd, reltol, label, record=None, r
         runs.run_decks([deck])
         found = chain_codes(deck, halves, chain, vdd)[1:]
         text = " ".join(str(code) for code in found)
-        records.write(folder / "tester_record.txt", RECORD_TITLE, RECORD_GENERATOR,
+        records.write(folder / "tester_record.txt", title, generator,
                       dict(fingerprint=mark, codes=text))
         if kept is not None and kept.get("fingerprint") == mark:
             if kept.get("codes") != text:

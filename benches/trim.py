@@ -1,6 +1,7 @@
 """Tester procedure on an unbalanced capacitor pair"""
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -9,11 +10,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from adctools import core, runs, trim, waves  # noqa: E402
 from adctools.corner import TYPICAL_VDD, typical_header  # noqa: E402
 
-# The chains run at 1e-3, half the CPU time of 1e-4 with their two cases in
-# series, although it biases the chosen gain code about 1.3 codes low
-# (doc/notes/trim_run_cost.md). The recovery row has room for that.
-PROCEDURE_RELTOL = 1e-3
+# Relative tolerances, as trim_gain's (doc/notes/trim_run_cost.md)
+PROCEDURE_RELTOL = 1e-4
 GAIN_RELTOL = 1e-4
+
+# The two chains at 1e-4 cost more than an hour in series, so they run only under
+# make tester-record, which sets TESTER_RECORD to run, and otherwise their codes
+# come from these records after a check that the chain's deck is the same.
+RECORDS = {case: Path(__file__).resolve().parent / "records" / f"tester_unbalanced_{case}.txt"
+           for case in trim.UNBALANCED_NETS}
+RECORDING = os.environ.get("TESTER_RECORD") == "run"
+RECORD_GENERATOR = "make tester-record (benches/trim.py at tt through signoff sim)"
 
 # Largest relative error of the extra capacitor against 0.4% of 28 units
 SIZE_TOLERANCE = 0.01
@@ -84,8 +91,11 @@ def main():
         copy.write_text(trim.unbalanced_netlist(Path(netlist).read_text(), case, side))
 
         # Procedure, then the gain with its codes
+        title = f"Tester procedure at typical with the {case.capitalize()} p side 0.4% larger, extended codes"
         chosen, counts[case] = core.tester_procedure(typical, copy, folder / case, TYPICAL_VDD,
-                                                     PROCEDURE_RELTOL, label)
+                                                     PROCEDURE_RELTOL, label, record=RECORDS[case],
+                                                     replay=not RECORDING, title=title,
+                                                     generator=RECORD_GENERATOR)
         gain = core.forced_gain(typical, copy, folder / case, chosen["gtrim"], chosen["otrim"],
                                 GAIN_RELTOL, label)
         errors[case] = trim.gain_error_pct(gain)

@@ -115,5 +115,5 @@ converter, its netlists, its notes and a clean-clone CI run.
    * - R20
      - CI cost 513 CPU minutes and would not land on a 2-core machine.
      - high
-     - Command benches run their decks one after another. The trim sweep is an AC analysis of the amplify configuration (35 s a corner instead of about 50 minutes). The co-simulated sequencer triples the time points at every clock edge, so the tester procedure, settling, offset and hold_charge run on the analog core with its enables from sources, and settling stretches one frame instead of running three. The tester procedure runs only at tt, and the other corners replay its codes from a record that the deck's fingerprint checks. The whole-converter benches, the unbalanced trim and the offset samples still keep the whole run above 200 CPU minutes.
+     - Command benches run their decks one after another. The trim sweep is an AC analysis of the amplify configuration (35 s a corner instead of about 50 minutes). The co-simulated sequencer triples the time points at every clock edge, so the tester procedure, settling, offset and hold_charge run on the analog core with its enables from sources, and settling stretches one frame instead of running three. The tester procedure runs only at tt, and the other corners replay its codes from a record that the deck's fingerprint checks. The unbalanced trim replays its two chains from records of the same kind, made at reltol 1e-4 by make tester-record. The whole-converter benches and the offset samples still keep the whole run above 200 CPU minutes.
      - The README gives the CPU time of the last whole run; the budget is listed in signoff/pending. See doc/notes/ci_cpu_budget.md, cosim_timestep_cost.md and trim_run_cost.md.

@@ -155,7 +155,7 @@ Count the repeats that the tester procedure needs on the model with noise, over 
 
     make model-trim-repeats
 
-The trim_gain bench runs the tester procedure only at tt and replays its codes at the other corners from `benches/records/tester_typical.txt`, which holds the fingerprint of the procedure's deck. After you change a cell or the procedure's deck, write the record again, about 35 CPU minutes, and commit it. Otherwise trim_gain fails at the other corners:
+The trim_gain bench runs the tester procedure only at tt and replays its codes at the other corners from `benches/records/tester_typical.txt`. The trim bench replays the procedure on its two unbalanced capacitor pairs from `tester_unbalanced_cs.txt` and `tester_unbalanced_cf.txt` in the same folder. Each record holds the fingerprint of its chain's deck, netlist included. After you change a cell or the procedure's deck, write the records again and commit them. Otherwise trim_gain fails at the other corners and trim fails. The three chains run at reltol 1e-4, the two unbalanced ones one after another, so this takes more than an hour:
 
     make tester-record
 
