@@ -43,6 +43,15 @@ The runs are `make tester-record` on a3eb27d and `signoff sim` of trim_gain at s
 
 adc_dc also ran its core with the sequencer RTL beside it instead of co-simulated, which took 954 CPU s at tt against about 1900 a corner for the co-simulated deck in run CI, but it decided one bit wrongly at ss_cold in the clean-clone CI run of 357827d and was withdrawn (doc/notes/cosim_timestep_cost.md).
 
+## Fifth attempt
+
+Two more benches were tried on the core alone or at a looser tolerance, each once at one corner with `signoff sim`, and neither was taken.
+
+| Bench | Change | CPU seconds | Why it was not taken |
+|---|---|---|---|
+| startup | the core with its enables from sources (RST-a in reset, then three frames) in place of the co-simulated macro, reltol 1e-3 as before | 261 at tt and 232 at ss_cold, against 605 for the co-simulated deck at tt | the comparators decided wrongly without the strobe breakpoints (the first residue was +615 mV where the macro gives -185 mV), the residues ran to the rails and the common mode never settled, 39.6 mV off at tt; the breakpoints cover only the tt strobe and cost about two thirds more (doc/notes/core_chain_decisions.md) |
+| offset | reltol 1e-3 in place of 1e-4 | not measured to the end | on the first four mismatch samples run at both tolerances, the first decision went wrong twice at 1e-3 (a first residue of -799 mV) and the held offsets moved by up to 0.12 mV, against a 0.5 mV sigma row |
+
 ## Where it stands
 
 The clean-clone run of 2ce9f6c, named in the README, took 412 CPU minutes against 512 for a2df8b9, and trim_gain took 56 minutes against 168. Before the fourth attempt, the whole-converter benches (adc_dc and startup at four corners, power at tt) cost about 150 CPU minutes and the tester procedure at 1e-4 about 150 more. startup and power keep the co-simulated sequencer, so that the macro's top netlist stays in the sign-off. The unbalanced trim bench still runs two procedures at 1e-3 at tt, and the offset bench 30 samples at 1e-4. The item stays in `signoff/pending` as ci_cpu_budget until the whole run is within 200 CPU minutes.
