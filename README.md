@@ -32,45 +32,45 @@ The datasheet, `doc/datasheet.md`, gives the pins, the timing of a conversion, t
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 2ce9f6c on this 8-core machine (run CI), unless the table names another run. Every row simulates the schematics of every leaf cell, residue_amp's included, with junction areas and, between blocks, estimated wire loads. residue_amp is drawn, but its extracted netlist does not stand in for the schematic in these rows (see Layout). The model's rows come from the model bench in the same run, whose parameters come from block decks on the same schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C).
+The figures below come from the clean-clone CI run of commit 7903468 on this 8-core machine (run CI), unless the table names another run. Every row simulates residue_amp's extracted layout (capacitance only, from signoff's own extraction) and the schematics of the other leaf cells, with junction areas and, between blocks, estimated wire loads. The model's rows come from the model bench in the same run, whose parameters come from block decks on the same netlists. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C).
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| OTA DC gain over the residue swing | at least 70 dB | 76.3 dB | ss_hot (80.7 tt, 81.6 ss_cold, 77.1 ff_hot) | CI | met |
-| Residue settling 150 ns into A1 and H1 | at most 0.05% | 0.0201% | ss_hot (0.0017% tt, 0.0087% ss_cold, 0.0001% ff_hot) | CI | met |
-| First residue offset, 30 samples | at most 0.5 mV sigma | 0.257 mV | tt | CI | met |
-| Gain after trim, codes chosen at tt | at most 0.08% | 0.0347% | ff_hot (0.0297% tt, 0.0294% ss_cold, 0.0331% ss_hot), gtrim 16, otrim 8 | CI | met |
-| Gain trim range | at least 0.6% | 0.6126% | ff_hot (0.6128% tt, 0.6129% ss_cold and ss_hot) | CI | met |
-| Largest gain trim step | at most 0.04% | 0.03969% | tt, ss_cold, ss_hot (0.03967% ff_hot) | CI | met |
-| Phase margin, amplify | at least 60 deg | 78.4 deg | ff_hot | CI | met |
-| Phase margin, hold | at least 60 deg | 69.2 deg | ff_hot | CI | met |
-| Phase margin, reset | at least 60 deg | 81.3 deg | ff_hot | CI | met |
-| Common-mode phase margin | at least 45 deg | 118.6 deg | ff_hot | CI | met |
-| Common-mode gain margin in reset | at least 6 dB | 15.5 dB | ss_cold | CI | met |
-| Start-up from the supply ramp | at most 8 us | 6.41 us | ss_cold (2.41 us at the other corners) | CI | met |
-| Conversion, nine inputs, tt | at most 1 LSB | 0 LSB | tt | CI | met |
-| Conversion, nine inputs, corners | at most 2 LSB | 0 LSB | every corner | CI | met |
-| Supply power at tt | at most 0.8 mW | 0.728 mW | tt (0.674 mW measured plus the 0.054 mW logic budget) | CI | met |
-| Gain after trim with Cs or Cf 0.4% larger | at most 0.08% | 0.0300% | tt, Cs case at gtrim 17 (0.0258% for Cf at gtrim 12) | CI | met, see below |
+| OTA DC gain over the residue swing | at least 70 dB | 76.1 dB | ss_hot (80.8 tt, 81.5 ss_cold, 77.0 ff_hot) | CI | met |
+| Residue settling 150 ns into A1 and H1 | at most 0.05% | 0.0435% | ss_hot (0.0062% tt, 0.0181% ss_cold, 0.0036% ff_hot) | CI | met |
+| First residue offset, 30 samples | at most 0.5 mV sigma | 0.338 mV | tt | CI | met |
+| Gain after trim, codes chosen at tt | at most 0.08% | 0.0218% | ss_cold (0.0188% tt, 0.0143% ss_hot, 0.0064% ff_hot), gtrim 14, otrim 8 | CI | met |
+| Gain trim range | at least 0.6% | 0.6006% | ff_hot (0.6033% tt, 0.6050% ss_cold, 0.6048% ss_hot) | CI | met |
+| Largest gain trim step | at most 0.04% | 0.03962% | ff_hot (0.03905% tt, 0.03916% ss_cold, 0.03934% ss_hot) | CI | met |
+| Phase margin, amplify | at least 60 deg | 76.9 deg | ff_hot | CI | met |
+| Phase margin, hold | at least 60 deg | 66.4 deg | ff_hot | CI | met |
+| Phase margin, reset | at least 60 deg | 75.1 deg | ss_cold | CI | met |
+| Common-mode phase margin | at least 45 deg | 113.9 deg | ff_hot | CI | met |
+| Common-mode gain margin in reset | at least 6 dB | 21.6 dB | ss_cold | CI | met |
+| Start-up from the supply ramp | at most 8 us | 10.75 us | ss_hot (2.75 us tt, 10.41 us ss_cold, 2.41 us ff_hot) | CI | pending |
+| Conversion, nine inputs, tt | at most 1 LSB | 1 LSB | tt, the three inputs above +400 mV one code high | CI | met |
+| Conversion, nine inputs, corners | at most 2 LSB | 1 LSB | every corner | CI | met |
+| Supply power at tt | at most 0.8 mW | 0.786 mW | tt (0.732 mW measured plus the 0.054 mW logic budget) | CI | met |
+| Gain after trim with Cs or Cf 0.4% larger | at most 0.08% | 0.0056% | tt, Cs case at gtrim 17 (0.0051% for Cf at gtrim 12), both at otrim 8 | CI | met |
 | Tester conversions (stretch) | at most 64 | 6 | tt | CI | met, printed only |
-| Model against transistors, nine inputs, tt | at most 1 LSB | 0 LSB | tt | CI | met |
-| DNL after trim, model | at most 0.8 LSB | 0.375 LSB | ss_cold (0.297 tt, 0.281 ss_hot and ff_hot) | CI | met |
+| Model against transistors, nine inputs, tt | at most 1 LSB | 1 LSB | tt | CI | met |
+| DNL after trim, model | at most 0.8 LSB | 0.391 LSB | ss_cold (0.376 tt, 0.313 ss_hot, 0.297 ff_hot) | CI | met |
 | Missing codes after trim, model | 0 | 0 | every corner | CI | met |
-| SNDR of a 1 kHz tone after trim, model, thermal part estimated from .noise | at least 56 dB | 57.85 dB | ff_hot (58.32 tt, 58.99 ss_cold, 58.53 ss_hot) | CI | met |
-| INL after trim, model (stretch) | at most 0.5 LSB | 0.674 LSB | ss_hot (0.606 tt, 0.615 ss_cold, 0.640 ff_hot) | CI | missed, printed only |
+| SNDR of a 1 kHz tone after trim, model, thermal part estimated from .noise | at least 56 dB | 58.64 dB | ff_hot (58.86 tt, 59.14 ss_cold, 58.94 ss_hot) | CI | met |
+| INL after trim, model (stretch) | at most 0.5 LSB | 0.696 LSB | tt (0.614 ss_cold, 0.649 ss_hot, 0.670 ff_hot) | CI | missed, printed only |
 | Sequencer bench around the model | 0 failures | 0 | Icarus | CI | met |
 | Sequencer outputs unknown after reset | 0 | 0 | Icarus | CI | met |
 | Sequencer slack, slow and fast corners, 5% derate | at least 0 ns | 0.176 ns | hold at the fast corner | CI | met |
 | Sequencer routing, DRC and antenna violations | 0 | 0 | | CI | met |
 
-In the Cf case of the unbalanced trim bench, whose chains run at 1e-3, one offset conversion decided one bit wrongly, so the procedure chose otrim 0 where 8 is right. The row judges the gain alone and is met, and the wrong decision is listed in `signoff/pending` (trim_chain_tolerance).
+The unbalanced trim bench replays its two chains from records that `make tester-record` wrote at reltol 1e-4 on the same netlists, and runs the forced-gain deck of the row's figure in CI. On the schematic with the earlier bias, the start-up row was met at every corner (6.41 us at ss_cold in the clean-clone CI run of c8435cf), and the drawn cell misses it through its output common mode (doc/notes/extracted_startup_common_mode.md).
 
 Rows of the project's own:
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| OTA gain over 30 mismatch samples | at least 72 dB | 76.9 dB | ff_hot (80.8 dB or less at tt) | CI | met |
-| Output common mode at the end of RST-b and A1, 30 samples | within 25 mV of vcm | 38.1 mV | tt, 5 samples of 30 over 25 mV | CI | pending |
+| OTA gain over 30 mismatch samples | at least 72 dB | 76.8 dB | ff_hot (80.7 dB or more at tt) | CI | met |
+| Output common mode at the end of RST-b and A1, 30 samples | within 25 mV of vcm | 70.9 mV | tt, 13 samples of 30 over 25 mV | CI | pending |
 | Shortest switch drive | at least 150 ns | 156.0 ns | ss_hot | CI | met |
 | Top plates open before bottom plates | at least 1 ns | 2.39 ns | ff_hot | CI | met |
 | ctop off before any DAC or strobe edge | at least 1 ns | 2.02 ns | ff_hot | CI | met |
@@ -79,14 +79,13 @@ Rows of the project's own:
 | Comparator thresholds | within 60 mV of 200 mV | 193.2 mV | ss_cold | CI | met |
 | Comparator decision at 1 mV | at most 20 ns | 7.29 ns | ss_cold | CI | met |
 | Input gate resistance at mid-rail | at most 3 kOhm | 1325 Ohm | ss_cold | CI | met |
-| Charge across Cf at each amplify-to-hold edge | at most 0.05 mV | 0.088 mV | tt (0.070 mV ss_cold, 0.061 mV ss_hot, 0.064 mV ff_hot) | CI | pending |
+| Charge across Cf at each amplify-to-hold edge | at most 0.05 mV | 0.131 mV | ss_hot (0.018 mV tt, 0.066 mV ss_cold, 0.032 mV ff_hot) | CI | pending |
 
 The runs are:
 
 | Run | What was run |
 |---|---|
-| CI | `bash .ci/run` in a fresh clone of commit 2ce9f6c with an empty HOME. It ran the 208 unit tests, `signoff run signoff/cyclic_adc.toml`, which caught all three planted faults and ended with SIGNOFF OPEN on the two pending rows, and `signoff run signoff/residue_amp.toml`, which ended with SIGNOFF PASS |
-| X | `signoff sim` of trim_sweep, hold_charge, offset or settling with a copy of `signoff/cyclic_adc.toml` that gives residue_amp its layout key, so on the extracted cell of the mirrored layout (commit 5c6b849 of the layout branch, merged as 2ce9f6c) |
+| CI | `bash .ci/run` in a fresh clone of commit 7903468 with an empty HOME. It ran the 208 unit tests, `signoff run signoff/cyclic_adc.toml`, which caught all three planted faults and ended with SIGNOFF OPEN on the three pending rows, and `signoff run signoff/residue_amp.toml`, which ended with SIGNOFF PASS |
 | F | `signoff sim signoff/cyclic_adc.toml flow --corner tt` with the flow configuration as committed, on the routed sequencer |
 
 Rows that are not met, or whose part is not built yet, are listed in `signoff/pending` with the reason.
@@ -103,17 +102,13 @@ residue_amp is drawn in Magic by `design/residue_amp/residue_amp_layout.tcl`, wh
 | DRC (KLayout and Magic), LVS | clean, match | CI |
 | Planted layout fault (one CMFB unit on the wrong output) | caught by LVS | CI |
 | OTA open-loop gain, extracted, tt / ss_cold / ff_hot | 80.9 / 81.5 / 77.5 dB | CI |
-| Largest gain-trim step, extracted, tt / ss_cold / ss_hot / ff_hot | 0.03905 / 0.03916 / 0.03916 / 0.03974% | X |
-| Gain-trim range, extracted, tt / ss_cold / ss_hot / ff_hot | 0.6033 / 0.6050 / 0.6052 / 0.6020% (the project aims at 0.606%) | X |
-| Largest change of Cf voltage at a hold edge, extracted, tt / ss_hot / ff_hot | 0.030 / 0.143 / 0.031 mV, code of -391.41 mV right | X |
-| Held offset after H0 and first residue, no mismatch, extracted, tt | -0.093 mV and -0.137 mV | X |
-| Residue settling at ss_hot, extracted | 0.0609% (the row allows 0.05%) | X |
+| Gain at codes 14 and 15, extracted, tt | 2.00036 and 1.99960 | CI |
 
 The first drawn cell coupled its output wiring into the summing nodes and gave a gain of 1.9802 at mid code. Grounded shields now run beside the summing-node trunks (doc/notes/extracted_gain_coupling.md). The gain-trim bits sit right of the corridor, so that each bit's wiring scales with its weight (doc/notes/gain_trim_bit_wiring.md). Each Cs bottom plate once coupled about 8 fF to its own summing node beside the Cf line, so Cs and Cf now sit in rows of their own with grounded lines between the core rows (doc/notes/hold_charge_bottom_plate_coupling.md).
 
 The n half of the switch row and of the OTA row is drawn as the mirror image of the p half, and the summing-node and Cs top-plate tracks form one mirrored stack between vss tracks. Every clock now couples within 0.003 fF alike to both summing nodes. The steps at the hold edges came from ctop_b coupling 7.4 fF more to one output than to the other and from up to 2.6 fF more static load on sumn than on sump, and both are balanced now (doc/notes/residue_amp_clock_balance.md).
 
-The converter's rows still simulate residue_amp's schematic, because the extracted cell misses some of them. At ss_cold its first amplify phase does not settle and the frame of hold_charge gives code 201 against 261, as the layout before the mirroring did. Its settling at ss_hot misses the row, and its hold-edge steps at ss_hot follow D at 0.143 mV. These are listed in `signoff/pending`.
+The converter's rows simulate this extracted cell. Its wiring slowed the settling at ss_hot past the row, so the bias cell now gives the OTA 1.08 times its former currents (doc/notes/extracted_settling_bias.md). Its trim bits no longer add exactly, so the model measures every trim code (doc/notes/model_trim_codes.md). On the drawn cell three rows are still missed and listed in `signoff/pending`. These are the hold-edge row at ss_hot and ss_cold, the common-mode row over the samples, and the start-up row at ss_hot and ss_cold, whose output common mode stands about 18 to 20 mV below vcm from the second frame on.
 
 ## Sequencer flow
 
@@ -143,7 +138,7 @@ The port budgets in `flow/constraint.sdc` count from the registers' mean clock a
 
 The project needs these tools on the machine: ngspice with its Icarus co-simulation library, xschem, Icarus Verilog, Magic, Netgen and KLayout, Python 3 with numpy and pytest, the SKY130 kit under `PDK_ROOT`, the OpenROAD flow scripts under `FLOW_HOME` with Yosys and OpenROAD, and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
 
-Run the converter at typical on the nine DC inputs. This netlists the schematics, draws residue_amp, compiles the sequencer and prints each code against the ideal one:
+Run the converter at typical on the nine DC inputs. This netlists the schematics, draws residue_amp, compiles the sequencer, simulates with residue_amp's extracted layout and prints each code against the ideal one:
 
     make sim
 
@@ -167,31 +162,19 @@ Run every test and the whole sign-off, as CI does:
 
 ## Run time
 
-The clean-clone CI run of commit 2ce9f6c on this 8-core machine took 1 h 18 min of wall time and 412 CPU minutes (409.6 user and 2.5 system, from `/usr/bin/time`), against 512 CPU minutes for a2df8b9, which did not reach `signoff/residue_amp.toml`. A second clean-clone run, of bc39d75, took 1 h 18 min and 423 CPU minutes (420.6 user and 2.7 system) with the same verdicts. The newest clean-clone run, of c8435cf, whose commits since 2ce9f6c change only documents, took 52 min 29 s of wall time and 304 CPU minutes (302.1 user and 2.2 system) with the same verdicts, with no other work on the machine. An earlier run of d2f7156 took 53 min 44 s and 331 CPU minutes. The whole of CI is to stay within 200 CPU minutes so that it lands within 120 minutes on a 2-core machine, and it does not yet (doc/notes/ci_cpu_budget.md). No run under `taskset -c 0,1` was made, because at this cost it would take about three and a half hours.
+The clean-clone CI run of commit 7903468 on this 8-core machine took 57 min 34 s of wall time and 364 CPU minutes (361.5 user and 2.4 system, from `/usr/bin/time`), with no other work on the machine. The run before it, of c8435cf, took 52 min 29 s and 304 CPU minutes, when every row still simulated residue_amp's schematic. The whole of CI is to stay within 200 CPU minutes so that it lands within 120 minutes on a 2-core machine, and it does not yet (doc/notes/ci_cpu_budget.md). No run under `taskset -c 0,1` was made, because at this cost it would take about three hours.
 
-The time of each bench below is the sum over its runs of the time from a run folder's first file to its last, in run CI. Signoff kept eight runs on the eight cores, so this is close to each run's CPU time. In its first half hour up to two probe runs of this session shared the machine.
+The command benches print the CPU time of each simulator run. In run CI these sums were:
 
-| Bench | Runs | Minutes |
+| Bench | Runs | CPU minutes |
 |---|---|---|
-| adc_dc | 4 corners | 118 |
-| trim_gain | 4 corners, the procedure at tt only | 56 |
-| trim | tt | 49 |
-| offset | 30 samples at tt | 43 |
-| startup | 4 corners | 43 |
-| model | 4 corners | 18 |
-| hold_charge | 4 corners | 17 |
-| sampler | 4 corners | 15 |
-| clockgen_timing | 4 corners | 10 |
-| comparator | 4 corners | 9 |
-| power | tt | 7 |
-| settling | 4 corners | 6 |
-| ota_gain | 4 corners and 60 samples | 6 |
-| flow | once | 5 |
-| trim_sweep | 4 corners | 3 |
-| loop, logic | 4 corners, once | under 1 |
-| planted faults | 3, run side by side | 612 s of wall time in all, not split |
+| adc_dc | 4 corners, the model's block decks at tt | 117.4 |
+| trim_gain | 4 corners, the procedure's chain at tt only (41.4) | 49.8 |
+| model | 4 corners | 19.0 |
+| trim | tt, both chains replayed from their records | 4.8 |
+| trim_sweep | 4 corners | 3.7 |
 
-The whole-converter benches, whose co-simulated sequencer triples the time points at every clock edge (doc/notes/cosim_timestep_cost.md), and the procedure's chains take most of it. trim_gain runs the procedure only at tt and replays its codes at the other corners, which took its cost from 168 to 56 minutes.
+The deck benches print no CPU time. In this run the times from each run folder's first file to its last added up to 524 minutes, more than the whole run's 364 CPU minutes, so they no longer stand for the runs' CPU time, and the deck benches' shares were not measured. In the run of 2ce9f6c, offset took about 43 minutes and startup about 43, with every row on the schematic.
 
 ## Pins
 

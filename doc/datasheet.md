@@ -2,7 +2,7 @@
 
 ## Description
 
-The macro is a 10-bit cyclic (algorithmic) analog-to-digital converter for SKY130, made for the sensor front end of a wearable ECG and PPG hub. It converts a differential input of 1.6 Vpp at 250 kS/s from a 3 MHz clock, on a 1.7 to 1.9 V supply, from -20 to 85 C. One residue amplifier with one sampling and one feedback capacitor per side serves every bit at 1.5 bits per cycle, so the macro is small and draws about 0.7 mW. You supply the references (vrefp, vrefn and vcm) and a 10 uA bias current. The residue gain and offset are trimmed through pins, and a tester procedure that ships with the macro chooses both codes from six conversions.
+The macro is a 10-bit cyclic (algorithmic) analog-to-digital converter for SKY130, made for the sensor front end of a wearable ECG and PPG hub. It converts a differential input of 1.6 Vpp at 250 kS/s from a 3 MHz clock, on a 1.7 to 1.9 V supply, from -20 to 85 C. One residue amplifier with one sampling and one feedback capacitor per side serves every bit at 1.5 bits per cycle, so the macro is small and draws about 0.8 mW. You supply the references (vrefp, vrefn and vcm) and a 10 uA bias current. The residue gain and offset are trimmed through pins, and a tester procedure that ships with the macro chooses both codes from six conversions.
 
 The residue amplifier is a fully differential two-stage Miller OTA with a two-capacitor switched common-mode feedback. During reset the OTA is closed in unity feedback with its CMFB working, so its offset is stored on the input capacitors while the CMFB capacitors recharge to vcm and the bias. Two StrongARM comparators at plus and minus Vref/4 give each cycle's decision, and their redundancy tolerates a comparator error of up to 200 mV.
 
@@ -40,7 +40,7 @@ The residue amplifier is a fully differential two-stage Miller OTA with a two-ca
 | ibias | in | 10 uA bias current, sunk by the macro |
 | clk | in | 3 MHz clock |
 | rst_n | in | active-low reset |
-| gtrim[4:0] | in | gain trim, each code about 0.04% lower in gain; on the schematic gain 2 lies between codes 15 and 16 |
+| gtrim[4:0] | in | gain trim, each code about 0.04% lower in gain; on the drawn cell gain 2 lies between codes 14 and 15 at every corner |
 | otrim[3:0] | in | offset trim in quarter-LSB steps; code 8 injects nothing, and each code above 8 lowers the result |
 | ext | in | extended conversion of 17 periods and 15 decisions |
 | force_en, force_d[1:0] | in | replace D1 with force_d (01 is +1, 11 is -1, 00 is 0) |
@@ -88,7 +88,7 @@ With ext high, a frame lasts 17 periods and gives 15 decisions from 14 amplify p
 
 ## Electrical characteristics
 
-The figures below come from the clean-clone CI run of commit 2ce9f6c (the README's run CI), on transistors at the four locked corners, unless a row names the model. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C). Every block, residue_amp included, is simulated as its schematic with junction areas and estimated wire loads. residue_amp's extracted layout does not stand in yet, because it misses some of the converter's rows (see Layout).
+The figures below come from the clean-clone CI run of commit 7903468 (the README's run CI), on transistors at the four locked corners, unless a row names the model. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C). residue_amp is simulated as its extracted layout and every other block as its schematic, with junction areas and estimated wire loads between blocks.
 
 | Parameter | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|
@@ -97,27 +97,27 @@ The figures below come from the clean-clone CI run of commit 2ce9f6c (the README
 | Supply | 1.7 | 1.8 | 1.9 | V | specification |
 | Temperature | -20 | 27 | 85 | C | specification |
 | Differential input range | -0.8 | | 0.8 | V | design (Vref 0.8 V) |
-| Code error at the bin centres of codes 12, 128, 261, 384, 517, 643, 768, 903 and 1010, mid trim codes | | 0 | 0 | LSB | transistors |
-| Supply power (logic as a 30 uA budget) | | 0.728 | | mW | transistors, tt only |
-| Start-up from a 1 us supply ramp | 2.41 | 2.41 | 6.41 | us | transistors |
-| Gain error after trim, codes chosen at tt | 0.0294 | 0.0297 | 0.0347 | % | transistors |
-| Gain trim range | 0.6126 | 0.6128 | 0.6129 | % | transistors |
-| Largest gain trim step | 0.03967 | 0.03969 | 0.03969 | % | transistors |
-| Offset trim step, input-referred, magnitude | 0.2463 | 0.2464 | 0.2465 | LSB | transistors |
-| First-residue offset before trim, output-referred, 30 samples | | 0.257 | | mV sigma | transistors, tt only |
-| DNL after trim | 0.281 | 0.297 | 0.375 | LSB | model |
-| INL after trim | 0.606 | 0.606 | 0.674 | LSB | model |
+| Code error at the bin centres of codes 12, 128, 261, 384, 517, 643, 768, 903 and 1010, mid trim codes | | 1 | 1 | LSB | transistors |
+| Supply power (logic as a 30 uA budget) | | 0.786 | | mW | transistors, tt only |
+| Start-up from a 1 us supply ramp | 2.41 | 2.75 | 10.75 | us | transistors, the row allows 8 us |
+| Gain error after trim, codes chosen at tt | 0.0064 | 0.0188 | 0.0218 | % | transistors |
+| Gain trim range | 0.6006 | 0.6033 | 0.6050 | % | transistors |
+| Largest gain trim step | 0.03905 | 0.03905 | 0.03962 | % | transistors |
+| Offset trim step, input-referred, magnitude | 0.2228 | 0.2263 | 0.2293 | LSB | transistors |
+| First-residue offset before trim, output-referred, 30 samples | | 0.338 | | mV sigma | transistors, tt only |
+| DNL after trim | 0.297 | 0.376 | 0.391 | LSB | model |
+| INL after trim | 0.614 | 0.696 | 0.696 | LSB | model |
 | Missing codes after trim | | 0 | 0 | codes | model |
-| SNDR, 1 kHz tone after trim | 57.85 | 58.32 | 58.99 | dB | model, thermal part estimated from .noise |
-| Input-referred thermal noise | 0.32 | 0.40 | 0.47 | mV rms | estimate from .noise |
-| OTA DC gain over the residue swing | 76.3 | 80.7 | 81.6 | dB | transistors |
+| SNDR, 1 kHz tone after trim | 58.64 | 58.86 | 59.14 | dB | model, thermal part estimated from .noise |
+| Input-referred thermal noise | 0.27 | 0.33 | 0.38 | mV rms | estimate from .noise |
+| OTA DC gain over the residue swing | 76.1 | 80.8 | 81.5 | dB | transistors |
 | Comparator thresholds, magnitude | 193.2 | | 196.4 | mV | transistors |
 
-Min and max are taken over the four corners, and typ is the tt figure. "Transistors" means the transistor-level netlist with every block as its schematic, and "model" means the real-number model whose parameters come from block benches at the same corner in the same run. The INL row is a stretch goal that the model misses, and the offset, gain error and trim figures are stated before or after trim as their names say.
+Min and max are taken over the four corners, and typ is the tt figure. "Transistors" means the transistor-level netlist with residue_amp extracted, and "model" means the real-number model whose parameters come from block benches at the same corner in the same run. With the trim codes at mid scale, the three inputs above +400 mV convert one code high at tt. The start-up row is missed at ss_hot and ss_cold, where the output common mode stands about 18 to 20 mV below vcm from the second frame on, and the INL row is a stretch goal that the model misses. The offset, gain error and trim figures are stated before or after trim as their names say.
 
 ## Plots
 
-The plots of the gain trim and the loop gain are made by `python3 doc/plots.py build/signoff/cyclic_adc/spec "CI run of a2df8b9"` from the runs of the CI run named on each.
+The plots of the gain trim and the loop gain are made by `python3 doc/plots.py build/signoff/cyclic_adc/spec "CI run of 7903468"` from the runs of the CI run named on each, on residue_amp's extracted layout.
 
 ![Residue gain against gain code](img/gain_trim.png)
 
@@ -146,6 +146,6 @@ The DNL, INL and spectrum plots come from the model's long records, run "model r
 
 ## Layout
 
-residue_amp is drawn in Magic by `design/residue_amp/residue_amp_layout.tcl` (doc/residue_amp_layout.md), with its capacitor rows rearranged and its two halves mirrored, and covers 288.5 um by 282.5 um (81,503 um2, run CI), while the other blocks are not drawn yet. The cell passes DRC and LVS (run CI), and on its extracted netlist it meets the open-loop gain row (77.5 dB or more, run CI) and the gain-trim step and range rows (0.03974% at most and 0.6020% at least, the README's run X), and its Cf voltage moves by 0.030 mV at a hold edge at tt (run X). It still misses the hold-edge row at ss_hot (0.143 mV) and the settling row at ss_hot (0.0609%), and at ss_cold its first amplify phase does not settle (code 201 against 261, run X), so `signoff/pending` lists these misses and the characteristics above come from the schematic.
+residue_amp is drawn in Magic by `design/residue_amp/residue_amp_layout.tcl` (doc/residue_amp_layout.md), with its capacitor rows rearranged and its two halves mirrored, and covers 288.5 um by 282.5 um (81,503 um2, run CI), while the other blocks are not drawn yet. The cell passes DRC and LVS, and its extracted netlist stands in for its schematic in every row of the characteristics above (run CI). On it, the Cf voltage moves by at most 0.131 mV at a hold edge (ss_hot, 0.018 mV at tt) against the 0.05 mV row, the output common mode over 30 samples stands up to 70.9 mV from vcm against the 25 mV row, and the start-up row is missed at ss_hot and ss_cold. `signoff/pending` lists these misses.
 
 ![residue_amp layout](img/residue_amp_layout.png)

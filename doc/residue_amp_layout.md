@@ -80,14 +80,17 @@ While you edit the script, `signoff extract signoff/residue_amp.toml residue_amp
 | Layout fault | caught by LVS | `signoff run signoff/residue_amp.toml` |
 | Cell area | 81,041 um2 (bounding box) | `signoff run signoff/residue_amp.toml` |
 | Clock balance, extracted | every clock within 0.002 fF alike to sump and sumn and to ctp and ctn, and ctop, ctop_b, chold, chold_b alike to outp and outn | `signoff extract signoff/residue_amp.toml residue_amp` |
-| Offset with no mismatch, extracted | -0.093 mV held after H0 and -0.137 mV on the first residue at tt (aim within 0.3 mV), output common-mode error -22.0 mV | `signoff sim signoff/cyclic_adc.toml offset --corner tt --samples 0` with residue_amp's `layout` key |
-| Hold charge, extracted | Cf steps of -0.009 to -0.060 mV and the right code at tt (row at most 0.05 mV, aim 0.1 mV); 0.143 mV at ss_hot, with steps that follow D, and 0.031 mV at ff_hot, both with the right code; at ss_cold the first amplify phase does not settle, as on c2b41f4, and the code is 201 against 261 | `signoff sim signoff/cyclic_adc.toml hold_charge --corner CORNER` with residue_amp's `layout` key |
-| Settling at ss_hot, extracted | 0.0609% (row at most 0.05%), 0.0479% on c2b41f4 in the same bench, open | `signoff sim signoff/cyclic_adc.toml settling --corner ss_hot` with residue_amp's `layout` key |
-| Trim sweep, extracted | largest step 0.03905% at tt, 0.03916% at ss_cold and ss_hot, 0.03974% at ff_hot, where the operating points scatter the steps (aim at most 0.0395%, row 0.04%); range 0.6033%, 0.6050%, 0.6052% and 0.6020% (row at least 0.6%, aim 0.606%); gain at mid code 1.9990 to 1.9993 | `signoff sim signoff/cyclic_adc.toml trim_sweep --corner CORNER` with residue_amp's `layout` key |
+| Offset over 30 samples, extracted | 0.338 mV sigma on the first residue (row at most 0.5 mV), output common mode up to 70.9 mV from vcm (row 25 mV, pending) | the README's run CI of 7903468, in which every converter row simulates the extracted cell |
+| Hold charge, extracted | 0.018 mV at tt, 0.066 mV at ss_cold, 0.131 mV at ss_hot and 0.032 mV at ff_hot (row at most 0.05 mV, pending), every code right | run CI of 7903468 |
+| Settling, extracted | 0.0435% at ss_hot, 0.0181% at ss_cold (row at most 0.05%), with the bias of doc/notes/extracted_settling_bias.md | run CI of 7903468 |
+| Trim sweep, extracted | largest step 0.03905% at tt, 0.03916% at ss_cold, 0.03934% at ss_hot, 0.03962% at ff_hot (aim at most 0.0395%, row 0.04%); range 0.6033%, 0.6050%, 0.6048% and 0.6006% (row at least 0.6%, aim 0.606%); gain 2 between codes 14 and 15 at every corner | run CI of 7903468 |
+| Stability, extracted | phase margins at least 76.9 deg in amplify, 66.4 deg in hold and 75.1 deg in reset, 113.9 deg for the common mode (rows at least 60 and 45 deg) | run CI of 7903468 |
 
 The schematic gives a largest step of 0.03969% and a range of 0.6128% at tt. The note `doc/notes/residue_amp_clock_balance.md` gives the layouts before the final one and their figures, and `doc/notes/gain_trim_bit_wiring.md` the steps code by code before the gain bits moved right of the corridor.
 
-The loop bench on the extracted cell, last run before the rows were mirrored, meets every stability row at ff_hot and ss_cold.
+The extracted cell's range misses the project's aim of 0.606% at every corner and its largest step the aim of 0.0395% at ff_hot, while both meet their rows.
+
+Before the rows were mirrored and the bias raised, the loop bench on the extracted cell gave these figures.
 
 | Figure | ff_hot, extracted | ff_hot, schematic | ss_cold, extracted | Limit |
 |---|---|---|---|---|

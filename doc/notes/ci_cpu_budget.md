@@ -54,4 +54,4 @@ Two more benches were tried on the core alone or at a looser tolerance, each onc
 
 ## Where it stands
 
-The clean-clone run of 2ce9f6c, named in the README, took 412 CPU minutes against 512 for a2df8b9, and trim_gain took 56 minutes against 168. Before the fourth attempt, the whole-converter benches (adc_dc and startup at four corners, power at tt) cost about 150 CPU minutes and the tester procedure at 1e-4 about 150 more. startup and power keep the co-simulated sequencer, so that the macro's top netlist stays in the sign-off. The unbalanced trim bench still runs two procedures at 1e-3 at tt, and the offset bench 30 samples at 1e-4. The item stays in `signoff/pending` as ci_cpu_budget until the whole run is within 200 CPU minutes.
+The unbalanced trim bench now replays its two chains from records made at 1e-4 outside CI (doc/notes/core_chain_decisions.md), and took 5 CPU minutes in the clean-clone run of 7903468 against 49 in the run of 2ce9f6c. In the same commit every converter row moved to residue_amp's extracted netlist, whose coupling capacitors make each run dearer. The procedure's chain at tt in trim_gain took 41 CPU minutes there against about 30 on the schematic, and the whole run took 364 CPU minutes and 57 min 34 s against 304 for c8435cf. adc_dc took 117 CPU minutes at four corners. The item stays in `signoff/pending` as ci_cpu_budget until the whole run is within 200 CPU minutes.
