@@ -63,7 +63,7 @@ The figures below come from the clean-clone CI run of commit 7903468 on this 8-c
 | Sequencer slack, slow and fast corners, 5% derate | at least 0 ns | 0.176 ns | hold at the fast corner | CI | met |
 | Sequencer routing, DRC and antenna violations | 0 | 0 | | CI | met |
 
-The unbalanced trim bench replays its two chains from records that `make tester-record` wrote at reltol 1e-4 on the same netlists, and runs the forced-gain deck of the row's figure in CI. On the schematic with the earlier bias, the start-up row was met at every corner (6.41 us at ss_cold in the clean-clone CI run of c8435cf), and the drawn cell misses it through its output common mode (doc/notes/extracted_startup_common_mode.md).
+The unbalanced trim bench replays its two chains from records that `make tester-record` wrote at reltol 1e-4 on the same netlists, and runs the forced-gain deck of the row's figure in CI. On the schematic with the earlier bias, the start-up row was met at every corner (6.41 us at ss_cold in the clean-clone CI run of 2ce9f6c), and the drawn cell misses it through its output common mode (doc/notes/extracted_startup_common_mode.md).
 
 Rows of the project's own:
 
