@@ -162,7 +162,7 @@ Run every test and the whole sign-off, as CI does:
 
 ## Run time
 
-The clean-clone CI run of commit 7903468 on this 8-core machine took 57 min 34 s of wall time and 364 CPU minutes (361.5 user and 2.4 system, from `/usr/bin/time`), with no other work on the machine. The run before it, of c8435cf, took 52 min 29 s and 304 CPU minutes, when every row still simulated residue_amp's schematic. The whole of CI is to stay within 200 CPU minutes so that it lands within 120 minutes on a 2-core machine, and it does not yet (doc/notes/ci_cpu_budget.md). No run under `taskset -c 0,1` was made, because at this cost it would take about three hours.
+The clean-clone CI run of commit 7903468 on this 8-core machine took 57 min 34 s of wall time and 364 CPU minutes (361.5 user and 2.4 system, from `/usr/bin/time`), with no other work on the machine. A second clean-clone run, of 66caf42, whose change over 7903468 is to documents alone, took 57 min 53 s and 372 CPU minutes (369.6 user and 2.6 system) with the same verdicts. The run of c8435cf took 52 min 29 s and 304 CPU minutes, when every row still simulated residue_amp's schematic. The whole of CI is to stay within 200 CPU minutes so that it lands within 120 minutes on a 2-core machine, and it does not yet (doc/notes/ci_cpu_budget.md). No run under `taskset -c 0,1` was made, because at this cost it would take about three hours.
 
 The command benches print the CPU time of each simulator run. In run CI these sums were:
 
