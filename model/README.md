@@ -84,8 +84,8 @@ The model bench, `benches/model.py`, takes every parameter from decks that it ru
 
 | Key | Deck | How |
 |---|---|---|
-| gain | small-signal deck: residue_amp, bias and sampler held in A1, AC at 20 kHz | 1 + the transfer from the differential reference at gtrim 0, 1, 2, 4, 8 and 16; every other code from the sum of its bits, as 1/(G - 1) is linear in them, with code 31 as the check |
-| first_offset_mv | small-signal deck and core transient | r1 of the transient at otrim 8, plus each code's charge step from an AC case that drives both references with their steps from vcm (otrim 0, 1, 2, 4, 8, check at 15) |
+| gain | small-signal deck: residue_amp, bias and sampler held in A1, AC at 20 kHz | 1 + the transfer from the differential reference, one AC case for each of the 32 gain codes, since on the drawn cell the bits do not add exactly (doc/notes/model_trim_codes.md) |
+| first_offset_mv | small-signal deck and core transient | r1 of the transient at otrim 8, plus each code's charge step from an AC case that drives both references with their steps from vcm, one case for each of the 16 offset codes |
 | cycle_offset_mv | core transient | mean of the offsets that A2 (D 0) and A3 (D -1) show against G r' - D (G - 1) Vref |
 | hold_step_mv | core transient | end of hold less end of amplify, after A3 (D -1), A2 (D 0) and A1 (D +1) |
 | settling_linear | core transient | share of the A1 step not settled one half period in, against its end two half periods in; settling_quadratic is zero |
