@@ -11,24 +11,24 @@ C {ipin.sym} -600 -360 0 0 {name=p2 lab=ibias}
 C {opin.sym} -600 -340 0 0 {name=p3 lab=ib_amp}
 C {opin.sym} -600 -320 0 0 {name=p4 lab=vclamp}
 T {bias: mirrors of the 10 uA bench current and the CMFB clamp level from an output-stage replica} -600 -500 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNI W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNI W=8 L=4 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {diode for the 10 uA bench current} 40 40 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MNA W=4.32 L=2 nf=1 mult=1 ad=1.2528 as=1.2528 pd=9.22 ps=9.22 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {diode for the 10 uA bench current, W and L doubled with MNA and MNR against mismatch} 40 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MNA W=8.64 L=4 nf=1 mult=1 ad=2.5056 as=2.5056 pd=17.86 ps=17.86 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=ib_amp}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {10.8 uA out of the residue_amp diode: 1.08 times the bench current, so the drawn core settles at ss_hot} 340 40 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNR W=4.32 L=2 nf=1 mult=1 ad=1.2528 as=1.2528 pd=9.22 ps=9.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNR W=8.26 L=4 nf=1 mult=1 ad=2.3954 as=2.3954 pd=17.1 ps=17.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 sig_type=std_logic lab=rd}
 C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 620 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {10.8 uA into the replica load diode, a third of one load, scaled with MNA} 640 40 0 0 0.16 0.16 {}
+T {10.3 uA into the replica load diode, 4.4% under a third of one load, so that the output common mode sits on vcm} 640 40 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=MRL W=9.833 L=3 nf=1 mult=1 ad=2.852 as=2.852 pd=20.25 ps=20.25 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -270 0 0 {name=l13 sig_type=std_logic lab=rd}
 C {lab_pin.sym} 580 -300 0 0 {name=l14 sig_type=std_logic lab=rd}

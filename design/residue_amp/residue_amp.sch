@@ -46,24 +46,24 @@ C {ipin.sym} -1200 -860 0 0 {name=p37 lab=chold}
 C {ipin.sym} -1200 -840 0 0 {name=p38 lab=chold_b}
 T {residue_amp: two-stage Miller OTA, two-capacitor switched CMFB, Cs, Cf and trim arrays} -1200 -1700 0 0 0.4 0.4 {}
 T {Bias: ibias diode, tail and cascode bias branches} 0 -1700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -1600 0 0 {name=MPB W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -1600 0 0 {name=MPB W=8 L=4 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -1570 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 -1600 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 -1630 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -1600 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {10 uA diode, long L for mirror accuracy} 40 -1560 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -1600 0 0 {name=MPM W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {10 uA diode, W and L doubled with MPM: their match sets the output common mode} 40 -1560 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -1600 0 0 {name=MPM W=8 L=4 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -1570 0 0 {name=l5 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 280 -1600 0 0 {name=l6 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 320 -1630 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 -1600 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {10 uA into the tail diode} 340 -1560 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -1600 0 0 {name=MPC W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {10 uA into the tail diode, sized as MPB} 340 -1560 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -1600 0 0 {name=MPC W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -1570 0 0 {name=l9 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 580 -1600 0 0 {name=l10 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 620 -1630 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 -1600 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {5 uA into the cascode bias stack} 640 -1560 0 0 0.16 0.16 {}
+T {5 uA into the cascode bias stack, L as MPB} 640 -1560 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -1400 0 0 {name=MNB W=7 L=2 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -1430 0 0 {name=l13 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 280 -1400 0 0 {name=l14 sig_type=std_logic lab=nb}
@@ -519,3 +519,9 @@ C {lab_pin.sym} 4580 -1000 0 0 {name=lmxan2 sig_type=std_logic lab=rsta}
 C {lab_pin.sym} 4620 -970 0 0 {name=lmxan3 sig_type=std_logic lab=ota_outn}
 C {lab_pin.sym} 4620 -1000 0 0 {name=lmxan4 sig_type=std_logic lab=vss}
 T {same as MXAP} 4640 -960 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5000 -1000 0 0 {name=MEQ W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5020 -1030 0 0 {name=lmeq1 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 4980 -1000 0 0 {name=lmeq2 sig_type=std_logic lab=rsta}
+C {lab_pin.sym} 5020 -970 0 0 {name=lmeq3 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 5020 -1000 0 0 {name=lmeq4 sig_type=std_logic lab=vss}
+T {joins the first-stage outputs in RST-a, so that the open-loop OTA's offset cannot push the output stage's common-mode current through the ties} 5040 -960 0 0 0.16 0.16 {}

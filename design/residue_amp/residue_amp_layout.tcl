@@ -8,9 +8,9 @@
 
 # Transistors: name, model, total W, L, fingers, drain, gate, source, body (um), places
 set transistors {
-    {MPB   pfet_01v8_lvt  4     2    1 ibias    ibias   vdd      vdd {ota:1}}
-    {MPM   pfet_01v8_lvt  4     2    1 nb       ibias   vdd      vdd {ota:2}}
-    {MPC   pfet_01v8_lvt  2     2    1 vbc      ibias   vdd      vdd {ota:3}}
+    {MPB   pfet_01v8_lvt  8     4    1 ibias    ibias   vdd      vdd {ota:1}}
+    {MPM   pfet_01v8_lvt  8     4    1 nb       ibias   vdd      vdd {ota:2}}
+    {MPC   pfet_01v8_lvt  4     4    1 vbc      ibias   vdd      vdd {ota:3}}
     {MNB   nfet_01v8      7     2    1 nb       nb      vss      vss {ota:4}}
     {MB1   nfet_01v8_lvt  4     1    1 vbc      vbc     vb1      vss {ota:5}}
     {MB2   nfet_01v8_lvt  4     1    1 vb1      vb1     vss      vss {ota:6}}
@@ -59,6 +59,7 @@ set transistors {
     {MXAN  nfet_01v8_lvt  8     0.15 1 fxn      rsta    ota_outn vss {far:5}}
     {MXAP  nfet_01v8_lvt  8     0.15 1 fxp      rsta    ota_outp vss {far:12}}
     {MXP   nfet_01v8_lvt  8     0.15 1 fxp      rstb    ota_outp vss {far:13}}
+    {MEQ   nfet_01v8_lvt  1     0.15 1 fp       rsta    fn       vss {far:8.5}}
 }
 
 # MIM capacitors outside the array: name, W, L, top plate, bottom plate (um), places

@@ -18,3 +18,7 @@ At ss_hot the periodic common mode stands about 18 mV below vcm on both netlists
 ## Cause and state
 
 The periodic level is the one that the reset_common_mode row judges: the output common mode rests on the replica in the bias cell and on the charge that the CMFB switches leave on vcmfb, and on the drawn cell rsta_b couples 0.74 fF more than rsta to vcmfb (doc/notes/residue_amp_clock_balance.md). The row is listed in `signoff/pending` under cyclic_adc:spec:startup until that level is centred, which is also what reset_common_mode needs (doc/notes/replica_finger_width.md).
+
+## Fix
+
+The level was centred by a fourth attempt on the reset common mode (doc/notes/reset_offset_common_mode.md). The replica now feeds its load about 4.4% less current, and a switch joins the first-stage outputs in RST-a. With it the start-up bench gives 2.41 us at tt, ss_hot and ff_hot and 6.41 us at ss_cold on the extracted netlist (`signoff sim` of startup at each corner).

@@ -17,3 +17,7 @@ The replica sink MRS was lengthened and shortened in the same copy, with `signof
 | 1.4 um | +3.1 mV | mean +18.8 mV, sigma 17.4 mV, -17.7 to +48.4 mV over the 24 samples that had finished when the run was stopped |
 
 Centring the nominal figure does not help, because with the kit's mismatch models switched on the mean moves by about 17 mV, and the spread of 17.5 mV sigma alone puts the worst of 30 samples near 37 mV. The row needs a common-mode level that does not rest on the replica's match to the output stage, for example a common-mode loop that settles the outputs against vcm during RST-a, or larger sink and driver devices with a smaller divider at vcmfb. The loop rows were run with the 1.4 um sink at tt, ss_cold and ff_hot and stayed met (common-mode phase margin 118.8 degrees or more, reset margin 15.5 dB or more). MRS stays at 1.5 um, and the row stays in `signoff/pending` with the figure of run CI.
+
+## Fourth attempt
+
+A probe found that the OTA's own offset, amplified open loop in RST-a, set most of the spread and the shift of the mean. A switch across the first-stage outputs in RST-a, larger bias mirrors and a replica current 4.4% lower now meet the row with 22.6 mV over the 30 samples on the extracted netlist (doc/notes/reset_offset_common_mode.md).
