@@ -56,7 +56,7 @@ A conversion takes 12 clock periods, 4 us at 3 MHz. Each period has a phi1 half 
 
 | Half phases | Phase | What happens |
 |---|---|---|
-| 0 to 2 | RST-a | The OTA outputs are tied to vcm, the CMFB capacitors recharge, and the bottom plates of Cs, Cf and the gain-trim units track the input. |
+| 0 to 2 | RST-a | The OTA outputs are tied to vcm, its first-stage outputs are joined, the CMFB capacitors recharge, and the bottom plates of Cs, Cf and the gain-trim units track the input. |
 | 3, 4 | RST-b | The OTA is closed in unity feedback and its offset is stored. The input is tracked to the end of half phase 4. |
 | 5, 6 | H0 | Cs and Cf flip onto the outputs, which then hold the sampled input. The comparators give D1. |
 | 7, 9 to 23 | A1 to A9 | Amplify: the output becomes the next residue r(k) = 2 r(k-1) - D(k) Vref. |

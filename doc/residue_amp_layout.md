@@ -14,13 +14,13 @@ The cell is built as a stack of rows around three channels of horizontal m2 trac
 | Capacitor array | every unit capacitor of Cs, Cf, the CMFB and the trim arrays | main, through the corridor trunks |
 | Switch row | S1, S2, the Cs top-plate and hold switches with their dummies, and the output tie switches | main |
 | OTA row | bias devices, the OTA, the CMFB clamp | main |
-| Far row | Miller capacitors CCP and CCN, reset compensation CXP, CXN and their switches MXP, MXAP, MXN, MXAN, the first-stage load network RCP, RCN, CRP, CRN, the nulling resistors RZP and RZN | second |
+| Far row | Miller capacitors CCP and CCN, reset compensation CXP, CXN and their switches MXP, MXAP, MXN, MXAN, the first-stage load network RCP, RCN, CRP, CRN, the switch MEQ that joins fp and fn in RST-a, the nulling resistors RZP and RZN | second |
 
 The array, the switch row and the OTA row are mirror-symmetric about one vertical axis, the axis of the corridor. The script lays the p half of the switch row and of the OTA row and draws the n half as its mirror image, with the link columns and straps of every device in reverse order, so that each link faces the same neighbours on both sides. It stops with an error when a p-side switch does not mirror its n-side twin. The tail transistor MT sits 0.8 um right of the axis, with its two vss links symmetric about it, and the input pair is split into four instances in the order MM1 MM2 MM2 MM1 with their common centroid on the axis. Gaps of 4.8 um between MM2 and MM1 keep each MM1 gate link to the sump track away from the S1 gate links of the switch row. Beside them, rstb coupled 2.8 fF more to sump than to sumn and gave 8 mV of output offset (`doc/notes/residue_amp_clock_offset.md`). `gaps` in the script sets them.
 
 In the main channel, the tracks of sumn, ctn, ctp and sump form one stack between the vss track and a vss cover track, and every link or trunk to one of them runs across the whole stack. These tracks, the outn and outp tracks and every clock track span their connections and their mirror images. A vss shield track separates the clock tracks from the output tracks, and the vss links of the OTA row and the switch row run on past their track to screen the input pair's gate links from the clock links. Every clock then couples alike, within 0.002 fF, to sump and sumn and to ctp and ctn, and ctop, ctop_b, chold and chold_b alike to both outputs (`doc/notes/residue_amp_clock_balance.md`). The top-plate trunks of the array run down a corridor on the same axis, so the summing-node trunks land in the main channel right over the input pair's gates, and the switches that touch the summing nodes sit on either side of the corridor. The n side lies left of the axis and the p side right of it.
 
-The far row is mirror-symmetric about the same axis. The two 800 um resistors RCP and RCN stand in its middle, each drawn as 32 segments of 25 um that the script joins in series at alternate ends. LVS merges the series segments back into one resistor. Nine risers carry the nets that both channels need (ota_outp, ota_outn, fp, fn, xc, rsta, rstb, vss) through gaps in the OTA row.
+The far row is mirror-symmetric about the same axis, apart from the single switch MEQ between fp and fn. The two 800 um resistors RCP and RCN stand in its middle, on either side of MEQ, each drawn as 32 segments of 25 um that the script joins in series at alternate ends. LVS merges the series segments back into one resistor. Nine risers carry the nets that both channels need (ota_outp, ota_outn, fp, fn, xc, rsta, rstb, vss) through gaps in the OTA row.
 
 ## Capacitor array
 
