@@ -37,4 +37,4 @@ At every crossing the DAC selects were right, no DAC drive moved inside an ampli
 
 ## Not run
 
-The start-up bench was not run at the crossed corners, nor any bench of the whole converter.
+The start-up bench was not run at the crossed corners, nor any bench of the whole converter. The block benches above ran on the cells as they were before commit 2ab9548, which joined the first-stage outputs in RST-a, enlarged the bias mirrors and lowered the replica current. They were not run again at the crossings.

@@ -88,7 +88,7 @@ With ext high, a frame lasts 17 periods and gives 15 decisions from 14 amplify p
 
 ## Electrical characteristics
 
-The figures below come from the clean-clone CI run of commit 7903468 (the README's run CI), on transistors at the four locked corners, unless a row names the model. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C). residue_amp is simulated as its extracted layout and every other block as its schematic, with junction areas and estimated wire loads between blocks.
+The figures below come from the clean-clone CI run of commit 1a090e6 (the README's run CI), on transistors at the four locked corners, unless a row names the model. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C). residue_amp is simulated as its extracted layout and every other block as its schematic, with junction areas and estimated wire loads between blocks.
 
 | Parameter | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|
@@ -98,26 +98,26 @@ The figures below come from the clean-clone CI run of commit 7903468 (the README
 | Temperature | -20 | 27 | 85 | C | specification |
 | Differential input range | -0.8 | | 0.8 | V | design (Vref 0.8 V) |
 | Code error at the bin centres of codes 12, 128, 261, 384, 517, 643, 768, 903 and 1010, mid trim codes | | 1 | 1 | LSB | transistors |
-| Supply power (logic as a 30 uA budget) | | 0.786 | | mW | transistors, tt only |
-| Start-up from a 1 us supply ramp | 2.41 | 2.75 | 10.75 | us | transistors, the row allows 8 us |
-| Gain error after trim, codes chosen at tt | 0.0064 | 0.0188 | 0.0218 | % | transistors |
-| Gain trim range | 0.6006 | 0.6033 | 0.6050 | % | transistors |
-| Largest gain trim step | 0.03905 | 0.03905 | 0.03962 | % | transistors |
+| Supply power (logic as a 30 uA budget) | | 0.770 | | mW | transistors, tt only |
+| Start-up from a 1 us supply ramp | 2.41 | 2.41 | 6.41 | us | transistors |
+| Gain error after trim, codes chosen at tt | 0.0062 | 0.0180 | 0.0200 | % | transistors |
+| Gain trim range | 0.6011 | 0.6033 | 0.6050 | % | transistors |
+| Largest gain trim step | 0.03889 | 0.03905 | 0.03916 | % | transistors |
 | Offset trim step, input-referred, magnitude | 0.2228 | 0.2263 | 0.2293 | LSB | transistors |
-| First-residue offset before trim, output-referred, 30 samples | | 0.338 | | mV sigma | transistors, tt only |
-| DNL after trim | 0.297 | 0.376 | 0.391 | LSB | model |
-| INL after trim | 0.614 | 0.696 | 0.696 | LSB | model |
+| First-residue offset before trim, output-referred, 30 samples | | 0.280 | | mV sigma | transistors, tt only |
+| DNL after trim | 0.266 | 0.298 | 0.360 | LSB | model |
+| INL after trim | 0.585 | 0.625 | 0.695 | LSB | model |
 | Missing codes after trim | | 0 | 0 | codes | model |
-| SNDR, 1 kHz tone after trim | 58.64 | 58.86 | 59.14 | dB | model, thermal part estimated from .noise |
-| Input-referred thermal noise | 0.27 | 0.33 | 0.38 | mV rms | estimate from .noise |
-| OTA DC gain over the residue swing | 76.1 | 80.8 | 81.5 | dB | transistors |
+| SNDR, 1 kHz tone after trim | 58.75 | 58.98 | 59.29 | dB | model, thermal part estimated from .noise |
+| Input-referred thermal noise | 0.27 | 0.32 | 0.38 | mV rms | estimate from .noise |
+| OTA DC gain over the residue swing | 75.9 | 80.8 | 81.5 | dB | transistors |
 | Comparator thresholds, magnitude | 193.2 | | 196.4 | mV | transistors |
 
-Min and max are taken over the four corners, and typ is the tt figure. "Transistors" means the transistor-level netlist with residue_amp extracted, and "model" means the real-number model whose parameters come from block benches at the same corner in the same run. With the trim codes at mid scale, the three inputs above +400 mV convert one code high at tt. The start-up row is missed at ss_hot and ss_cold, where the output common mode stands about 18 to 20 mV below vcm from the second frame on, and the INL row is a stretch goal that the model misses. The offset, gain error and trim figures are stated before or after trim as their names say.
+Min and max are taken over the four corners, and typ is the tt figure. "Transistors" means the transistor-level netlist with residue_amp extracted, and "model" means the real-number model whose parameters come from block benches at the same corner in the same run. With the trim codes at mid scale, the three inputs above +400 mV convert one code high at tt. The INL row is a stretch goal that the model misses. The offset, gain error and trim figures are stated before or after trim as their names say.
 
 ## Plots
 
-The plots of the gain trim and the loop gain are made by `python3 doc/plots.py build/signoff/cyclic_adc/spec "CI run of 7903468"` from the runs of the CI run named on each, on residue_amp's extracted layout.
+The plots of the gain trim and the loop gain are made by `python3 doc/plots.py build/signoff/cyclic_adc/spec "CI run of 1a090e6"` from the runs of the CI run named on each, on residue_amp's extracted layout.
 
 ![Residue gain against gain code](img/gain_trim.png)
 
@@ -146,6 +146,6 @@ The DNL, INL and spectrum plots come from the model's long records, run "model r
 
 ## Layout
 
-residue_amp is drawn in Magic by `design/residue_amp/residue_amp_layout.tcl` (doc/residue_amp_layout.md), with its capacitor rows rearranged and its two halves mirrored, and covers 288.5 um by 282.5 um (81,503 um2, run CI), while the other blocks are not drawn yet. The cell passes DRC and LVS, and its extracted netlist stands in for its schematic in every row of the characteristics above (run CI). On it, the Cf voltage moves by at most 0.131 mV at a hold edge (ss_hot, 0.018 mV at tt) against the 0.05 mV row, the output common mode over 30 samples stands up to 70.9 mV from vcm against the 25 mV row, and the start-up row is missed at ss_hot and ss_cold. `signoff/pending` lists these misses.
+residue_amp is drawn in Magic by `design/residue_amp/residue_amp_layout.tcl` (doc/residue_amp_layout.md), with its capacitor rows rearranged and its two halves mirrored, and covers 291.7 um by 282.5 um (82,406 um2, run CI), while the other blocks are not drawn yet. The cell passes DRC and LVS, and its extracted netlist stands in for its schematic in every row of the characteristics above (run CI). On it, the output common mode over 30 samples stands at most 22.6 mV from vcm against the 25 mV row, and the Cf voltage moves by at most 0.129 mV at a hold edge (ss_hot, 0.013 mV at tt) against the 0.05 mV row. `signoff/pending` lists that miss.
 
 ![residue_amp layout](img/residue_amp_layout.png)

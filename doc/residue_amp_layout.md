@@ -76,15 +76,15 @@ While you edit the script, `signoff extract signoff/residue_amp.toml residue_amp
 |---|---|---|
 | DRC, KLayout deck and Magic full rules | no error | `signoff run signoff/residue_amp.toml` |
 | LVS | match | `signoff run signoff/residue_amp.toml` |
-| OTA open-loop gain, extracted | 80.9 dB at tt, 81.5 dB at ss_cold, 77.5 dB at ff_hot (at least 70 dB) | `signoff run signoff/residue_amp.toml` |
+| OTA open-loop gain, extracted | 80.9 dB at tt, 81.5 dB at ss_cold, 77.4 dB at ff_hot (at least 70 dB) | `signoff run signoff/residue_amp.toml` in run CI of 1a090e6 |
 | Layout fault | caught by LVS | `signoff run signoff/residue_amp.toml` |
-| Cell area | 81,041 um2 (bounding box) | `signoff run signoff/residue_amp.toml` |
+| Cell area | 82,406 um2 (bounding box) | `signoff run signoff/residue_amp.toml` in run CI of 1a090e6 |
 | Clock balance, extracted | every clock within 0.002 fF alike to sump and sumn and to ctp and ctn, and ctop, ctop_b, chold, chold_b alike to outp and outn | `signoff extract signoff/residue_amp.toml residue_amp` |
-| Offset over 30 samples, extracted | 0.338 mV sigma on the first residue (row at most 0.5 mV), output common mode up to 70.9 mV from vcm (row 25 mV, pending) | the README's run CI of 7903468, in which every converter row simulates the extracted cell |
-| Hold charge, extracted | 0.018 mV at tt, 0.066 mV at ss_cold, 0.131 mV at ss_hot and 0.032 mV at ff_hot (row at most 0.05 mV, pending), every code right | run CI of 7903468 |
-| Settling, extracted | 0.0435% at ss_hot, 0.0181% at ss_cold (row at most 0.05%), with the bias of doc/notes/extracted_settling_bias.md | run CI of 7903468 |
-| Trim sweep, extracted | largest step 0.03905% at tt, 0.03916% at ss_cold, 0.03934% at ss_hot, 0.03962% at ff_hot (aim at most 0.0395%, row 0.04%); range 0.6033%, 0.6050%, 0.6048% and 0.6006% (row at least 0.6%, aim 0.606%); gain 2 between codes 14 and 15 at every corner | run CI of 7903468 |
-| Stability, extracted | phase margins at least 76.9 deg in amplify, 66.4 deg in hold and 75.1 deg in reset, 113.9 deg for the common mode (rows at least 60 and 45 deg) | run CI of 7903468 |
+| Offset over 30 samples, extracted | 0.280 mV sigma on the first residue (row at most 0.5 mV), output common mode up to 22.6 mV from vcm (row 25 mV) | the README's run CI of 1a090e6, in which every converter row simulates the extracted cell |
+| Hold charge, extracted | 0.013 mV at tt, 0.038 mV at ss_cold, 0.129 mV at ss_hot and 0.023 mV at ff_hot (row at most 0.05 mV, pending), every code right | run CI of 1a090e6 |
+| Settling, extracted | 0.0464% at ss_hot, 0.0210% at ss_cold (row at most 0.05%), with the bias of doc/notes/extracted_settling_bias.md | run CI of 1a090e6 |
+| Trim sweep, extracted | largest step 0.03905% at tt, 0.03916% at ss_cold, 0.03916% at ss_hot, 0.03889% at ff_hot (aim at most 0.0395%, row 0.04%); range 0.6033%, 0.6050%, 0.6050% and 0.6011% (row at least 0.6%, aim 0.606%); gain 2 between codes 14 and 15 at every corner | run CI of 1a090e6 |
+| Stability, extracted | phase margins at least 76.8 deg in amplify, 66.3 deg in hold and 74.8 deg in reset, 114.4 deg for the common mode (rows at least 60 and 45 deg) | run CI of 1a090e6 |
 
 The schematic gives a largest step of 0.03969% and a range of 0.6128% at tt. The note `doc/notes/residue_amp_clock_balance.md` gives the layouts before the final one and their figures, and `doc/notes/gain_trim_bit_wiring.md` the steps code by code before the gain bits moved right of the corridor.
 

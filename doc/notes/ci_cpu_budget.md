@@ -54,4 +54,6 @@ Two more benches were tried on the core alone or at a looser tolerance, each onc
 
 ## Where it stands
 
-The unbalanced trim bench now replays its two chains from records made at 1e-4 outside CI (doc/notes/core_chain_decisions.md), and took 5 CPU minutes in the clean-clone run of 7903468 against 49 in the run of 2ce9f6c. In the same commit every converter row moved to residue_amp's extracted netlist, whose coupling capacitors make each run dearer. The procedure's chain at tt in trim_gain took 41 CPU minutes there against about 30 on the schematic, and the whole run took 364 CPU minutes and 57 min 34 s against 304 for c8435cf. adc_dc took 117 CPU minutes at four corners. The item stays in `signoff/pending` as ci_cpu_budget until the whole run is within 200 CPU minutes.
+The unbalanced trim bench now replays its two chains from records made at 1e-4 outside CI (doc/notes/core_chain_decisions.md), and took 5 CPU minutes in the clean-clone run of 7903468 against 49 in the run of 2ce9f6c. In the same commit every converter row moved to residue_amp's extracted netlist, whose coupling capacitors make each run dearer. That run took 364 CPU minutes and 57 min 34 s, and adc_dc alone 117 CPU minutes at four corners.
+
+The clean-clone run of 1a090e6, one day later on the same machine with no other work on it, took 176.4 CPU minutes and 29 min 50 s. Its cells differ from those of 7903468 by one switch and a few resized mirrors (doc/notes/reset_offset_common_mode.md), which do not account for the halving. The whole-converter deck of adc_dc at tt on the cells before the change took 736 CPU seconds with `signoff sim` on that day, against about 1700 in the run of 7903468 and 811 for the new cells. The same deck therefore ran about twice as fast on the second day, and the cause was not found. The figure of 1a090e6 is within the budget, but with a spread of two between days it does not show that a 2-core machine finishes within 120 minutes. The item stays in `signoff/pending` as ci_cpu_budget until a run under `taskset -c 0,1` shows it.
