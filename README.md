@@ -162,7 +162,7 @@ Run every test and the whole sign-off, as CI does:
 
 ## Run time
 
-The clean-clone CI run of commit 1a090e6 on this 8-core machine took 29 min 50 s of wall time and 176.4 CPU minutes (174.4 user and 2.0 system, from `/usr/bin/time`), with no other work on the machine. That is within the 200 CPU minutes that let CI land within 120 minutes on a 2-core machine. The same benches cost about twice as much in the clean-clone runs of the previous commits on this machine: 364 CPU minutes and 57 min 34 s for 7903468, and 372 CPU minutes for 66caf42. The design change between them does not explain this. The whole-converter deck of adc_dc at tt on the cells of 6c0f173, run again with `signoff sim` on this machine after run CI, took 736 CPU seconds, against 811 for 1a090e6 in run CI and about 1700 in the run of 7903468. The cause of the difference between days was not found, so `signoff/pending` keeps ci_cpu_budget until a run on two cores confirms it (doc/notes/ci_cpu_budget.md).
+The clean-clone CI run of commit 1a090e6 on this 8-core machine took 29 min 50 s of wall time and 176.4 CPU minutes (174.4 user and 2.0 system, from `/usr/bin/time`), with no other work on the machine. That is within the 200 CPU minutes that let CI land within 120 minutes on a 2-core machine. The same benches cost about twice as much in the clean-clone runs of the previous commits on this machine: 364 CPU minutes and 57 min 34 s for 7903468, and 372 CPU minutes for 66caf42. The design change between them does not explain this. The whole-converter deck of adc_dc at tt on the cells of 6c0f173, run again with `signoff sim` on this machine after run CI, took 736 CPU seconds, against 811 for 1a090e6 in run CI and about 1700 in the run of 7903468. The cause of the difference between days was not found (doc/notes/ci_cpu_budget.md). A second clean-clone run, of 98d0e27, whose change over 1a090e6 is to documents alone, ran under `taskset -c 0,1` on two cores of the same machine. It took 1 h 18 min 13 s of wall time and 146.7 CPU minutes (145.1 user and 1.6 system), with the same verdicts and figures.
 
 The command benches print the CPU time of each simulator run. In run CI these sums were:
 

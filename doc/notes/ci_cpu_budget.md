@@ -1,6 +1,6 @@
 # CPU time of CI
 
-The whole of `.ci/run` is to cost at most 200 CPU minutes (user plus system), so that it lands within 120 minutes on a 2-core machine. It does not yet. This note keeps the attempts and what each measured.
+The whole of `.ci/run` is to cost at most 200 CPU minutes (user plus system), so that it lands within 120 minutes on a 2-core machine. The runs of 1a090e6 and 98d0e27 met it, and the earlier runs below did not. This note keeps the attempts and what each measured.
 
 ## First attempt
 
@@ -56,4 +56,4 @@ Two more benches were tried on the core alone or at a looser tolerance, each onc
 
 The unbalanced trim bench now replays its two chains from records made at 1e-4 outside CI (doc/notes/core_chain_decisions.md), and took 5 CPU minutes in the clean-clone run of 7903468 against 49 in the run of 2ce9f6c. In the same commit every converter row moved to residue_amp's extracted netlist, whose coupling capacitors make each run dearer. That run took 364 CPU minutes and 57 min 34 s, and adc_dc alone 117 CPU minutes at four corners.
 
-The clean-clone run of 1a090e6, one day later on the same machine with no other work on it, took 176.4 CPU minutes and 29 min 50 s. Its cells differ from those of 7903468 by one switch and a few resized mirrors (doc/notes/reset_offset_common_mode.md), which do not account for the halving. The whole-converter deck of adc_dc at tt on the cells before the change took 736 CPU seconds with `signoff sim` on that day, against about 1700 in the run of 7903468 and 811 for the new cells. The same deck therefore ran about twice as fast on the second day, and the cause was not found. The figure of 1a090e6 is within the budget, but with a spread of two between days it does not show that a 2-core machine finishes within 120 minutes. The item stays in `signoff/pending` as ci_cpu_budget until a run under `taskset -c 0,1` shows it.
+The clean-clone run of 1a090e6, one day later on the same machine with no other work on it, took 176.4 CPU minutes and 29 min 50 s. Its cells differ from those of 7903468 by one switch and a few resized mirrors (doc/notes/reset_offset_common_mode.md), which do not account for the halving. The whole-converter deck of adc_dc at tt on the cells before the change took 736 CPU seconds with `signoff sim` on that day, against about 1700 in the run of 7903468 and 811 for the new cells. The same deck therefore ran about twice as fast on the second day, and the cause was not found. The figure of 1a090e6 is within the budget, but with a spread of two between days it does not show that a 2-core machine finishes within 120 minutes. A clean-clone run of 98d0e27, which changes only documents over 1a090e6, was then made under `taskset -c 0,1` on two cores of the same machine, with `/usr/bin/time -v` and nothing else heavy running. It exited 0 with the same verdicts and figures in 1 h 18 min 13 s of wall time and 146.7 CPU minutes. Both runs of that day meet the budget, so ci_cpu_budget left `signoff/pending`. The run of 7903468 shows that the same work has cost twice as much on this machine before, so a slower day would again pass 200 CPU minutes.

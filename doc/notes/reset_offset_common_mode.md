@@ -21,7 +21,7 @@ Because the first term is always positive and grows with the offset, the mean ov
 
 A small switch MEQ (nfet_01v8_lvt, W 1 um) joins fp and fn during RST-a. The drivers then carry equal currents whatever the offset, and the output level at the end of RST-a follows only the clamp level. With the switch, a schematic run of the same 30 samples gave a common mode at the end of RST-a of 0.37 times the step of the CMFB node in every sample, with no term in the offset.
 
-The remaining spread was traced with a DC model of bias and residue_amp in which an ideal loop on the CMFB node holds the outputs at vcm, so that the printed step is the gate voltage the sinks need less the clamp level (60 or 100 seeds a case). It gave 5.1 mV sigma, of which the residue_amp bias mirror MPB and MPM (W 4 um, L 2 um) made nearly half. Doubling their width and length, with MPC, and doubling the width and length of MNI, MNA and MNR in the bias cell brought it to 3.3 mV. Two larger replicas were also tried in the DC model and not taken. Replica devices built as two in series and two in parallel gave 3.6 mV but spread the level over the four corners by 15 mV, probably because the upper device of each stack sits above its body. Replica load and driver of doubled width and length gave 3.1 mV and a 13 mV spread, against 4.5 mV for the design taken.
+The remaining spread was traced with a scratch DC model of bias and residue_amp, not kept in the project, in which an ideal loop on the CMFB node holds the outputs at vcm, so that the printed step is the gate voltage the sinks need less the clamp level (60 or 100 seeds a case). It gave 5.1 mV sigma, of which the residue_amp bias mirror MPB and MPM (W 4 um, L 2 um) made nearly half. Doubling their width and length, with MPC, and doubling the width and length of MNI, MNA and MNR in the bias cell brought it to 3.3 mV. Two larger replicas were also tried in the DC model and not taken. Replica devices built as two in series and two in parallel gave 3.6 mV but spread the level over the four corners by 15 mV, probably because the upper device of each stack sits above its body. Replica load and driver of doubled width and length gave 3.1 mV and a 13 mV spread, against 4.5 mV for the design taken. A mirror of W 16 um and L 8 um for MPB and MPM was also drawn once. It gave 3.0 mV in the DC model, but the OTA row then grew past the array and the cell area by about 10%, so it was not taken.
 
 MNR is now 4.4% narrower than MNA, so the replica load gets about 10.3 uA instead of a third of one load, which puts the output common mode on vcm without mismatch. The extracted cell was drawn again with MEQ in the far row between the two common-mode resistors. DRC and LVS pass.
 
